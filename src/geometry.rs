@@ -1,6 +1,6 @@
 use crate::tech::{Layer, Nm};
 
-#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash)]
+#[derive(Clone, Copy, Debug, Default, PartialEq, Eq, Hash)]
 pub struct Rect {
     pub x0: Nm,
     pub y0: Nm,
@@ -11,11 +11,21 @@ pub struct Rect {
 impl Rect {
     /// Corners in any order.
     pub fn new(xa: Nm, ya: Nm, xb: Nm, yb: Nm) -> Rect {
-        Rect { x0: xa.min(xb), y0: ya.min(yb), x1: xa.max(xb), y1: ya.max(yb) }
+        Rect {
+            x0: xa.min(xb),
+            y0: ya.min(yb),
+            x1: xa.max(xb),
+            y1: ya.max(yb),
+        }
     }
 
     pub fn centred(cx: Nm, cy: Nm, width: Nm, height: Nm) -> Rect {
-        Rect::new(cx - width / 2, cy - height / 2, cx - width / 2 + width, cy - height / 2 + height)
+        Rect::new(
+            cx - width / 2,
+            cy - height / 2,
+            cx - width / 2 + width,
+            cy - height / 2 + height,
+        )
     }
 
     pub fn width(&self) -> Nm {
@@ -43,7 +53,12 @@ impl Rect {
     }
 
     pub fn union(&self, other: &Rect) -> Rect {
-        Rect::new(self.x0.min(other.x0), self.y0.min(other.y0), self.x1.max(other.x1), self.y1.max(other.y1))
+        Rect::new(
+            self.x0.min(other.x0),
+            self.y0.min(other.y0),
+            self.x1.max(other.x1),
+            self.y1.max(other.y1),
+        )
     }
 
     pub fn intersection(&self, other: &Rect) -> Option<Rect> {
@@ -59,7 +74,12 @@ impl Rect {
     }
 
     pub fn translate(&self, dx: Nm, dy: Nm) -> Rect {
-        Rect { x0: self.x0 + dx, y0: self.y0 + dy, x1: self.x1 + dx, y1: self.y1 + dy }
+        Rect {
+            x0: self.x0 + dx,
+            y0: self.y0 + dy,
+            x1: self.x1 + dx,
+            y1: self.y1 + dy,
+        }
     }
 }
 
@@ -88,7 +108,11 @@ pub struct Transform {
 
 impl Transform {
     pub fn translate(dx: Nm, dy: Nm) -> Transform {
-        Transform { dx, dy, orient: Orient::N }
+        Transform {
+            dx,
+            dy,
+            orient: Orient::N,
+        }
     }
 
     pub fn apply(&self, rect: &Rect) -> Rect {
@@ -111,7 +135,9 @@ pub fn cut_positions(span_start: Nm, span_end: Nm, margin: Nm, size: Nm, space: 
     let count = (room - size) / (size + space) + 1;
     let used = count * size + (count - 1) * space;
     let start = span_start + margin + crate::tech::snap_down((room - used) / 2);
-    (0..count).map(|index| start + index * (size + space)).collect()
+    (0..count)
+        .map(|index| start + index * (size + space))
+        .collect()
 }
 
 #[cfg(test)]
@@ -120,22 +146,57 @@ mod tests {
 
     #[test]
     fn rect_orders_corners() {
-        assert_eq!(Rect::new(5, 7, 1, 2), Rect { x0: 1, y0: 2, x1: 5, y1: 7 });
+        assert_eq!(
+            Rect::new(5, 7, 1, 2),
+            Rect {
+                x0: 1,
+                y0: 2,
+                x1: 5,
+                y1: 7
+            }
+        );
     }
 
     #[test]
     fn intersection_needs_overlap() {
         let a = Rect::new(0, 0, 10, 10);
         assert_eq!(a.intersection(&Rect::new(10, 0, 20, 10)), None);
-        assert_eq!(a.intersection(&Rect::new(5, 5, 20, 20)), Some(Rect::new(5, 5, 10, 10)));
+        assert_eq!(
+            a.intersection(&Rect::new(5, 5, 20, 20)),
+            Some(Rect::new(5, 5, 10, 10))
+        );
     }
 
     #[test]
     fn transforms_mirror_and_rotate() {
         let r = Rect::new(1, 2, 3, 5);
-        assert_eq!(Transform { dx: 0, dy: 0, orient: Orient::FN }.apply(&r), Rect::new(-3, 2, -1, 5));
-        assert_eq!(Transform { dx: 0, dy: 0, orient: Orient::S }.apply(&r), Rect::new(-3, -5, -1, -2));
-        assert_eq!(Transform { dx: 10, dy: 0, orient: Orient::FS }.apply(&r), Rect::new(11, -5, 13, -2));
+        assert_eq!(
+            Transform {
+                dx: 0,
+                dy: 0,
+                orient: Orient::FN
+            }
+            .apply(&r),
+            Rect::new(-3, 2, -1, 5)
+        );
+        assert_eq!(
+            Transform {
+                dx: 0,
+                dy: 0,
+                orient: Orient::S
+            }
+            .apply(&r),
+            Rect::new(-3, -5, -1, -2)
+        );
+        assert_eq!(
+            Transform {
+                dx: 10,
+                dy: 0,
+                orient: Orient::FS
+            }
+            .apply(&r),
+            Rect::new(11, -5, 13, -2)
+        );
     }
 
     #[test]

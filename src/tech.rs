@@ -9,7 +9,11 @@ pub struct Layer {
 }
 
 const fn layer(name: &'static str, layer: i16, datatype: i16) -> Layer {
-    Layer { name, layer, datatype }
+    Layer {
+        name,
+        layer,
+        datatype,
+    }
 }
 
 pub const ACTIV: Layer = layer("Activ.drawing", 1, 0);
@@ -83,7 +87,10 @@ pub const TM1: Metal = Metal {
 pub const METALS: [Metal; 6] = [M1, M2, M3, M4, M5, TM1];
 
 pub fn metal_of(drawing: Layer) -> Option<Metal> {
-    METALS.iter().copied().find(|metal| metal.drawing == drawing)
+    METALS
+        .iter()
+        .copied()
+        .find(|metal| metal.drawing == drawing)
 }
 
 /// Lengths are in nanometres, the GDS database unit.
@@ -129,6 +136,8 @@ pub const M2_C1: Nm = 50; // M2.c1 min endcap enclosure of Via1
 // salblock, extblock and rppd
 pub const SAL_C: Nm = 200; // Sal.c min extension over Activ or GatPoly
 pub const EXT_A: Nm = 310; // EXT.a min width
+pub const EXT_C: Nm = 310; // EXT.c min space to pSD
+pub const SAL_D: Nm = 200; // Sal.d min space to unrelated Activ or GatPoly
 pub const RPPD_A: Nm = 500; // Rppd.a min GatPoly width
 pub const RPPD_B: Nm = 180; // Rppd.b min pSD enclosure of GatPoly
 pub const RPPD_C: Nm = 200; // Rppd.c min and max SalBlock space to Cont
@@ -147,7 +156,8 @@ pub const TM1_A: Nm = 1640; // TM1.a min width
 // device models of libs.tech/ngspice/models, typical corner
 pub const RPPD_RSH: f64 = 260.0; // rsh_rppd of res_typ in cornerRES.lib, ohm per square
 pub const RPPD_RZSPEC: f64 = 35e-6; // rzspec of rppd in resistors_mod.lib, ohm m per contact head
-pub const RPPD_DW: Nm = 6; // weff = w + 0.006u in resistors_mod.lib
+// the rppd subcircuit passes w + 0.006u to the r3_cmc card, whose xw adds 0.006u again
+pub const RPPD_DW: Nm = 12;
 pub const CMIM_CA: f64 = 1.5e-15; // cap_carea of cap_typ in cornerCAP.lib, F per um2
 pub const CMIM_CP: f64 = 40e-18; // CJSW of cmim_core in capacitors_mod.lib, F per um
 
