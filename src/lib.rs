@@ -5,4 +5,5 @@ pub mod geometry;
 pub mod lef;
 pub mod netlist;
 pub mod place;
+pub mod readback;
 pub mod tech;
