@@ -1,0 +1,59 @@
+# novtile
+
+novtile draws, netlists and characterises trimmable N-path band-pass filters on IHP SG13G2. It is one Rust program and a library of leaf cells drawn by its own device generators (sg13_lv_nmos, cap_cmim, rppd and a p-tap ring). The first block is np4, a four-path filter clocked at fs = 500 MHz from 1.2 V; its specification is signoff/np4.limits.toml.
+
+## Fresh machine
+
+```
+make          # builds novtile and the leaf cells of np4 into build/np4
+make check    # everything CI runs: the tests and the whole sign-off run
+```
+
+`make signoff CELL=np4` runs `signoff run signoff/np4.toml` alone. CI runs `.ci/run`, which installs what it needs and then calls `make check`.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| Rust (cargo) | novtile itself and its tests |
+| `signoff` | the sign-off of the project: DRC, LVS, extraction, LEF and the specification rows |
+| xschem | the schematics in xschem/, netlisted apart from novtile |
+| netgen | the comparison of novtile's netlists with the schematics |
+| ngspice with the kit's models | the resistance of np_rser |
+| KLayout | the merged GDS of the leaf cells |
+
+The process kit is ihp-sg13g2 under `$PDK_ROOT`.
+
+## Sign-off
+
+Only a run of `signoff run signoff/np4.toml` whose last line is `SIGNOFF PASS` is signed off. np4 stays `SIGNOFF OPEN` while signoff/pending holds rows. That list names every row, cell and fault of the specification that is not built or not met yet, with its reason, and CI prints it after every run.
+
+## Command line
+
+```
+novtile npath --paths 4 --fs 500e6 --rser 1k --trim-bits 3 --out build/np4
+```
+
+| option | default | meaning |
+|---|---|---|
+| `--paths` | 4 | number of paths, 2 to 16 |
+| `--fs` | 500e6 | clock rate of each path in Hz |
+| `--rser` | 1k | series resistance in ohms, 100 to 100k, drawn in rppd |
+| `--trim-bits` | 3 | bits of the capacitance trim, 1 to 6 |
+| `--out` | build/np4 | output folder |
+
+Numbers take SPICE suffixes (`1k`, `500meg`); a bare `M` is refused because it is ambiguous. For each leaf cell the command writes a `.spice`, a `.gds` and a `.lef` file. Every file is written beside its final name first and renamed only when all of them are complete, so a bad argument or an unwritable folder ends with a one-line error, a non-zero exit and no new file. `make` then merges the cells into build/np4/np4_cells.gds, .spice and .lef. The tiler, the clock generator and the np4 top level are not built yet.
+
+## Leaf cells
+
+| cell | ports | contents |
+|---|---|---|
+| np_swpair | com cap out ph vss | series switch (W = 3 um) and read switch (W = 1 um), L = 0.13 um, on one diffusion, a dummy gate at each end tied to vss, inside a p-tap ring |
+| np_capunit | top bot | one cap_cmim of 25.8 by 25.8 um (about 1.0 pF), TopMetal1 plate on top, Metal5 rim below |
+| np_rser | a b vss | straight rppd bars of 2 um width, sized from `--rser`, inside a p-tap ring |
+
+Signal ports of the ringed cells leave on Metal2 across the ring; vss is the ring's Metal1.
+
+## Documents
+
+docs/review.md maps each finding of the design review to the test or run that covers it.
