@@ -8,7 +8,7 @@ NPATH := --paths 4 --fs 500e6 --rser 1k --trim-bits 3
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all novtile cells schematics check test signoff clean
+.PHONY: all novtile cells schematics gallery check test signoff clean
 
 all: cells schematics
 
@@ -30,7 +30,16 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	xschem -q -x -n -s --rcfile xschem/xschemrc -o build/xschem $< < /dev/null > build/xschem/$*.log 2>&1
 	@! grep -q 'IS MISSING' $@
 
-test: all
+# every device generator over a spread of sizes, through the kit's DRC deck
+gallery: novtile
+	@mkdir -p build/gallery
+	cargo run --release --locked --example gallery -- build/gallery/gallery.gds
+	rm -rf build/gallery/drc
+	$(PYTHON) $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py --path build/gallery/gallery.gds \
+		--run_dir build/gallery/drc --no_density --mp 2 > build/gallery/drc.log 2>&1
+	$(PYTHON) tests/drc_clean.py build/gallery/drc
+
+test: all gallery
 	cargo test --release --locked
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
 	tests/netgen_compare.sh $(OUT)

@@ -84,6 +84,33 @@ pub fn check_gate(gate: &Gate) -> Result<(), String> {
     Ok(())
 }
 
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Toward {
+    Down,
+    Up,
+    Sideways,
+}
+
+/// Stretches a Metal1 rectangle until it holds the least area of M1.d.
+pub fn with_least_area(rect: Rect, toward: Toward) -> Rect {
+    if rect.area() >= M1_D {
+        return rect;
+    }
+    let across = match toward {
+        Toward::Sideways => rect.height(),
+        _ => rect.width(),
+    } as i128;
+    let along = snap_up(((M1_D + across - 1) / across) as Nm);
+    match toward {
+        Toward::Down => Rect::new(rect.x0, rect.y1 - along, rect.x1, rect.y1),
+        Toward::Up => Rect::new(rect.x0, rect.y0, rect.x1, rect.y0 + along),
+        Toward::Sideways => {
+            let extra = snap_up((along - rect.width() + 1) / 2);
+            rect.grow_xy(extra, 0)
+        }
+    }
+}
+
 fn contact_column(canvas: &mut Canvas, x: Nm, y0: Nm, y1: Nm) -> Rect {
     let ys = cut_positions(y0, y1, CNT_C, CNT_A, CNT_B);
     for &y in &ys {
@@ -92,6 +119,7 @@ fn contact_column(canvas: &mut Canvas, x: Nm, y0: Nm, y1: Nm) -> Rect {
     let first = ys[0];
     let last = ys[ys.len() - 1] + CNT_A;
     let metal = Rect::new(x - M1_C1, first - M1_C1, x + CNT_A + M1_C1, last + M1_C1);
+    let metal = with_least_area(metal, Toward::Down);
     canvas.rect(METAL1, metal);
     metal
 }
@@ -165,18 +193,18 @@ pub fn mos_row(gates: &[Gate], dummies: bool) -> Result<MosRow, String> {
     ));
     let activ_end = x + END_REGION;
 
-    // poly bar over the diffusion joining every gate
+    // poly bar over the diffusion joining every gate, wide enough for one contact
+    let first = gate_poly[0].x0;
+    let last = gate_poly[gate_poly.len() - 1].x1;
+    let widen = (BAR - (last - first)).max(0);
     let bar = Rect::new(
-        gate_poly[0].x0,
+        first - widen / 2,
         top + GAT_C,
-        gate_poly[gate_poly.len() - 1].x1,
+        last + widen - widen / 2,
         top + GAT_C + BAR,
     );
     canvas.rect(GATPOLY, bar);
     let xs = cut_positions(bar.x0, bar.x1, CNT_D, CNT_A, CNT_B);
-    if xs.is_empty() {
-        return Err("the gates are too short a row for a gate contact".into());
-    }
     let cut_y = bar.y0 + CNT_D;
     for &cut_x in &xs {
         canvas.rect(CONT, Rect::new(cut_x, cut_y, cut_x + CNT_A, cut_y + CNT_A));
@@ -187,6 +215,7 @@ pub fn mos_row(gates: &[Gate], dummies: bool) -> Result<MosRow, String> {
         xs[xs.len() - 1] + CNT_A + M1_C1,
         cut_y + CNT_A + M1_C1,
     );
+    let gate_metal = with_least_area(gate_metal, Toward::Sideways);
     canvas.rect(METAL1, gate_metal);
 
     // dummy gates off the diffusion, each with a contacted pad below
@@ -197,6 +226,9 @@ pub fn mos_row(gates: &[Gate], dummies: bool) -> Result<MosRow, String> {
             .map(|gate| top - gate.width - GAT_C)
             .min()
             .unwrap();
+        // the pad's Metal1 ends 20 nm under the pad and keeps M1.b to the lowest source or drain strip
+        let lowest = regions.iter().map(|region: &Rect| region.y0).min().unwrap();
+        let pad_top = pad_top.min(lowest - M1_B + 20);
         let first = gates[0].length;
         let last = gates[gates.len() - 1].length;
         for (x0, length) in [(-GAT_D - first, first), (activ_end + GAT_D, last)] {
@@ -216,7 +248,7 @@ pub fn mos_row(gates: &[Gate], dummies: bool) -> Result<MosRow, String> {
                 pad.y0 + CNT_D + CNT_A,
             );
             canvas.rect(CONT, cut);
-            let metal = cut.grow(M1_C1);
+            let metal = with_least_area(cut.grow(M1_C1), Toward::Down);
             canvas.rect(METAL1, metal);
             dummy_metal.push(metal);
         }
@@ -388,6 +420,8 @@ pub fn rppd(width: Nm, length: Nm) -> Result<Rppd, String> {
             xs[xs.len() - 1] + CNT_A + M1_C1,
             y + CNT_A + M1_C1,
         );
+        let outward = if index == 0 { Toward::Down } else { Toward::Up };
+        let metal = with_least_area(metal, outward);
         canvas.rect(METAL1, metal);
         ends[index] = metal;
     }
@@ -431,6 +465,29 @@ mod tests {
         assert!(poly.contains(&Rect::new(1420, -180, 1550, 3180)));
         assert_eq!(row.regions.len(), 3);
         assert_eq!(row.dummy_metal.len(), 2);
+    }
+
+    #[test]
+    fn small_pads_reach_the_least_area() {
+        let pad = Rect::new(0, 0, 260, 260);
+        for toward in [Toward::Down, Toward::Up, Toward::Sideways] {
+            let stretched = with_least_area(pad, toward);
+            assert!(stretched.area() >= M1_D, "{toward:?}");
+            assert!(
+                stretched.area() < M1_D + 260 * 2 * GRID as i128,
+                "{toward:?}"
+            );
+            assert!(
+                on_grid(stretched.x0)
+                    && on_grid(stretched.y0)
+                    && on_grid(stretched.x1)
+                    && on_grid(stretched.y1)
+            );
+        }
+        assert_eq!(with_least_area(pad, Toward::Down).y1, 260);
+        assert_eq!(with_least_area(pad, Toward::Up).y0, 0);
+        let big = Rect::new(0, 0, 300, 300);
+        assert_eq!(with_least_area(big, Toward::Down), big);
     }
 
     #[test]

@@ -5,7 +5,7 @@ use std::path::Path;
 use gds21::{GdsElement, GdsLibrary};
 
 use crate::geometry::Rect;
-use crate::tech::{Nm, ACTIV, GATPOLY, METALS, MIM, POLYRES};
+use crate::tech::{ACTIV, GATPOLY, METALS, MIM, Nm, POLYRES};
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
 pub enum Kind {
@@ -29,8 +29,12 @@ pub struct Subcircuit {
 }
 
 fn micrometres(name: &str, value: &str) -> Result<Nm, String> {
-    let digits = value.strip_suffix('u').ok_or_else(|| format!("{name}={value} is not in micrometres"))?;
-    let number: f64 = digits.parse().map_err(|_| format!("{name}={value} is not a number"))?;
+    let digits = value
+        .strip_suffix('u')
+        .ok_or_else(|| format!("{name}={value} is not in micrometres"))?;
+    let number: f64 = digits
+        .parse()
+        .map_err(|_| format!("{name}={value} is not a number"))?;
     Ok((number * 1000.0).round() as Nm)
 }
 
@@ -62,11 +66,17 @@ pub fn parse_netlist(text: &str) -> Result<Subcircuit, String> {
                 let mut length = None;
                 let mut fingers = 1;
                 for word in &words[model + 1..] {
-                    let (key, value) = word.split_once('=').ok_or_else(|| at(format!("unread parameter '{word}'")))?;
+                    let (key, value) = word
+                        .split_once('=')
+                        .ok_or_else(|| at(format!("unread parameter '{word}'")))?;
                     match key {
                         "w" => width = Some(micrometres(key, value).map_err(at)?),
                         "l" => length = Some(micrometres(key, value).map_err(at)?),
-                        "ng" => fingers = value.parse().map_err(|_| at(format!("ng={value} is not a count")))?,
+                        "ng" => {
+                            fingers = value
+                                .parse()
+                                .map_err(|_| at(format!("ng={value} is not a count")))?
+                        }
                         _ => return Err(at(format!("unread parameter '{word}'"))),
                     }
                 }
@@ -77,21 +87,39 @@ pub fn parse_netlist(text: &str) -> Result<Subcircuit, String> {
                 match words[model] {
                     "sg13_lv_nmos" => {
                         if fingers == 0 || width % fingers as Nm != 0 {
-                            return Err(at(format!("w={width} nm does not split into {fingers} fingers")));
+                            return Err(at(format!(
+                                "w={width} nm does not split into {fingers} fingers"
+                            )));
                         }
                         for _ in 0..fingers {
-                            devices.push(Sized { kind: Kind::Gate, width: width / fingers as Nm, length });
+                            devices.push(Sized {
+                                kind: Kind::Gate,
+                                width: width / fingers as Nm,
+                                length,
+                            });
                         }
                     }
-                    "cap_cmim" => devices.push(Sized { kind: Kind::Cmim, width, length }),
-                    _ => devices.push(Sized { kind: Kind::Rppd, width, length }),
+                    "cap_cmim" => devices.push(Sized {
+                        kind: Kind::Cmim,
+                        width,
+                        length,
+                    }),
+                    _ => devices.push(Sized {
+                        kind: Kind::Rppd,
+                        width,
+                        length,
+                    }),
                 }
             }
             _ => return Err(at(format!("unread line '{line}'"))),
         }
     }
     match (name, ended) {
-        (Some(name), true) => Ok(Subcircuit { name, ports, devices }),
+        (Some(name), true) => Ok(Subcircuit {
+            name,
+            ports,
+            devices,
+        }),
         (Some(name), false) => Err(format!("subcircuit {name} has no .ends")),
         _ => Err("no subcircuit".into()),
     }
@@ -105,8 +133,15 @@ fn rect_of(points: &[gds21::GdsPoint]) -> Option<Rect> {
     }
     let xs: Vec<i64> = corners.iter().map(|c| c.0).collect();
     let ys: Vec<i64> = corners.iter().map(|c| c.1).collect();
-    let rect = Rect::new(*xs.iter().min()?, *ys.iter().min()?, *xs.iter().max()?, *ys.iter().max()?);
-    let on_corner = corners.iter().all(|&(x, y)| (x == rect.x0 || x == rect.x1) && (y == rect.y0 || y == rect.y1));
+    let rect = Rect::new(
+        *xs.iter().min()?,
+        *ys.iter().min()?,
+        *xs.iter().max()?,
+        *ys.iter().max()?,
+    );
+    let on_corner = corners
+        .iter()
+        .all(|&(x, y)| (x == rect.x0 || x == rect.x1) && (y == rect.y0 || y == rect.y1));
     on_corner.then_some(rect)
 }
 
@@ -116,27 +151,52 @@ pub struct Layout {
 }
 
 pub fn load(path: &Path, cell: &str) -> Result<Layout, String> {
-    let library = GdsLibrary::load(path).map_err(|error| format!("{}: unreadable GDS ({error:?})", path.display()))?;
+    let library = GdsLibrary::load(path)
+        .map_err(|error| format!("{}: unreadable GDS ({error:?})", path.display()))?;
     let structure = library
         .structs
         .iter()
         .find(|candidate| candidate.name == cell)
         .ok_or_else(|| format!("{}: no cell {cell}", path.display()))?;
-    let mut layout = Layout { shapes: Vec::new(), texts: Vec::new() };
+    let mut layout = Layout {
+        shapes: Vec::new(),
+        texts: Vec::new(),
+    };
     for element in &structure.elems {
         match element {
             GdsElement::GdsBoundary(boundary) => {
-                let rect = rect_of(&boundary.xy)
-                    .ok_or_else(|| format!("{}: a boundary on {}/{} is not a rectangle", path.display(), boundary.layer, boundary.datatype))?;
-                layout.shapes.push((boundary.layer, boundary.datatype, rect));
+                let rect = rect_of(&boundary.xy).ok_or_else(|| {
+                    format!(
+                        "{}: a boundary on {}/{} is not a rectangle",
+                        path.display(),
+                        boundary.layer,
+                        boundary.datatype
+                    )
+                })?;
+                layout
+                    .shapes
+                    .push((boundary.layer, boundary.datatype, rect));
             }
-            GdsElement::GdsTextElem(text) => {
-                layout.texts.push((text.layer, text.texttype, text.string.clone(), text.xy.x as i64, text.xy.y as i64))
-            }
+            GdsElement::GdsTextElem(text) => layout.texts.push((
+                text.layer,
+                text.texttype,
+                text.string.clone(),
+                text.xy.x as i64,
+                text.xy.y as i64,
+            )),
             GdsElement::GdsStructRef(reference) => {
-                return Err(format!("{}: {cell} holds an instance of {}, not a flat leaf cell", path.display(), reference.name))
+                return Err(format!(
+                    "{}: {cell} holds an instance of {}, not a flat leaf cell",
+                    path.display(),
+                    reference.name
+                ));
             }
-            _ => return Err(format!("{}: {cell} holds an element that is not read", path.display())),
+            _ => {
+                return Err(format!(
+                    "{}: {cell} holds an element that is not read",
+                    path.display()
+                ));
+            }
         }
     }
     Ok(layout)
@@ -163,24 +223,50 @@ pub fn devices(layout: &Layout) -> Vec<Sized> {
         let mut merged: Vec<Rect> = Vec::new();
         for piece in pieces {
             match merged.last_mut() {
-                Some(last) if last.x0 == piece.x0 && last.x1 == piece.x1 && last.y1 >= piece.y0 => *last = last.union(&piece),
-                Some(last) if last.y0 == piece.y0 && last.y1 == piece.y1 && last.x1 >= piece.x0 => *last = last.union(&piece),
+                Some(last) if last.x0 == piece.x0 && last.x1 == piece.x1 && last.y1 >= piece.y0 => {
+                    *last = last.union(&piece)
+                }
+                Some(last) if last.y0 == piece.y0 && last.y1 == piece.y1 && last.x1 >= piece.x0 => {
+                    *last = last.union(&piece)
+                }
                 _ => merged.push(piece),
             }
         }
         let vertical = gate.height() >= gate.width();
         for channel in merged {
-            let (width, length) = if vertical { (channel.height(), channel.width()) } else { (channel.width(), channel.height()) };
-            found.push(Sized { kind: Kind::Gate, width, length });
+            let (width, length) = if vertical {
+                (channel.height(), channel.width())
+            } else {
+                (channel.width(), channel.height())
+            };
+            found.push(Sized {
+                kind: Kind::Gate,
+                width,
+                length,
+            });
         }
     }
     for plate in on(layout, MIM) {
-        found.push(Sized { kind: Kind::Cmim, width: plate.width(), length: plate.height() });
+        found.push(Sized {
+            kind: Kind::Cmim,
+            width: plate.width(),
+            length: plate.height(),
+        });
     }
     for body in on(layout, POLYRES) {
-        let vertical = poly.iter().any(|p| p.contains(&body) && p.height() > body.height());
-        let (width, length) = if vertical { (body.width(), body.height()) } else { (body.height(), body.width()) };
-        found.push(Sized { kind: Kind::Rppd, width, length });
+        let vertical = poly
+            .iter()
+            .any(|p| p.contains(&body) && p.height() > body.height());
+        let (width, length) = if vertical {
+            (body.width(), body.height())
+        } else {
+            (body.height(), body.width())
+        };
+        found.push(Sized {
+            kind: Kind::Rppd,
+            width,
+            length,
+        });
     }
     found
 }
@@ -197,7 +283,9 @@ pub fn compare(netlist: &[Sized], drawn: &[Sized], tolerance: Nm) -> Result<(), 
         let position = left.iter().position(|have| {
             have.kind == want.kind
                 && ((close(have.width, want.width) && close(have.length, want.length))
-                    || (want.kind == Kind::Cmim && close(have.width, want.length) && close(have.length, want.width)))
+                    || (want.kind == Kind::Cmim
+                        && close(have.width, want.length)
+                        && close(have.length, want.width)))
         });
         match position {
             Some(index) => {
@@ -209,7 +297,9 @@ pub fn compare(netlist: &[Sized], drawn: &[Sized], tolerance: Nm) -> Result<(), 
     if missing.is_empty() && left.is_empty() {
         return Ok(());
     }
-    Err(format!("in the netlist but not drawn: {missing:?}; drawn but not in the netlist: {left:?}"))
+    Err(format!(
+        "in the netlist but not drawn: {missing:?}; drawn but not in the netlist: {left:?}"
+    ))
 }
 
 /// Every port has a label on a metal's pin or text layer, on a drawn shape of that metal, in the top cell.
@@ -223,7 +313,9 @@ pub fn check_labels(layout: &Layout, ports: &[String]) -> Result<(), String> {
                 })
                 && METALS.iter().any(|metal| {
                     (metal.pin.layer == *number)
-                        && on(layout, metal.drawing).iter().any(|rect| rect.x0 <= *x && *x <= rect.x1 && rect.y0 <= *y && *y <= rect.y1)
+                        && on(layout, metal.drawing).iter().any(|rect| {
+                            rect.x0 <= *x && *x <= rect.x1 && rect.y0 <= *y && *y <= rect.y1
+                        })
                 })
         });
         if !labelled {
@@ -238,7 +330,11 @@ mod tests {
     use super::*;
 
     fn gate(width: Nm, length: Nm) -> Sized {
-        Sized { kind: Kind::Gate, width, length }
+        Sized {
+            kind: Kind::Gate,
+            width,
+            length,
+        }
     }
 
     #[test]
@@ -253,22 +349,54 @@ mod tests {
         assert!(compare(&netlist, &[gate(3002, 130), gate(1000, 130)], 1).is_err());
         assert!(compare(&netlist, &[gate(3000, 130), gate(998, 130)], 1).is_err());
         assert!(compare(&netlist, &[gate(3000, 128), gate(1000, 130)], 1).is_err());
-        assert!(compare(&[gate(1000, 130), gate(3000, 132)], &[gate(3000, 130), gate(1000, 130)], 1).is_err());
+        assert!(
+            compare(
+                &[gate(1000, 130), gate(3000, 132)],
+                &[gate(3000, 130), gate(1000, 130)],
+                1
+            )
+            .is_err()
+        );
     }
 
     #[test]
     fn swapped_widths_fail() {
         // two unequal devices, the netlist lists them in either order
-        assert!(compare(&[gate(3000, 130), gate(1000, 130)], &[gate(1000, 130), gate(3000, 130)], 1).is_ok());
-        assert!(compare(&[gate(3000, 130), gate(1000, 130)], &[gate(3000, 130), gate(3000, 130)], 1).is_err());
-        assert!(compare(&[gate(1000, 130), gate(1000, 130)], &[gate(3000, 130), gate(1000, 130)], 1).is_err());
+        assert!(
+            compare(
+                &[gate(3000, 130), gate(1000, 130)],
+                &[gate(1000, 130), gate(3000, 130)],
+                1
+            )
+            .is_ok()
+        );
+        assert!(
+            compare(
+                &[gate(3000, 130), gate(1000, 130)],
+                &[gate(3000, 130), gate(3000, 130)],
+                1
+            )
+            .is_err()
+        );
+        assert!(
+            compare(
+                &[gate(1000, 130), gate(1000, 130)],
+                &[gate(3000, 130), gate(1000, 130)],
+                1
+            )
+            .is_err()
+        );
     }
 
     #[test]
     fn extra_or_missing_devices_fail() {
         assert!(compare(&[gate(3000, 130)], &[gate(3000, 130), gate(3000, 130)], 1).is_err());
         assert!(compare(&[gate(3000, 130), gate(3000, 130)], &[gate(3000, 130)], 1).is_err());
-        let cap = Sized { kind: Kind::Cmim, width: 3000, length: 130 };
+        let cap = Sized {
+            kind: Kind::Cmim,
+            width: 3000,
+            length: 130,
+        };
         assert!(compare(&[gate(3000, 130)], &[cap], 1).is_err());
     }
 

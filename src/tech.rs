@@ -126,6 +126,7 @@ pub const CNT_F: Nm = 110; // Cnt.f min space of Cont on Activ to GatPoly
 pub const M1_A: Nm = 160; // M1.a min width
 pub const M1_B: Nm = 180; // M1.b min space
 pub const M1_C1: Nm = 50; // M1.c1 min endcap enclosure of Cont
+pub const M1_D: i128 = 90_000; // M1.d min area, nm2
 pub const V1_A: Nm = 190; // V1.a width
 pub const V1_B: Nm = 220; // V1.b min space
 pub const V1_C1: Nm = 50; // V1.c1 min Metal1 endcap enclosure of Via1
