@@ -1,0 +1,96 @@
+#!/usr/bin/env bash
+set -euo pipefail
+
+here=$(cd "$(dirname "$0")" && pwd)
+root=$(cd "$here/../../.." && pwd)
+build=$root/build/probes/wiring
+: "${PDK_ROOT:?PDK_ROOT must point at the folder that holds ihp-sg13g2}"
+export PDK=ihp-sg13g2
+
+# 4 (R + Ron) C is about 44 ns at code 4, so 240 settling periods are 11 time constants
+settle=240
+window=20
+periods=10
+step=1p
+jobs=4
+
+# case, extra capacitance on com, extra capacitance on out
+cases="a:0:0 b:50f:0 c:0:50f d:50f:50f e:5f:5f f:4f:4f"
+drives="cos:90 negcos:-90 sin:0"
+
+# the step check reruns some cases at a finer step in a folder of its own
+if [ -n "${STEP:-}" ]; then
+    step=$STEP
+    build=$build/step_$STEP
+    if [ -n "${CASES:-}" ]; then
+        selected=""
+        for entry in $cases; do
+            if [[ " $CASES " == *" ${entry%%:*} "* ]]; then
+                selected="$selected $entry"
+            fi
+        done
+        cases=$selected
+    fi
+fi
+
+run_one() {
+    local name=$1 extra_com=$2 extra_out=$3 drive=$4 phase=$5
+    local folder=$build/${name}_$drive
+    rm -rf "$folder"
+    mkdir -p "$folder"
+    cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$folder/.spiceinit"
+    echo "set num_threads=1" >> "$folder/.spiceinit"
+    cat > "$folder/params.inc" <<EOF
+.param extra_com=$extra_com extra_out=$extra_out phase=$phase
+.param settle=$settle window=$window tstep=$step
+EOF
+
+    local begin end
+    begin=$(date +%s.%N)
+    if ! (cd "$folder" && ngspice -b "$here/wiring.cir" > ngspice.log 2>&1); then
+        echo "${name}_$drive: ngspice failed, see $folder/ngspice.log" >&2
+        return 1
+    fi
+    end=$(date +%s.%N)
+    echo "$begin $end" | awk '{printf "%.1f\n", $2 - $1}' > "$folder/seconds"
+    echo "${name}_$drive done in $(cat "$folder/seconds") s"
+}
+
+if [ "${1:-}" = one ]; then
+    shift
+    run_one "$@"
+    exit
+fi
+
+mkdir -p "$build/ron"
+cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$build/ron/.spiceinit"
+echo "set num_threads=1" >> "$build/ron/.spiceinit"
+rm -f "$build/ron/ron.txt"
+(cd "$build/ron" && ngspice -b "$here/ron.cir" > ngspice.log 2>&1)
+test -s "$build/ron/ron.txt"
+
+for entry in $cases; do
+    IFS=: read -r name extra_com extra_out <<< "$entry"
+    for pair in $drives; do
+        IFS=: read -r drive phase <<< "$pair"
+        echo "$name $extra_com $extra_out $drive $phase"
+    done
+done | xargs -P "$jobs" -L 1 "$0" one
+
+summary=$build/summary.txt
+: > "$summary"
+cat "$build/ron/ron.txt" >> "$summary"
+echo >> "$summary"
+for entry in $cases; do
+    IFS=: read -r name extra_com extra_out <<< "$entry"
+    result=$(python3 "$here/h0_extract.py" --fs 500e6 --amplitude 0.05 --periods "$periods" \
+        "$build/${name}_cos/out.dat" "$build/${name}_negcos/out.dat" "$build/${name}_sin/out.dat")
+    seconds=$(cat "$build/${name}_cos/seconds" "$build/${name}_negcos/seconds" "$build/${name}_sin/seconds" | tr '\n' ' ')
+    {
+        echo "case $name com +$extra_com out +$extra_out"
+        echo "$result"
+        echo "seconds $seconds"
+        echo
+    } >> "$summary"
+done
+cat "$summary"

@@ -1,0 +1,51 @@
+* np4 switched wiring capacitance probe, code 4, tt, 27 C
+
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.include params.inc
+.temp 27
+
+.param fs=500meg period={1/fs} edge=20p
+.param c0=5p unit=1p code=4
+.param cpath={c0 + code*unit}
+.csparam tstep={tstep}
+.csparam tstart={settle*period}
+.csparam tstop={(settle + window)*period}
+
+* input and series resistor
+vin in 0 dc 0 sin(0 50m {fs} 0 0 {phase})
+rser in com 1k
+
+* four-phase clock, 50 % points at k*period/4 + edge/2
+vp0 p0 0 pulse(0 1.2 {0*period/4} {edge} {edge} {period/4 - edge} {period})
+vp1 p1 0 pulse(0 1.2 {1*period/4} {edge} {edge} {period/4 - edge} {period})
+vp2 p2 0 pulse(0 1.2 {2*period/4} {edge} {edge} {period/4 - edge} {period})
+vp3 p3 0 pulse(0 1.2 {3*period/4} {edge} {edge} {period/4 - edge} {period})
+
+* switch pairs and path capacitors
+xs0 com p0 ck0 0 sg13_lv_nmos w=3u l=0.13u ng=1
+xr0 ck0 p0 out 0 sg13_lv_nmos w=1u l=0.13u ng=1
+cp0 ck0 0 {cpath}
+xs1 com p1 ck1 0 sg13_lv_nmos w=3u l=0.13u ng=1
+xr1 ck1 p1 out 0 sg13_lv_nmos w=1u l=0.13u ng=1
+cp1 ck1 0 {cpath}
+xs2 com p2 ck2 0 sg13_lv_nmos w=3u l=0.13u ng=1
+xr2 ck2 p2 out 0 sg13_lv_nmos w=1u l=0.13u ng=1
+cp2 ck2 0 {cpath}
+xs3 com p3 ck3 0 sg13_lv_nmos w=3u l=0.13u ng=1
+xr3 ck3 p3 out 0 sg13_lv_nmos w=1u l=0.13u ng=1
+cp3 ck3 0 {cpath}
+
+* load and wiring
+cload out 0 10f
+cwire_com com 0 {extra_com}
+cwire_out out 0 {extra_out}
+
+.control
+tran $&tstep $&tstop $&tstart $&tstep
+linearize v(out)
+set wr_singlescale
+set wr_vecnames
+wrdata out.dat v(out)
+.endc
+
+.end
