@@ -29,37 +29,14 @@ impl Default for Sizes {
 
 const ESCAPE_WIDTH: Nm = 300;
 const PIN_DEPTH: Nm = 300;
-
-/// Via1 cuts along the long side of a Metal1 strip, covered by Metal2 of the same outline.
-fn via_stack(canvas: &mut Canvas, strip: Rect) {
-    let (xs, ys) = if strip.height() >= strip.width() {
-        (
-            cut_positions(strip.x0, strip.x1, (strip.width() - V1_A) / 2, V1_A, V1_B),
-            cut_positions(strip.y0, strip.y1, V1_C1, V1_A, V1_B),
-        )
-    } else {
-        (
-            cut_positions(strip.x0, strip.x1, V1_C1, V1_A, V1_B),
-            cut_positions(strip.y0, strip.y1, (strip.height() - V1_A) / 2, V1_A, V1_B),
-        )
-    };
-    assert!(
-        !xs.is_empty() && !ys.is_empty(),
-        "no room for Via1 in {strip:?}"
-    );
-    for &x in &xs {
-        for &y in &ys {
-            canvas.rect(VIA1, Rect::new(x, y, x + V1_A, y + V1_A));
-        }
-    }
-    canvas.rect(METAL2, strip);
-}
+// the resistor's ends carry the input current, so two cuts side by side
+const RSER_ESCAPE_WIDTH: Nm = 1000;
 
 fn add_canvas(master: &mut Master, canvas: Canvas) {
     master.shapes(canvas.shapes);
 }
 
-/// Metal2 from a strip out to one side of the cell, with the port on its last stretch.
+/// The side of the cell where a port leaves.
 enum Side {
     Left,
     Right,
@@ -67,27 +44,75 @@ enum Side {
     Top,
 }
 
-fn escape(master: &mut Master, port: &str, from: Rect, edge: Rect, side: Side) {
+/// A Metal2 wire from a Metal1 strip out to one side of the cell, joined to the strip by Via1 cuts
+/// where the two cross (at most `most` along the wire), with the port on its last stretch.
+fn escape(
+    master: &mut Master,
+    port: &str,
+    from: Rect,
+    edge: Rect,
+    side: Side,
+    width: Nm,
+    most: usize,
+) {
     let (cx, cy) = from.centre();
-    let half = ESCAPE_WIDTH / 2;
-    let (wire, pin) = match side {
-        Side::Left => (
-            Rect::new(edge.x0, cy - half, from.x1, cy + half),
-            Rect::new(edge.x0, cy - half, edge.x0 + PIN_DEPTH, cy + half),
-        ),
-        Side::Right => (
-            Rect::new(from.x0, cy - half, edge.x1, cy + half),
-            Rect::new(edge.x1 - PIN_DEPTH, cy - half, edge.x1, cy + half),
-        ),
-        Side::Bottom => (
-            Rect::new(cx - half, edge.y0, cx + half, from.y1),
-            Rect::new(cx - half, edge.y0, cx + half, edge.y0 + PIN_DEPTH),
-        ),
-        Side::Top => (
-            Rect::new(cx - half, from.y0, cx + half, edge.y1),
-            Rect::new(cx - half, edge.y1 - PIN_DEPTH, cx + half, edge.y1),
-        ),
+    let half = width / 2;
+    let horizontal = matches!(side, Side::Left | Side::Right);
+    let reach = match side {
+        Side::Left => Rect::new(edge.x0, cy - half, from.x1, cy + half),
+        Side::Right => Rect::new(from.x0, cy - half, edge.x1, cy + half),
+        Side::Bottom => Rect::new(cx - half, edge.y0, cx + half, from.y1),
+        Side::Top => Rect::new(cx - half, from.y0, cx + half, edge.y1),
     };
+    let crossing = reach
+        .intersection(&from)
+        .expect("the wire crosses its strip");
+
+    // Metal1 needs its endcap enclosure along the strip and V1.c across it
+    let (margin_x, margin_y) = if from.height() >= from.width() {
+        (V1_C, V1_C1)
+    } else {
+        (V1_C1, V1_C)
+    };
+    let xs = cut_positions(crossing.x0, crossing.x1, margin_x, V1_A, V1_B);
+    let ys = cut_positions(crossing.y0, crossing.y1, margin_y, V1_A, V1_B);
+    assert!(
+        !xs.is_empty() && !ys.is_empty(),
+        "no room for Via1 where {port} leaves {from:?}"
+    );
+    let (xs, ys) = match side {
+        Side::Left => (xs[..xs.len().min(most)].to_vec(), ys),
+        Side::Right => (xs[xs.len().saturating_sub(most)..].to_vec(), ys),
+        Side::Bottom => (xs, ys[..ys.len().min(most)].to_vec()),
+        Side::Top => (xs, ys[ys.len().saturating_sub(most)..].to_vec()),
+    };
+    let mut cuts: Option<Rect> = None;
+    for &x in &xs {
+        for &y in &ys {
+            let cut = Rect::new(x, y, x + V1_A, y + V1_A);
+            master.shape(Shape {
+                layer: VIA1,
+                rect: cut,
+            });
+            cuts = Some(cuts.map_or(cut, |all| all.union(&cut)));
+        }
+    }
+    let cuts = cuts.unwrap();
+
+    // the wire ends M2.c1 past the last cut
+    let wire = match side {
+        Side::Left => Rect::new(edge.x0, reach.y0, cuts.x1 + M2_C1, reach.y1),
+        Side::Right => Rect::new(cuts.x0 - M2_C1, reach.y0, edge.x1, reach.y1),
+        Side::Bottom => Rect::new(reach.x0, edge.y0, reach.x1, cuts.y1 + M2_C1),
+        Side::Top => Rect::new(reach.x0, cuts.y0 - M2_C1, reach.x1, edge.y1),
+    };
+    let pin = match side {
+        Side::Left => Rect::new(edge.x0, wire.y0, edge.x0 + PIN_DEPTH, wire.y1),
+        Side::Right => Rect::new(edge.x1 - PIN_DEPTH, wire.y0, edge.x1, wire.y1),
+        Side::Bottom => Rect::new(wire.x0, edge.y0, wire.x1, edge.y0 + PIN_DEPTH),
+        Side::Top => Rect::new(wire.x0, edge.y1 - PIN_DEPTH, wire.x1, edge.y1),
+    };
+    debug_assert!(horizontal == (wire.width() > wire.height()) || wire.width() == wire.height());
     master.shape(Shape {
         layer: METAL2,
         rect: wire,
@@ -156,9 +181,6 @@ pub fn np_swpair(sizes: &Sizes) -> Result<Master, String> {
             Rect::new(pad.x0, inner.y0 - RING_HALF, pad.x1, pad.y1),
         );
     }
-    for strip in row.regions.iter().chain([&row.gate_metal]) {
-        via_stack(&mut canvas, *strip);
-    }
     add_canvas(&mut master, canvas);
     add_canvas(
         &mut master,
@@ -168,10 +190,42 @@ pub fn np_swpair(sizes: &Sizes) -> Result<Master, String> {
     );
 
     let edge = ring.edge;
-    escape(&mut master, "com", row.regions[0], edge, Side::Left);
-    escape(&mut master, "cap", row.regions[1], edge, Side::Bottom);
-    escape(&mut master, "out", row.regions[2], edge, Side::Right);
-    escape(&mut master, "ph", row.gate_metal, edge, Side::Top);
+    escape(
+        &mut master,
+        "com",
+        row.regions[0],
+        edge,
+        Side::Left,
+        ESCAPE_WIDTH,
+        1,
+    );
+    escape(
+        &mut master,
+        "cap",
+        row.regions[1],
+        edge,
+        Side::Bottom,
+        ESCAPE_WIDTH,
+        2,
+    );
+    escape(
+        &mut master,
+        "out",
+        row.regions[2],
+        edge,
+        Side::Right,
+        ESCAPE_WIDTH,
+        1,
+    );
+    escape(
+        &mut master,
+        "ph",
+        row.gate_metal,
+        edge,
+        Side::Top,
+        ESCAPE_WIDTH,
+        1,
+    );
     ring_port(&mut master, &ring.canvas, ring.outer, inner);
     master.boundary = edge;
     Ok(master)
@@ -301,9 +355,6 @@ pub fn np_rser(sizes: &Sizes) -> Result<Master, String> {
 
     let inner = ring_inner(&canvas);
     let ring = ptap_ring(inner);
-    for end in [a_end, b_end] {
-        via_stack(&mut canvas, end);
-    }
     add_canvas(&mut master, canvas);
     add_canvas(
         &mut master,
@@ -312,13 +363,21 @@ pub fn np_rser(sizes: &Sizes) -> Result<Master, String> {
         },
     );
     let edge = ring.edge;
-    escape(&mut master, "a", a_end, edge, Side::Bottom);
+    escape(
+        &mut master,
+        "a",
+        a_end,
+        edge,
+        Side::Bottom,
+        RSER_ESCAPE_WIDTH,
+        1,
+    );
     let b_side = if b_end.y0 > a_end.y0 {
         Side::Top
     } else {
         Side::Bottom
     };
-    escape(&mut master, "b", b_end, edge, b_side);
+    escape(&mut master, "b", b_end, edge, b_side, RSER_ESCAPE_WIDTH, 1);
     ring_port(&mut master, &ring.canvas, ring.outer, inner);
     master.boundary = edge;
     Ok(master)

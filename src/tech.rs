@@ -129,6 +129,7 @@ pub const M1_C1: Nm = 50; // M1.c1 min endcap enclosure of Cont
 pub const M1_D: i128 = 90_000; // M1.d min area, nm2
 pub const V1_A: Nm = 190; // V1.a width
 pub const V1_B: Nm = 220; // V1.b min space
+pub const V1_C: Nm = 10; // V1.c min Metal1 enclosure of Via1
 pub const V1_C1: Nm = 50; // V1.c1 min Metal1 endcap enclosure of Via1
 pub const M2_A: Nm = 200; // M2.a min width
 pub const M2_B: Nm = 210; // M2.b min space
