@@ -1,4 +1,4 @@
-//! cargo run --example gallery -- OUT.gds: every generator over a spread of sizes, one cell each, for the kit's DRC.
+// cargo run --example gallery -- OUT.gds
 
 use novtile::devices::{Canvas, Gate, cmim, mos_row, ptap_ring, ring_inner, rppd};
 use novtile::gds;

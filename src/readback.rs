@@ -1,5 +1,3 @@
-//! Device sizes and port labels read back from a written GDS, against the written netlist.
-
 use std::path::Path;
 
 use gds21::{GdsElement, GdsLibrary};

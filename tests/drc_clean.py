@@ -1,5 +1,3 @@
-"""Pass only when a KLayout DRC report database exists, parses and holds no item."""
-
 import sys
 import xml.etree.ElementTree as ElementTree
 from collections import Counter

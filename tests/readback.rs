@@ -1,7 +1,7 @@
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
-use novtile::readback::{check_labels, compare, devices, load, parse_netlist, Layout, Sized};
+use novtile::readback::{Layout, Sized, check_labels, compare, devices, load, parse_netlist};
 
 const CELLS: [&str; 3] = ["np_swpair", "np_capunit", "np_rser"];
 const TOLERANCE: i64 = 1;
@@ -14,7 +14,16 @@ fn run_folder(name: &str) -> PathBuf {
 
 fn npath(out: &Path, extra: &[&str]) -> std::process::Output {
     Command::new(env!("CARGO_BIN_EXE_novtile"))
-        .args(["npath", "--paths", "4", "--fs", "500e6", "--trim-bits", "3", "--out"])
+        .args([
+            "npath",
+            "--paths",
+            "4",
+            "--fs",
+            "500e6",
+            "--trim-bits",
+            "3",
+            "--out",
+        ])
         .arg(out)
         .args(extra)
         .output()
@@ -36,7 +45,8 @@ fn drawn_sizes_equal_the_netlist() {
     for cell in CELLS {
         let (netlist, _, layout) = written(&out, cell);
         assert!(!netlist.is_empty());
-        compare(&netlist, &devices(&layout), TOLERANCE).unwrap_or_else(|error| panic!("{cell}: {error}"));
+        compare(&netlist, &devices(&layout), TOLERANCE)
+            .unwrap_or_else(|error| panic!("{cell}: {error}"));
     }
 }
 
@@ -51,10 +61,16 @@ fn a_size_just_past_the_tolerance_fails() {
             for step in [-TOLERANCE - 1, TOLERANCE + 1] {
                 let mut wider = netlist.clone();
                 wider[index].width += step;
-                assert!(compare(&wider, &drawn, TOLERANCE).is_err(), "{cell} width {step}");
+                assert!(
+                    compare(&wider, &drawn, TOLERANCE).is_err(),
+                    "{cell} width {step}"
+                );
                 let mut longer = netlist.clone();
                 longer[index].length += step;
-                assert!(compare(&longer, &drawn, TOLERANCE).is_err(), "{cell} length {step}");
+                assert!(
+                    compare(&longer, &drawn, TOLERANCE).is_err(),
+                    "{cell} length {step}"
+                );
             }
             let mut inside = netlist.clone();
             inside[index].width += TOLERANCE;
@@ -124,4 +140,53 @@ fn bad_arguments_write_nothing() {
     }
     let entries: Vec<_> = std::fs::read_dir(&base).unwrap().collect();
     assert_eq!(entries.len(), 1);
+}
+
+#[test]
+fn fingers_read_back_one_gate_each() {
+    use novtile::devices::{Gate, mos_row};
+    use novtile::place::{Direction, Master, Model, PortUse};
+
+    let folder = run_folder("fingers");
+    std::fs::create_dir_all(&folder).unwrap();
+    let mut master = Master::new("fingers");
+    for port in ["d", "g", "s", "vss"] {
+        master.port(port, Direction::Inout, PortUse::Signal);
+    }
+    master.device(
+        "M1",
+        Model::LvNmos {
+            width: 4000,
+            length: 150,
+            fingers: 4,
+        },
+        &["d", "g", "s", "vss"],
+    );
+    let row = mos_row(
+        &[Gate {
+            width: 1000,
+            length: 150,
+        }; 4],
+        true,
+    )
+    .unwrap();
+    master.shapes(row.canvas.shapes);
+    master.boundary = novtile::geometry::Rect::new(-2000, -2000, 5000, 3000);
+
+    let text = novtile::netlist::subcircuit(&master, &[]).unwrap();
+    assert!(text.contains("w=4u l=0.15u ng=4"), "{text}");
+    let gds = folder.join("fingers.gds");
+    let library = novtile::gds::library("fingers", &[&master]).unwrap();
+    std::fs::write(&gds, novtile::gds::to_bytes(&library).unwrap()).unwrap();
+
+    let netlist = parse_netlist(&text).unwrap().devices;
+    let drawn = devices(&load(&gds, "fingers").unwrap());
+    assert_eq!(drawn.len(), 4);
+    compare(&netlist, &drawn, TOLERANCE).unwrap();
+
+    // three fingers in the netlist against four drawn
+    let fewer = parse_netlist(&text.replace("ng=4", "ng=3").replace("w=4u", "w=3u"))
+        .unwrap()
+        .devices;
+    assert!(compare(&fewer, &drawn, TOLERANCE).is_err());
 }
