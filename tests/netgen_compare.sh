@@ -63,7 +63,7 @@ foreach circuit {-circuit1 -circuit2} {
 
 # sizes that must be compared
 # The rppd length is compared too, at the kit tolerance of 1 %, because the
-# schematic holds the length the trim was designed for. A tool length that
+# schematic holds the designed length of the series resistor. A tool length that
 # moves further fails until the schematic is redrawn.
 set missing 0
 foreach circuit {-circuit1 -circuit2} {

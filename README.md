@@ -56,4 +56,4 @@ Signal ports of the ringed cells leave on Metal2 across the ring; vss is the rin
 
 ## Documents
 
-docs/review.md maps each finding of the design review to the test or run that covers it.
+docs/cells.md describes the leaf cells and their extracted figures. docs/review.md maps each finding of the design review to the test or run that covers it.
