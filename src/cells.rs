@@ -182,12 +182,7 @@ pub fn np_swpair(sizes: &Sizes) -> Result<Master, String> {
         );
     }
     add_canvas(&mut master, canvas);
-    add_canvas(
-        &mut master,
-        Canvas {
-            shapes: ring.canvas.shapes.clone(),
-        },
-    );
+    add_canvas(&mut master, ring.canvas.clone());
 
     let edge = ring.edge;
     escape(
@@ -356,12 +351,7 @@ pub fn np_rser(sizes: &Sizes) -> Result<Master, String> {
     let inner = ring_inner(&canvas);
     let ring = ptap_ring(inner);
     add_canvas(&mut master, canvas);
-    add_canvas(
-        &mut master,
-        Canvas {
-            shapes: ring.canvas.shapes.clone(),
-        },
-    );
+    add_canvas(&mut master, ring.canvas.clone());
     let edge = ring.edge;
     escape(
         &mut master,

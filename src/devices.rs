@@ -124,6 +124,23 @@ fn contact_column(canvas: &mut Canvas, x: Nm, y0: Nm, y1: Nm) -> Rect {
     metal
 }
 
+/// A row of contacts across poly from x0 to x1 at height y, under Metal1 of the least area.
+fn contact_row(canvas: &mut Canvas, x0: Nm, x1: Nm, y: Nm, toward: Toward) -> Rect {
+    let xs = cut_positions(x0, x1, CNT_D, CNT_A, CNT_B);
+    for &x in &xs {
+        canvas.rect(CONT, Rect::new(x, y, x + CNT_A, y + CNT_A));
+    }
+    let metal = Rect::new(
+        xs[0] - M1_C1,
+        y - M1_C1,
+        xs[xs.len() - 1] + CNT_A + M1_C1,
+        y + CNT_A + M1_C1,
+    );
+    let metal = with_least_area(metal, toward);
+    canvas.rect(METAL1, metal);
+    metal
+}
+
 pub fn mos_row(gates: &[Gate], dummies: bool) -> Result<MosRow, String> {
     if gates.is_empty() {
         return Err("a transistor row needs at least one gate".into());
@@ -204,19 +221,13 @@ pub fn mos_row(gates: &[Gate], dummies: bool) -> Result<MosRow, String> {
         top + GAT_C + BAR,
     );
     canvas.rect(GATPOLY, bar);
-    let xs = cut_positions(bar.x0, bar.x1, CNT_D, CNT_A, CNT_B);
-    let cut_y = bar.y0 + CNT_D;
-    for &cut_x in &xs {
-        canvas.rect(CONT, Rect::new(cut_x, cut_y, cut_x + CNT_A, cut_y + CNT_A));
-    }
-    let gate_metal = Rect::new(
-        xs[0] - M1_C1,
-        cut_y - M1_C1,
-        xs[xs.len() - 1] + CNT_A + M1_C1,
-        cut_y + CNT_A + M1_C1,
+    let gate_metal = contact_row(
+        &mut canvas,
+        bar.x0,
+        bar.x1,
+        bar.y0 + CNT_D,
+        Toward::Sideways,
     );
-    let gate_metal = with_least_area(gate_metal, Toward::Sideways);
-    canvas.rect(METAL1, gate_metal);
 
     // dummy gates off the diffusion, each with a contacted pad below
     let mut dummy_metal = Vec::new();
@@ -410,19 +421,8 @@ pub fn rppd(width: Nm, length: Nm) -> Result<Rppd, String> {
     canvas.rect(EXTBLOCK, implant.union(&body.grow_xy(SAL_C, 0)));
     let mut ends = [Rect::new(0, 0, 0, 0); 2];
     for (index, y) in [-RPPD_C - CNT_A, length + RPPD_C].into_iter().enumerate() {
-        let xs = cut_positions(0, width, CNT_D, CNT_A, CNT_B);
-        for &x in &xs {
-            canvas.rect(CONT, Rect::new(x, y, x + CNT_A, y + CNT_A));
-        }
-        let metal = Rect::new(
-            xs[0] - M1_C1,
-            y - M1_C1,
-            xs[xs.len() - 1] + CNT_A + M1_C1,
-            y + CNT_A + M1_C1,
-        );
         let outward = if index == 0 { Toward::Down } else { Toward::Up };
-        let metal = with_least_area(metal, outward);
-        canvas.rect(METAL1, metal);
+        let metal = contact_row(&mut canvas, 0, width, y, outward);
         ends[index] = metal;
     }
     Ok(Rppd { canvas, body, ends })
