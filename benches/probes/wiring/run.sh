@@ -12,10 +12,10 @@ settle=240
 window=20
 periods=10
 step=1p
-jobs=4
+jobs=${JOBS:-4}
 
-# case, extra capacitance on com, extra capacitance on out
-cases="a:0:0 b:50f:0 c:0:50f d:50f:50f e:5f:5f f:4f:4f"
+# case, extra capacitance on com, extra capacitance on out, switches, load on out
+cases="a:0:0:kit:10f b:50f:0:kit:10f c:0:50f:kit:10f d:50f:50f:kit:10f e:5f:5f:kit:10f f:4f:4f:kit:10f ideal:0:0:ideal:0"
 drives="cos:90 negcos:-90 sin:0"
 
 # the step check reruns some cases at a finer step in a folder of its own
@@ -34,14 +34,22 @@ if [ -n "${STEP:-}" ]; then
 fi
 
 run_one() {
-    local name=$1 extra_com=$2 extra_out=$3 drive=$4 phase=$5
+    local name=$1 extra_com=$2 extra_out=$3 switches=$4 load=$5 drive=$6 phase=$7
     local folder=$build/${name}_$drive
     rm -rf "$folder"
     mkdir -p "$folder"
     cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$folder/.spiceinit"
     echo "set num_threads=1" >> "$folder/.spiceinit"
+    local ideal=0
+    if [ "$switches" = ideal ]; then
+        ideal=1
+    elif [ "$switches" != kit ]; then
+        echo "$name: unknown switches $switches" >&2
+        return 1
+    fi
     cat > "$folder/params.inc" <<EOF
 .param extra_com=$extra_com extra_out=$extra_out phase=$phase
+.param ideal=$ideal load=$load
 .param settle=$settle window=$window tstep=$step
 EOF
 
@@ -70,10 +78,10 @@ rm -f "$build/ron/ron.txt"
 test -s "$build/ron/ron.txt"
 
 for entry in $cases; do
-    IFS=: read -r name extra_com extra_out <<< "$entry"
+    IFS=: read -r name extra_com extra_out switches load <<< "$entry"
     for pair in $drives; do
         IFS=: read -r drive phase <<< "$pair"
-        echo "$name $extra_com $extra_out $drive $phase"
+        echo "$name $extra_com $extra_out $switches $load $drive $phase"
     done
 done | xargs -P "$jobs" -L 1 "$0" one
 
@@ -82,12 +90,12 @@ summary=$build/summary.txt
 cat "$build/ron/ron.txt" >> "$summary"
 echo >> "$summary"
 for entry in $cases; do
-    IFS=: read -r name extra_com extra_out <<< "$entry"
+    IFS=: read -r name extra_com extra_out switches load <<< "$entry"
     result=$(python3 "$here/h0_extract.py" --fs 500e6 --amplitude 0.05 --periods "$periods" \
         "$build/${name}_cos/out.dat" "$build/${name}_negcos/out.dat" "$build/${name}_sin/out.dat")
     seconds=$(cat "$build/${name}_cos/seconds" "$build/${name}_negcos/seconds" "$build/${name}_sin/seconds" | tr '\n' ' ')
     {
-        echo "case $name com +$extra_com out +$extra_out"
+        echo "case $name com +$extra_com out +$extra_out switches $switches load $load"
         echo "$result"
         echo "seconds $seconds"
         echo

@@ -22,6 +22,22 @@ vp2 p2 0 pulse(0 1.2 {2*period/4} {edge} {edge} {period/4 - edge} {period})
 vp3 p3 0 pulse(0 1.2 {3*period/4} {edge} {edge} {period/4 - edge} {period})
 
 * switch pairs and path capacitors
+.if (ideal == 1)
+* ideal switches toggle at 0.6 V, where adjacent clocks cross
+.model idealsw sw vt=0.6 vh=0 ron=1m roff=1e12
+ss0 com ck0 p0 0 idealsw
+sr0 ck0 out p0 0 idealsw
+cp0 ck0 0 {cpath}
+ss1 com ck1 p1 0 idealsw
+sr1 ck1 out p1 0 idealsw
+cp1 ck1 0 {cpath}
+ss2 com ck2 p2 0 idealsw
+sr2 ck2 out p2 0 idealsw
+cp2 ck2 0 {cpath}
+ss3 com ck3 p3 0 idealsw
+sr3 ck3 out p3 0 idealsw
+cp3 ck3 0 {cpath}
+.else
 xs0 com p0 ck0 0 sg13_lv_nmos w=3u l=0.13u ng=1
 xr0 ck0 p0 out 0 sg13_lv_nmos w=1u l=0.13u ng=1
 cp0 ck0 0 {cpath}
@@ -34,9 +50,10 @@ cp2 ck2 0 {cpath}
 xs3 com p3 ck3 0 sg13_lv_nmos w=3u l=0.13u ng=1
 xr3 ck3 p3 out 0 sg13_lv_nmos w=1u l=0.13u ng=1
 cp3 ck3 0 {cpath}
+.endif
 
 * load and wiring
-cload out 0 10f
+cload out 0 {load}
 cwire_com com 0 {extra_com}
 cwire_out out 0 {extra_out}
 
