@@ -3,11 +3,14 @@ import contextlib
 import io
 import math
 import os
+import shutil
+import subprocess
 import sys
 import tempfile
 import unittest
 
-sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches", "probes", "wiring"))
+PROBE = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches", "probes", "wiring")
+sys.path.insert(0, PROBE)
 
 import h0_extract
 
@@ -98,6 +101,82 @@ class WiringProbeTest(unittest.TestCase):
             handle.writelines(lines)
         with self.assertRaisesRegex(h0_extract.ExtractionError, ":501: not a number"):
             h0_extract.read_waveform(path)
+
+
+class RunScriptTest(unittest.TestCase):
+    """Case selection and netlist checks of run.sh, which fail before any simulation starts."""
+
+    def setUp(self):
+        folder = tempfile.TemporaryDirectory()
+        self.addCleanup(folder.cleanup)
+        self.root = folder.name
+        probe = os.path.join(self.root, "benches", "probes", "wiring")
+        os.makedirs(probe)
+        for name in ("run.sh", "wiring.cir", "ron.cir"):
+            shutil.copy(os.path.join(PROBE, name), probe)
+        self.script = os.path.join(probe, "run.sh")
+        self.build = os.path.join(self.root, "build", "probes", "wiring")
+
+    def write_netlist(self, path, text="* np_swpair\n.subckt np_swpair com cap out ph vss\n.ends np_swpair\n"):
+        path = os.path.join(self.root, path)
+        os.makedirs(os.path.dirname(path), exist_ok=True)
+        with open(path, "w") as handle:
+            handle.write(text)
+
+    def run_script(self, *arguments, cases=None):
+        # a kit folder that does not exist, so a run that gets past the checks stops at the .spiceinit copy
+        environment = dict(os.environ, PDK_ROOT=os.path.join(self.root, "nokit"), JOBS="1")
+        environment.pop("STEP", None)
+        environment.pop("CASES", None)
+        if cases is not None:
+            environment["CASES"] = cases
+        return subprocess.run(["bash", self.script, *arguments], cwd=self.root, env=environment,
+                              capture_output=True, text=True)
+
+    def test_missing_extracted_netlist_fails(self):
+        result = self.run_script(cases="a layout")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("layout: build/extracted/np_swpair.spice is missing", result.stderr)
+        self.assertIn("signoff extract signoff/np4.toml np_swpair", result.stderr)
+        self.assertFalse(os.path.exists(self.build))
+
+    def test_empty_extracted_netlist_fails(self):
+        self.write_netlist("build/extracted/np_swpair.spice", "")
+        result = self.run_script(cases="layout")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("layout: build/extracted/np_swpair.spice is missing", result.stderr)
+
+    def test_missing_cell_netlist_fails(self):
+        self.write_netlist("build/extracted/np_swpair.spice")
+        result = self.run_script(cases="prelayout layout")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("prelayout: build/np4/np_swpair.spice is missing, run make cells", result.stderr)
+        self.assertNotIn("layout: build/extracted", result.stderr)
+
+    def test_present_netlists_pass_the_check(self):
+        self.write_netlist("build/np4/np_swpair.spice")
+        self.write_netlist("build/extracted/np_swpair.spice")
+        result = self.run_script(cases="prelayout layout")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertNotIn("is missing", result.stderr)
+        self.assertTrue(os.path.isdir(os.path.join(self.build, "ron")))
+
+    def test_single_run_checks_the_netlist(self):
+        result = self.run_script("one", "layout", "0", "0", "extracted", "10f", "cos", "90")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("layout: build/extracted/np_swpair.spice is missing", result.stderr)
+        self.assertFalse(os.path.exists(os.path.join(self.build, "layout_cos")))
+
+    def test_unknown_case_fails(self):
+        result = self.run_script(cases="a nocase")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("CASES: no case named nocase", result.stderr)
+        self.assertFalse(os.path.exists(self.build))
+
+    def test_unknown_switches_fail(self):
+        result = self.run_script("one", "a", "0", "0", "nokit", "10f", "cos", "90")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("a: unknown switches nokit", result.stderr)
 
 
 if __name__ == "__main__":

@@ -15,42 +15,87 @@ step=1p
 jobs=${JOBS:-4}
 
 # case, extra capacitance on com, extra capacitance on out, switches, load on out
-cases="a:0:0:kit:10f b:50f:0:kit:10f c:0:50f:kit:10f d:50f:50f:kit:10f e:5f:5f:kit:10f f:4f:4f:kit:10f ideal:0:0:ideal:0"
+cases="a:0:0:kit:10f b:50f:0:kit:10f c:0:50f:kit:10f d:50f:50f:kit:10f e:5f:5f:kit:10f f:4f:4f:kit:10f"
+cases="$cases prelayout:0:0:cell:10f layout:0:0:extracted:10f ideal:0:0:ideal:0"
 drives="cos:90 negcos:-90 sin:0"
 
-# the step check reruns some cases at a finer step in a folder of its own
+# the step check reruns cases at a finer step in a folder of its own
 if [ -n "${STEP:-}" ]; then
     step=$STEP
     build=$build/step_$STEP
-    if [ -n "${CASES:-}" ]; then
-        selected=""
+fi
+
+if [ -n "${CASES:-}" ]; then
+    selected=""
+    for name in $CASES; do
+        match=""
         for entry in $cases; do
-            if [[ " $CASES " == *" ${entry%%:*} "* ]]; then
-                selected="$selected $entry"
+            if [ "${entry%%:*}" = "$name" ]; then
+                match=$entry
             fi
         done
-        cases=$selected
-    fi
+        if [ -z "$match" ]; then
+            echo "CASES: no case named $name" >&2
+            exit 1
+        fi
+        selected="$selected $match"
+    done
+    cases=$selected
 fi
+
+# np_swpair netlists, relative to the repository root
+cell_netlist=build/np4/np_swpair.spice
+extracted_netlist=build/extracted/np_swpair.spice
+
+check_netlist() {
+    local name=$1 switches=$2
+    local netlist remedy
+    case $switches in
+        cell) netlist=$cell_netlist remedy="make cells" ;;
+        extracted) netlist=$extracted_netlist remedy="make cells, then signoff extract signoff/np4.toml np_swpair" ;;
+        *) return 0 ;;
+    esac
+    if [ ! -s "$root/$netlist" ]; then
+        echo "$name: $netlist is missing, run $remedy from the repository root" >&2
+        return 1
+    fi
+}
 
 run_one() {
     local name=$1 extra_com=$2 extra_out=$3 switches=$4 load=$5 drive=$6 phase=$7
     local folder=$build/${name}_$drive
+    local pairs netlist=""
+    case $switches in
+        kit) pairs=0 ;;
+        ideal) pairs=1 ;;
+        cell) pairs=2 netlist=$cell_netlist ;;
+        extracted) pairs=2 netlist=$extracted_netlist ;;
+        *)
+            echo "$name: unknown switches $switches" >&2
+            return 1
+            ;;
+    esac
+    check_netlist "$name" "$switches" || return 1
+
+    # ngspice reads every .include and expands every X line, even in a false .if branch, so np_swpair is defined here in every case
+    local cells=".subckt np_swpair com cap out ph vss
+.ends np_swpair"
+    if [ -n "$netlist" ]; then
+        cells=".include $netlist"
+    fi
+
     rm -rf "$folder"
     mkdir -p "$folder"
     cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$folder/.spiceinit"
     echo "set num_threads=1" >> "$folder/.spiceinit"
-    local ideal=0
-    if [ "$switches" = ideal ]; then
-        ideal=1
-    elif [ "$switches" != kit ]; then
-        echo "$name: unknown switches $switches" >&2
-        return 1
-    fi
+
+    # the netlist path is relative to the repository root, so the root goes on the search path
+    echo "setcs sourcepath = ( \$sourcepath $root )" >> "$folder/.spiceinit"
     cat > "$folder/params.inc" <<EOF
 .param extra_com=$extra_com extra_out=$extra_out phase=$phase
-.param ideal=$ideal load=$load
+.param pairs=$pairs load=$load
 .param settle=$settle window=$window tstep=$step
+$cells
 EOF
 
     local begin end
@@ -69,6 +114,11 @@ if [ "${1:-}" = one ]; then
     run_one "$@"
     exit
 fi
+
+for entry in $cases; do
+    IFS=: read -r name extra_com extra_out switches load <<< "$entry"
+    check_netlist "$name" "$switches"
+done
 
 mkdir -p "$build/ron"
 cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$build/ron/.spiceinit"

@@ -21,8 +21,8 @@ vp1 p1 0 pulse(0 1.2 {1*period/4} {edge} {edge} {period/4 - edge} {period})
 vp2 p2 0 pulse(0 1.2 {2*period/4} {edge} {edge} {period/4 - edge} {period})
 vp3 p3 0 pulse(0 1.2 {3*period/4} {edge} {edge} {period/4 - edge} {period})
 
-* switch pairs and path capacitors
-.if (ideal == 1)
+* switch pairs and path capacitors, selected by pairs (0 kit transistors, 1 ideal switches, 2 np_swpair cells)
+.if (pairs == 1)
 * ideal switches toggle at 0.6 V, where adjacent clocks cross
 .model idealsw sw vt=0.6 vh=0 ron=1m roff=1e12
 ss0 com ck0 p0 0 idealsw
@@ -36,6 +36,21 @@ sr2 ck2 out p2 0 idealsw
 cp2 ck2 0 {cpath}
 ss3 com ck3 p3 0 idealsw
 sr3 ck3 out p3 0 idealsw
+cp3 ck3 0 {cpath}
+.elseif (pairs == 2)
+* params.inc includes the np_swpair netlist, or an empty stand-in when pairs is not 2
+* the clocks reach ph through 1 Ohm, because extracted capacitance from ph straight to an ideal source stops ngspice with a time step too small
+xp0 com ck0 out ph0 0 np_swpair
+rph0 p0 ph0 1
+cp0 ck0 0 {cpath}
+xp1 com ck1 out ph1 0 np_swpair
+rph1 p1 ph1 1
+cp1 ck1 0 {cpath}
+xp2 com ck2 out ph2 0 np_swpair
+rph2 p2 ph2 1
+cp2 ck2 0 {cpath}
+xp3 com ck3 out ph3 0 np_swpair
+rph3 p3 ph3 1
 cp3 ck3 0 {cpath}
 .else
 xs0 com p0 ck0 0 sg13_lv_nmos w=3u l=0.13u ng=1
