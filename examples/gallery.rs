@@ -7,12 +7,7 @@ use novtile::place::Master;
 
 fn cell(name: String, canvas: Canvas, ringed: bool) -> Master {
     let mut master = Master::new(&name);
-    let mut boundary = canvas
-        .shapes
-        .iter()
-        .map(|shape| shape.rect)
-        .reduce(|a, b| a.union(&b))
-        .unwrap();
+    let mut boundary = canvas.bounds().unwrap();
     if ringed {
         let ring = ptap_ring(ring_inner(&canvas));
         boundary = ring.edge;

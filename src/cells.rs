@@ -1,4 +1,4 @@
-use crate::devices::{Canvas, Gate, cmim, mos_row, ptap_ring, ring_inner, rppd};
+use crate::devices::{Canvas, Gate, Ring, cmim, mos_row, ptap_ring, ring_inner, rppd};
 use crate::geometry::{Rect, Shape, cut_positions};
 use crate::place::{Direction, Master, Model, PortUse};
 use crate::tech::*;
@@ -32,10 +32,6 @@ const PIN_DEPTH: Nm = 300;
 // the resistor's ends carry the input current, so two cuts side by side
 const RSER_ESCAPE_WIDTH: Nm = 1000;
 
-fn add_canvas(master: &mut Master, canvas: Canvas) {
-    master.shapes(canvas.shapes);
-}
-
 /// The side of the cell where a port leaves.
 enum Side {
     Left,
@@ -57,7 +53,6 @@ fn escape(
 ) {
     let (cx, cy) = from.centre();
     let half = width / 2;
-    let horizontal = matches!(side, Side::Left | Side::Right);
     let reach = match side {
         Side::Left => Rect::new(edge.x0, cy - half, from.x1, cy + half),
         Side::Right => Rect::new(from.x0, cy - half, edge.x1, cy + half),
@@ -112,7 +107,6 @@ fn escape(
         Side::Bottom => Rect::new(wire.x0, edge.y0, wire.x1, edge.y0 + PIN_DEPTH),
         Side::Top => Rect::new(wire.x0, edge.y1 - PIN_DEPTH, wire.x1, edge.y1),
     };
-    debug_assert!(horizontal == (wire.width() > wire.height()) || wire.width() == wire.height());
     master.shape(Shape {
         layer: METAL2,
         rect: wire,
@@ -120,14 +114,9 @@ fn escape(
     master.port_shape(port, M2, pin);
 }
 
-fn ring_port(master: &mut Master, ring_canvas: &Canvas, ring_outer: Rect, inner: Rect) {
-    let bottom = Rect::new(ring_outer.x0, ring_outer.y0, ring_outer.x1, inner.y0);
-    debug_assert!(
-        ring_canvas
-            .shapes
-            .iter()
-            .any(|shape| shape.layer == METAL1 && shape.rect == bottom)
-    );
+/// The vss port on the bottom side of the ring's Metal1.
+fn ring_port(master: &mut Master, ring: &Ring) {
+    let bottom = Rect::new(ring.outer.x0, ring.outer.y0, ring.outer.x1, ring.inner.y0);
     master.port_shape("vss", M1, bottom);
 }
 
@@ -181,8 +170,8 @@ pub fn np_swpair(sizes: &Sizes) -> Result<Master, String> {
             Rect::new(pad.x0, inner.y0 - RING_HALF, pad.x1, pad.y1),
         );
     }
-    add_canvas(&mut master, canvas);
-    add_canvas(&mut master, ring.canvas.clone());
+    master.shapes(canvas.shapes);
+    master.shapes(ring.canvas.shapes.clone());
 
     let edge = ring.edge;
     escape(
@@ -221,7 +210,7 @@ pub fn np_swpair(sizes: &Sizes) -> Result<Master, String> {
         ESCAPE_WIDTH,
         1,
     );
-    ring_port(&mut master, &ring.canvas, ring.outer, inner);
+    ring_port(&mut master, &ring);
     master.boundary = edge;
     Ok(master)
 }
@@ -256,7 +245,7 @@ pub fn np_capunit(sizes: &Sizes) -> Result<Master, String> {
         ),
     );
     master.boundary = cap.bottom_metal;
-    add_canvas(&mut master, cap.canvas);
+    master.shapes(cap.canvas.shapes);
     Ok(master)
 }
 
@@ -350,8 +339,8 @@ pub fn np_rser(sizes: &Sizes) -> Result<Master, String> {
 
     let inner = ring_inner(&canvas);
     let ring = ptap_ring(inner);
-    add_canvas(&mut master, canvas);
-    add_canvas(&mut master, ring.canvas.clone());
+    master.shapes(canvas.shapes);
+    master.shapes(ring.canvas.shapes.clone());
     let edge = ring.edge;
     escape(
         &mut master,
@@ -368,7 +357,7 @@ pub fn np_rser(sizes: &Sizes) -> Result<Master, String> {
         Side::Bottom
     };
     escape(&mut master, "b", b_end, edge, b_side, RSER_ESCAPE_WIDTH, 1);
-    ring_port(&mut master, &ring.canvas, ring.outer, inner);
+    ring_port(&mut master, &ring);
     master.boundary = edge;
     Ok(master)
 }
@@ -425,10 +414,10 @@ mod tests {
                     .find(|shape| shape.port == port.name)
                     .unwrap();
                 assert!(
-                    master.shapes.iter().any(|s| s.layer == shape.metal.drawing
-                        && s.rect.contains(&shape.rect)
-                        || (s.layer == shape.metal.drawing
-                            && s.rect.intersection(&shape.rect) == Some(shape.rect))),
+                    master
+                        .shapes
+                        .iter()
+                        .any(|s| s.layer == shape.metal.drawing && s.rect.contains(&shape.rect)),
                     "{} {}",
                     master.name,
                     port.name

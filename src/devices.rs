@@ -11,36 +11,22 @@ impl Canvas {
         self.shapes.push(Shape { layer, rect });
     }
 
-    /// Bounding box of the shapes on the given layers.
-    pub fn extent(&self, layers: &[Layer]) -> Option<Rect> {
+    /// Bounding box of every shape.
+    pub fn bounds(&self) -> Option<Rect> {
         self.shapes
             .iter()
-            .filter(|shape| layers.contains(&shape.layer))
             .map(|shape| shape.rect)
             .reduce(|a, b| a.union(&b))
     }
 }
 
 /// Square cuts filling an area with a margin on every side.
-pub fn cut_array(
-    canvas: &mut Canvas,
-    layer: Layer,
-    area: Rect,
-    margin: Nm,
-    size: Nm,
-    space: Nm,
-) -> Rect {
-    let xs = cut_positions(area.x0, area.x1, margin, size, space);
-    let ys = cut_positions(area.y0, area.y1, margin, size, space);
-    let mut bounds: Option<Rect> = None;
-    for &x in &xs {
-        for &y in &ys {
-            let cut = Rect::new(x, y, x + size, y + size);
-            canvas.rect(layer, cut);
-            bounds = Some(bounds.map_or(cut, |b| b.union(&cut)));
+pub fn cut_array(canvas: &mut Canvas, layer: Layer, area: Rect, margin: Nm, size: Nm, space: Nm) {
+    for x in cut_positions(area.x0, area.x1, margin, size, space) {
+        for y in cut_positions(area.y0, area.y1, margin, size, space) {
+            canvas.rect(layer, Rect::new(x, y, x + size, y + size));
         }
     }
-    bounds.unwrap_or(Rect::new(area.x0, area.y0, area.x0, area.y0))
 }
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -237,9 +223,10 @@ pub fn mos_row(gates: &[Gate], dummies: bool) -> Result<MosRow, String> {
             .map(|gate| top - gate.width - GAT_C)
             .min()
             .unwrap();
-        // the pad's Metal1 ends 20 nm under the pad and keeps M1.b to the lowest source or drain strip
+        // the pad's Metal1 keeps M1.b to the lowest source or drain strip
         let lowest = regions.iter().map(|region: &Rect| region.y0).min().unwrap();
-        let pad_top = pad_top.min(lowest - M1_B + 20);
+        let metal_under_pad_top = BAR - CNT_D - CNT_A - M1_C1;
+        let pad_top = pad_top.min(lowest - M1_B + metal_under_pad_top);
         let first = gates[0].length;
         let last = gates[gates.len() - 1].length;
         for (x0, length) in [(-GAT_D - first, first), (activ_end + GAT_D, last)] {
@@ -362,10 +349,11 @@ pub fn cmim(width: Nm, length: Nm) -> Result<Cmim, String> {
             "cap_cmim of {width} by {length} nm is under {MIM_A} nm (MIM.a) or off the {GRID} nm grid"
         ));
     }
-    let area_um2 = width as i128 * length as i128 / 1_000_000;
-    if area_um2 > MIM_G_UM2 as i128 {
+    let area = width as i128 * length as i128;
+    if area > MIM_G_UM2 as i128 * 1_000_000 {
         return Err(format!(
-            "cap_cmim of {area_um2} um2 is over {MIM_G_UM2} um2 (MIM.g)"
+            "cap_cmim of {:.3} um2 is over {MIM_G_UM2} um2 (MIM.g)",
+            area as f64 / 1e6
         ));
     }
     let mut canvas = Canvas::default();
@@ -546,6 +534,10 @@ mod tests {
         );
         assert!(cmim(1135, 25800).is_err());
         assert!(cmim(80000, 80000).is_err());
+        // 5625.075 um2, just past MIM.g, in both orders
+        assert!(cmim(75000, 75005).is_err());
+        assert!(cmim(75005, 75000).is_err());
+        assert!(cmim(75000, 75000).is_ok());
     }
 
     #[test]

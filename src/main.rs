@@ -135,8 +135,15 @@ fn npath(paths: &str, fs: &str, rser: &str, trim_bits: &str, out: &Path) -> Resu
 
 /// Writes every file beside its final name first, so that a failure leaves nothing new behind.
 fn write_all(out: &Path, outputs: &[Output]) -> Result<(), String> {
-    let created = !out.exists();
-    fs::create_dir_all(out).map_err(|error| format!("--out {}: {error}", out.display()))?;
+    // the folders this call creates, deepest first, to be removed again on failure
+    let created: Vec<&Path> = out
+        .ancestors()
+        .take_while(|folder| !folder.as_os_str().is_empty() && !folder.exists())
+        .collect();
+    if let Err(error) = fs::create_dir_all(out) {
+        remove_folders(&created);
+        return Err(format!("--out {}: {error}", out.display()));
+    }
     let mut staged = Vec::new();
     let mut failure = None;
     for output in outputs {
@@ -161,12 +168,16 @@ fn write_all(out: &Path, outputs: &[Output]) -> Result<(), String> {
         for (staging, _) in &staged {
             let _ = fs::remove_file(staging);
         }
-        if created {
-            let _ = fs::remove_dir(out);
-        }
+        remove_folders(&created);
         return Err(message);
     }
     Ok(())
+}
+
+fn remove_folders(folders: &[&Path]) {
+    for folder in folders {
+        let _ = fs::remove_dir(folder);
+    }
 }
 
 fn main() -> ExitCode {

@@ -304,16 +304,16 @@ pub fn compare(netlist: &[Sized], drawn: &[Sized], tolerance: Nm) -> Result<(), 
 pub fn check_labels(layout: &Layout, ports: &[String]) -> Result<(), String> {
     for port in ports {
         let labelled = layout.texts.iter().any(|(number, datatype, string, x, y)| {
+            let metal = METALS.iter().find(|metal| {
+                [metal.pin, metal.text]
+                    .iter()
+                    .any(|layer| (layer.layer, layer.datatype) == (*number, *datatype))
+            });
             string == port
-                && METALS.iter().any(|metal| {
-                    (metal.pin.layer, metal.pin.datatype) == (*number, *datatype)
-                        || (metal.text.layer, metal.text.datatype) == (*number, *datatype)
-                })
-                && METALS.iter().any(|metal| {
-                    (metal.pin.layer == *number)
-                        && on(layout, metal.drawing).iter().any(|rect| {
-                            rect.x0 <= *x && *x <= rect.x1 && rect.y0 <= *y && *y <= rect.y1
-                        })
+                && metal.is_some_and(|metal| {
+                    on(layout, metal.drawing).iter().any(|rect| {
+                        rect.x0 <= *x && *x <= rect.x1 && rect.y0 <= *y && *y <= rect.y1
+                    })
                 })
         });
         if !labelled {
@@ -396,6 +396,34 @@ mod tests {
             length: 130,
         };
         assert!(compare(&[gate(3000, 130)], &[cap], 1).is_err());
+    }
+
+    #[test]
+    fn a_label_must_sit_on_its_own_metal() {
+        let port = vec!["a".to_string()];
+        let metal1 = Rect::new(0, 0, 1000, 1000);
+        let on_metal1 = Layout {
+            shapes: vec![(8, 0, metal1)],
+            texts: vec![(8, 2, "a".into(), 500, 500)],
+        };
+        assert!(check_labels(&on_metal1, &port).is_ok());
+        // a Metal2 pin label over Metal1 alone
+        let on_metal2 = Layout {
+            shapes: vec![(8, 0, metal1)],
+            texts: vec![(10, 2, "a".into(), 500, 500)],
+        };
+        assert!(check_labels(&on_metal2, &port).is_err());
+        // a label beside its metal, and a label on no metal layer
+        let beside = Layout {
+            shapes: vec![(8, 0, metal1)],
+            texts: vec![(8, 25, "a".into(), 1500, 500)],
+        };
+        assert!(check_labels(&beside, &port).is_err());
+        let drawing = Layout {
+            shapes: vec![(8, 0, metal1)],
+            texts: vec![(8, 0, "a".into(), 500, 500)],
+        };
+        assert!(check_labels(&drawing, &port).is_err());
     }
 
     #[test]

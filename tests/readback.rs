@@ -122,13 +122,14 @@ fn bad_arguments_write_nothing() {
     std::fs::create_dir_all(&base).unwrap();
     let blocker = base.join("file");
     std::fs::write(&blocker, b"").unwrap();
-    let cases: [(&[&str], PathBuf); 6] = [
+    let cases: [(&[&str], PathBuf); 7] = [
         (&["--paths", "1"], base.join("paths")),
         (&["--rser", "abc"], base.join("rser")),
         (&["--fs", "-500e6"], base.join("fs")),
         (&["--rser", "5"], base.join("small")),
         (&["--trim-bits", "0"], base.join("bits")),
         (&[], blocker.join("out")),
+        (&["--paths", "1"], base.join("deep").join("er").join("out")),
     ];
     for (arguments, out) in cases {
         let output = npath(&out, arguments);

@@ -38,7 +38,7 @@ novtile npath --paths 4 --fs 500e6 --rser 1k --trim-bits 3 --out build/np4
 |---|---|---|
 | `--paths` | 4 | number of paths, 2 to 16 |
 | `--fs` | 500e6 | clock rate of each path in Hz |
-| `--rser` | 1k | series resistance in ohms, 100 to 100k, drawn in rppd |
+| `--rser` | 1k | series resistance in ohms, 100 to 103940 (up to 16 rppd bars of 2 um by 50 um) |
 | `--trim-bits` | 3 | bits of the capacitance trim, 1 to 6 |
 | `--out` | build/np4 | output folder |
 
