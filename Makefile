@@ -45,6 +45,7 @@ test: all gallery
 	tests/netgen_compare.sh $(OUT)
 	tests/netgen_planted.sh $(OUT)
 	$(PYTHON) tests/rser_op.py $(OUT)/np_rser.spice 1k --run-dir build/tests/rser_op
+	$(PYTHON) -m docutils --halt=warning doc/design_review.rst /dev/null
 
 check:
 	@start=$$(date +%s); \

@@ -1,0 +1,121 @@
+Design review findings
+======================
+
+The plan of np4 was read in three rounds before any work was filed: a first review (R1 to R10), a second reading against the specification (S1 and S2) and a review of the next work (T1 to T5). Each finding is listed below with its failing case, its severity, the fix that the plan carries and the test or run that covers it today. A finding whose part is not built yet names the row of signoff/pending that keeps it open.
+
+Severity is fatal where a binding row or the sign-off itself cannot pass, serious where a wrong circuit or a wrong figure can pass unnoticed, and minor where only the bookkeeping of a run fails.
+
+Figures quoted as measured here come from the run named in the same cell. The other failing cases are the reviewers' own probes, which are not in this repository.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 12 22 24 10
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+     - state
+   * - R1
+     - With the output taken at the common node, a 40 um switch at tt gave \|H0(fs)\| = -3.6 dB (limit -2.5 dB) and \|H0(4fs)\| = -28 to -30 dB (limit -30 dB). The drop Ron i sets a floor near Ron/(R + Ron), and no width met both rows.
+     - fatal, two binding rows out of reach
+     - A switch pair per path. The series switch runs from ``com`` to the path capacitor and the read switch from the capacitor to ``out``, so Ron only adds to R.
+     - np_swpair draws the pair. signoff's lvs holds it to xschem/np_swpair.sch, and tests/netgen_compare.sh compares novtile's netlist with the same schematic.
+     - topology built; figures open under np4:spec:gain and np4:spec:rejection
+   * - R2
+     - A Johnson counter with a Gray decoder (two flip-flops and AND gates) handed over with gaps of 52, 32, -7 and 8 ps at tt, giving \|H\_-2(fs)\| = -32 dB before any mismatch.
+     - fatal, the leakage row fails with no mismatch
+     - A one-hot ring of four identical flip-flops on one clock edge, so all four handovers are made by the same circuit.
+     - The handover measurement of np_clkgen at every corner, which does not exist yet.
+     - open: novtile:npath:clock_generator
+   * - R3
+     - The codes bench at about 8 us of simulated time per corner, 20 mismatch samples and the fault copy came to 17 CPU-hours.
+     - fatal, CI cannot finish
+     - Benches budgeted in simulated ns, the cost per ns measured on the extracted block, runs started from the periodic steady state and the codes run in parallel, all within 1.5 CPU-hours of simulation on 2 cores. T1 later found the cost far higher.
+     - ``make check`` prints its wall time (68 s in the run of 2026-12-23, with no bench yet). The bench plan and its cost do not exist yet.
+     - open: the bench rows np4:spec:gain to np4:spec:supply
+   * - R4
+     - ``make check`` built no views, a view written into views/ was compared with itself, and a datasheet made from report.json could not exist before the run that empties it.
+     - serious, no release can carry views
+     - Views are built into build/views before ``signoff run`` and compared with the committed views/. The datasheet is generated after the run and stays out of the rebuilt check.
+     - None yet.
+     - open: novtile:views:symbol, novtile:views:veriloga, novtile:views:datasheet
+   * - R5
+     - LVS compares two outputs of one placement, so an error in the placement itself (a switch on the wrong phase) appears in both and passes.
+     - serious, a wrong circuit passes LVS
+     - xschem schematics drawn apart from novtile, and a netgen comparison of novtile's netlist with them.
+     - tests/netgen_compare.sh on np_swpair, np_capunit and np_rser. tests/netgen_planted.sh plants a swapped net (com and cap of np_swpair), a wrong W and ng in np_swpair, a wrong L in np_capunit and np_rser, a netlist without .ends and a missing netlist, and each must fail. It gave 11 of 11 cases as expected in ``make check`` on 2026-12-23.
+     - built for the leaf cells; np4 comes with novtile:npath:tiler
+   * - R6
+     - 48 units of 1 pF at a 27.2 um pitch take 35,500 um2, and a ring of full dummies makes 80 sites and 59,100 um2 before switches and clocks, against the 60,000 um2 area row.
+     - fatal, the area row breaks
+     - Narrow dummy strips instead of a dummy ring, and an area estimate from the placement that is tested before the layout is drawn.
+     - np_capunit measures 729 um2 (27.0 by 27.0 um) in ``signoff run signoff/np4.toml`` on 2026-12-23. The array and its estimate do not exist yet.
+     - open: np4:spec:area, novtile:npath:tiler
+   * - R7
+     - With capacitance on ``out`` the response is skewed. Gains at +-5 MHz give no solution, and other offsets give bandwidth ratios of 2.11 or 2.86 against a true 2.37.
+     - serious, the bandwidth rows are judged wrong
+     - bw_ratio and bw_step come from -3 dB edges found with several tones around fs, which share a run. The fit of ``trim`` gates no row.
+     - None yet.
+     - open: np4:spec:bw_ratio, np4:spec:bw_monotonic
+   * - R8
+     - Narrowing a device in a shared master changes two paths, which doubles the leakage or cancels it at H\_-2.
+     - serious, the fault proves nothing
+     - The patch changes the series switch of one path alone, and its test counts exactly one changed switch in the extracted netlist. Its size comes from a study.
+     - None yet.
+     - open: novtile:fault:shrink_switch
+   * - R9
+     - A pending row with nothing failing under it fails the run. A stretch row produces no item, and a fault row without its [[fault]] has nothing to fail.
+     - minor, only the bookkeeping fails
+     - The stretch row was taken off the locked list, and np4:faults:shrink_switch was added to it. The project's copy drops that row while no [[fault]] exists, because ``signoff run signoff/np4.toml --only lock,spec,faults`` with the row in place failed with "nothing fails under the pending row np4:faults:shrink_switch: remove the row" (2026-12-23). The row returns with the fault.
+     - The whole ``signoff run signoff/np4.toml`` at the end of every ``make check``.
+     - held
+   * - R10
+     - The locked corners do not hold every crossing. With the output at the common node, ss with low-value passives was 2 dB worse in rejection than the locked ss corner.
+     - serious, a corner miss can pass sign-off
+     - With the switch-pair output the worst rejection falls at ff with low-value passives, which is locked. ``novtile htf`` also runs the crossings, and a miss there is listed.
+     - None yet.
+     - open: novtile:htf:corners
+   * - S1
+     - Charge sharing shifts the centre by about 5 % of the half bandwidth. A single-pole fit centred on fs through gains at fs + 1.8 and fs - 3.6 MHz reads code 4 (7.2 MHz, centre fs + 0.18 MHz) as 6.24 MHz and code 3 (8.1 MHz, centre fs + 0.20 MHz) as 7.01 MHz, so a 7.2 MHz target picks code 3.
+     - serious, ``trim`` picks the wrong code and no row catches it
+     - ``trim`` measures three gains and fits 1/\|H\|^2 as a quadratic in frequency, which gives peak, centre and width. Its test holds a skewed response to the right code.
+     - ``python3 benches/probes/trim/two_gain.py`` prints the figures of the failing case, and the quadratic fit through fs - 3.6 MHz, fs and fs + 1.8 MHz, which reads 7.20 and 8.10 MHz and picks code 4. tests/test_trim_probe.py tests both fits.
+     - held; open in novtile:trim:code_choice
+   * - S2
+     - An allowance of 50 fF of switched wiring on each of ``com`` and ``out`` breaks the gain row. With kit switches, ideal clocks, code 4 and the 10 fF load at tt, \|H0(fs)\| is -2.26 dB bare, -2.93 dB with 50 fF on ``com``, -3.37 dB with 50 fF on ``out`` and -2.39 dB with 4 fF on each.
+     - fatal, the gain row fails only once np4 is extracted
+     - About 4 fF of wiring between cells on each node, weighted by 0.013 dB per fF on ``com`` and 0.022 dB per fF on ``out``, less whatever the real clock edges cost. It is checked on the extracted switch group before np4 is routed.
+     - benches/probes/wiring/run.sh gave the figures of the failing case (benches/probes/wiring/results.md). The extracted np_swpair adds 0.79 fF to ``com`` and 0.35 fF to ``out``, and four of them cost 0.032 dB in the same probe (doc/cells.md).
+     - held; the rule stands in novtile:npath:tiler
+   * - T1
+     - The tones around fs must bracket the code 7 edges, so the codes window is about 1 us. A deck with a kit-cell ring cost 1.54 CPU-s per simulated ns, and 72 codes runs, 60 mismatch runs and 60 fault runs came to about 40 CPU-hours against 1.5.
+     - fatal, CI cannot finish
+     - The cost per ns of np_clkgen with the switch pairs is measured before any bench is written. The tones around fs share one cosine run per code, runs on multiples of fs are kept short, the step and the simulator options are tried, and the bench plan is held to 1.5 CPU-hours with no corner, code, sample or row dropped.
+     - None yet.
+     - open: novtile:npath:clock_generator and the bench rows np4:spec:gain to np4:spec:supply
+   * - T2
+     - D0 = NOR(Q0, Q1, Q2) loads Q0 to Q2 with a D input and a NOR input and Q3 with neither. A kit-cell ring handed over with gaps of 32, 32, 15 and 57 ps at tt, giving \|H\_-2(fs)\| = -33.7 dB before mismatch (-29.4 dB at ss_hot).
+     - fatal, the leakage row fails with no mismatch
+     - Every flip-flop output carries the same load and the same neighbours, with a dummy input on Q3 or four identical retiming stages. All eight edges are measured at every corner and put through the model.
+     - None yet.
+     - open: novtile:npath:clock_generator
+   * - T3
+     - The phases reach the switches 223 to 351 ps after the clk edge, 40 to 63 degrees of fs. An .ic start from the ideal model is then wrong by 0.85 of the signal, and settling to 0.01 dB takes 6.6 time constants against 6.8 from zero.
+     - serious, the start saves almost nothing
+     - The .ic comes from the model driven with the edges measured at that corner, or from the end of an earlier run of the same netlist and corner. The settling is checked at every corner.
+     - None yet.
+     - open: the bench rows np4:spec:gain to np4:spec:supply
+   * - T4
+     - Taken over dB values, mean + 3 sigma fails nineteen samples at -50 dB and one at -80 dB (-31.4 dB), and passes nineteen at -60 dB and one at -30 dB (-38.4 dB).
+     - serious, the leakage row judges the wrong sets
+     - The locked row takes mean + 3 sigma of the magnitude ``mismatch.leak_mag``, at most 0.01778 (-35 dB). The bench prints ``leak_db`` beside it for the record.
+     - signoff/np4.limits.toml carries the magnitude row since it was copied from the lock on 2026-12-23, and ``signoff lock`` passes in every ``signoff run``. The mismatch bench does not exist yet.
+     - open: np4:spec:leakage
+   * - T5
+     - The handover gaps of a kit-cell ring spread by about 20 ps from ff_cold to ss_hot. A skew that leaves 3 ps at ss_hot overlaps by 13 ps at ff_cold, which costs about 0.8 dB in the model, four times the gain margin.
+     - serious, the gain row fails at one corner
+     - The clock generator never overlaps at any corner, and the allowed gap comes from a rule measured with the real driver edges.
+     - None yet.
+     - open: novtile:npath:clock_generator

@@ -21,6 +21,7 @@ make check    # everything CI runs: the tests and the whole sign-off run
 | netgen | the comparison of novtile's netlists with the schematics |
 | ngspice with the kit's models | the resistance of np_rser |
 | KLayout | the merged GDS of the leaf cells |
+| docutils | the rendering check of doc/design_review.rst |
 
 The process kit is ihp-sg13g2 under `$PDK_ROOT`.
 
@@ -56,4 +57,4 @@ Signal ports of the ringed cells leave on Metal2 across the ring; vss is the rin
 
 ## Documents
 
-docs/cells.md describes the leaf cells and their extracted figures. docs/review.md maps each finding of the design review to the test or run that covers it.
+doc/cells.md describes the leaf cells and their extracted figures. doc/design_review.rst lists every finding of the design reviews with its failing case, severity, fix and the test or run that covers it; `make test` renders it with docutils and fails on any warning.
