@@ -50,6 +50,6 @@ The figures below are from `signoff run signoff/np4.toml`, run by `make check` a
 | np_capunit | 729 | 13.49 |
 | np_rser | 37.51 | 3.67 |
 
-In the extracted np_swpair, com carries 0.79 fF of wiring (0.40 fF to cap, 0.37 fF to vss) and out carries 0.35 fF. The netlist of np_rser measures 1000.31 ohm in an operating point at res_typ (`python3 tests/rser_op.py build/np4/np_rser.spice 1k`, run by `make check`), equal to the formula above to the last digit printed, because the formula is the model's own.
+In the extracted np_swpair, com carries 0.79 fF of wiring (0.40 fF to cap, 0.37 fF to vss) and out carries 0.35 fF. The netlist of np_rser measures 1000.31 ohm in an operating point at res_typ (`python3 tests/rser_op.py build/np4/np_rser.spice 1k`, run by `make check`), equal to the formula above to the last digit printed, because the formula is the model's own. The 2 % tolerance on `--rser` holds at res_typ alone. The same netlist gives 903.78 ohm at res_bcs and 1096.84 ohm at res_wcs (`--corner res_bcs` and `--corner res_wcs`, run once on 2026-12-23 outside `make check`), a spread of -9.6 % and +9.7 % that reaches the bandwidth rows through the ff_cold and ss_hot corners.
 
 With four extracted np_swpair cells in place of bare transistors, the wiring probe at tt gives |H0(fs)| = -2.292 dB against -2.260 dB for the bare transistors (`JOBS=3 CASES="a prelayout layout ideal" benches/probes/wiring/run.sh`, after `signoff extract signoff/np4.toml np_swpair`). The cells cost 0.032 dB, and wiring between cells is not in that figure.
