@@ -113,6 +113,14 @@ impl Master {
 
     /// Adds a device and joins its terminals, given in the kit's order, to nets.
     pub fn device(&mut self, name: &str, model: Model, nets: &[&str]) {
+        // zip would drop a terminal without a word, and the netlister would then call it unconnected
+        assert_eq!(
+            nets.len(),
+            model.terminals().len(),
+            "{}: {name} takes one net for each terminal of {}",
+            self.name,
+            model.name()
+        );
         self.devices.push(Device {
             name: name.to_string(),
             model,
@@ -129,6 +137,13 @@ impl Master {
     }
 
     pub fn instance(&mut self, name: &str, master: &Master, transform: Transform, nets: &[&str]) {
+        assert_eq!(
+            nets.len(),
+            master.ports.len(),
+            "{}: {name} takes one net for each port of {}",
+            self.name,
+            master.name
+        );
         self.instances.push(Instance {
             name: name.to_string(),
             master: master.name.clone(),
@@ -187,5 +202,51 @@ impl Master {
             instance.transform.dy += dy;
         }
         self.boundary = self.boundary.translate(dx, dy);
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const SWITCH: Model = Model::LvNmos {
+        width: 1000,
+        length: 130,
+        fingers: 1,
+    };
+
+    #[test]
+    fn device_joins_every_terminal() {
+        let mut master = Master::new("cell");
+        master.device("M1", SWITCH, &["d", "g", "s", "vss"]);
+        assert_eq!(master.nets.len(), 4);
+    }
+
+    #[test]
+    #[should_panic(expected = "one net for each terminal")]
+    fn device_with_a_net_short_panics() {
+        Master::new("cell").device("M1", SWITCH, &["d", "g", "s"]);
+    }
+
+    #[test]
+    #[should_panic(expected = "one net for each terminal")]
+    fn device_with_a_net_too_many_panics() {
+        Master::new("cell").device(
+            "C1",
+            Model::Cmim {
+                width: 1000,
+                length: 1000,
+            },
+            &["a", "b", "c"],
+        );
+    }
+
+    #[test]
+    #[should_panic(expected = "one net for each port")]
+    fn instance_with_a_net_short_panics() {
+        let mut child = Master::new("child");
+        child.port("a", Direction::Inout, PortUse::Signal);
+        child.port("b", Direction::Inout, PortUse::Signal);
+        Master::new("top").instance("X1", &child, Transform::default(), &["a"]);
     }
 }
