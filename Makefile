@@ -8,7 +8,7 @@ NPATH := --paths 4 --fs 500e6 --rser 1k --trim-bits 3
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all novtile cells schematics gallery check test signoff clean
+.PHONY: all novtile cells schematics gallery model-doc check test signoff clean
 
 all: cells schematics
 
@@ -39,6 +39,10 @@ gallery: novtile
 		--run_dir build/gallery/drc --no_density --mp 2 > build/gallery/drc.log 2>&1
 	$(PYTHON) tests/drc_clean.py build/gallery/drc
 
+# the reference page of the model, with a benchmark on one core
+model-doc: novtile
+	$(PYTHON) scripts/model_doc.py $(NOVTILE) doc/model.md
+
 test: all gallery
 	cargo test --release --locked
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
@@ -46,6 +50,7 @@ test: all gallery
 	tests/netgen_planted.sh $(OUT)
 	$(PYTHON) tests/rser_op.py $(OUT)/np_rser.spice 1k --run-dir build/tests/rser_op
 	$(PYTHON) -m docutils --halt=warning doc/design_review.rst /dev/null
+	$(PYTHON) scripts/model_doc.py $(NOVTILE) doc/model.md --check
 
 check:
 	@start=$$(date +%s); \

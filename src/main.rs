@@ -1,8 +1,11 @@
 use std::fs;
+use std::ops::RangeInclusive;
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
-use clap::{Parser, Subcommand};
+use clap::{Parser, Subcommand, ValueEnum};
+use novtile::harmonics::Complex;
+use novtile::model::{self, Accuracy, Filter};
 use novtile::{cells, gds, lef, netlist};
 
 #[derive(Parser)]
@@ -18,6 +21,29 @@ struct Cli {
 
 #[derive(Subcommand)]
 enum Command {
+    /// Harmonic transfer functions of an ideal N-path filter, integrated and in closed form
+    Model {
+        /// number of paths
+        #[arg(long, default_value = "4", allow_hyphen_values = true)]
+        paths: String,
+        /// window over time constant of a path, tau/RC with tau = Ts/N
+        #[arg(long, default_value = "0.02", allow_hyphen_values = true)]
+        gamma: String,
+        /// harmonic indices, A..B or one index
+        #[arg(long, default_value = "-8..8", allow_hyphen_values = true)]
+        k: String,
+        /// input tones in units of fs, a comma list (0,1fs,2.5)
+        #[arg(long, default_value = "0,1fs,2fs,4fs,8fs", allow_hyphen_values = true)]
+        fin: String,
+        /// time steps a period [default: 2000, raised to a multiple of 2N]
+        #[arg(long, allow_hyphen_values = true)]
+        steps: Option<String>,
+        /// periods integrated from rest [default: enough for a transient below 1e-6]
+        #[arg(long, allow_hyphen_values = true)]
+        periods: Option<String>,
+        #[arg(long, value_enum, default_value = "table")]
+        format: Format,
+    },
     /// Draw and netlist the cells of an N-path filter
     Npath {
         /// number of paths
@@ -36,6 +62,12 @@ enum Command {
         #[arg(long, default_value = "build/np4", allow_hyphen_values = true)]
         out: PathBuf,
     },
+}
+
+#[derive(Clone, Copy, ValueEnum)]
+enum Format {
+    Table,
+    Csv,
 }
 
 /// A number with an optional SPICE scale suffix.
@@ -133,6 +165,162 @@ fn npath(paths: &str, fs: &str, rser: &str, trim_bits: &str, out: &Path) -> Resu
     write_all(out, &outputs)
 }
 
+/// Harmonic indices written A..B, or a single index.
+fn parse_harmonics(text: &str) -> Result<RangeInclusive<i64>, String> {
+    let trimmed = text.trim();
+    let index = |part: &str| {
+        part.trim()
+            .parse::<i64>()
+            .map_err(|_| format!("--k '{text}' is not a range A..B of whole numbers"))
+    };
+    let (first, last) = match trimmed.split_once("..") {
+        Some((first, last)) => (index(first)?, index(last)?),
+        None => {
+            let only = index(trimmed)?;
+            (only, only)
+        }
+    };
+    if first > last {
+        return Err(format!(
+            "--k {trimmed} runs backwards: write {last}..{first}"
+        ));
+    }
+    Ok(first..=last)
+}
+
+/// Tones as a comma list of numbers in units of fs, each with an optional 'fs'.
+fn parse_tones(text: &str) -> Result<Vec<f64>, String> {
+    text.split(',')
+        .map(|item| {
+            let item = item.trim();
+            let number = item.strip_suffix("fs").unwrap_or(item).trim();
+            match number.parse::<f64>() {
+                Ok(value) if value.is_finite() && !number.is_empty() => Ok(value),
+                _ => Err(format!(
+                    "--fin '{text}': '{item}' is not a tone such as 2fs or 0.5"
+                )),
+            }
+        })
+        .collect()
+}
+
+fn decibels(value: Complex) -> String {
+    if value.abs() == 0.0 {
+        "-inf".into()
+    } else {
+        format!("{:.6}", value.db())
+    }
+}
+
+fn model(
+    paths: &str,
+    gamma: &str,
+    harmonics: &str,
+    tones: &str,
+    steps: Option<&str>,
+    periods: Option<&str>,
+    format: Format,
+) -> Result<(), String> {
+    let paths = parse_count("paths", paths, 2, model::MOST_PATHS as u32)? as usize;
+    let gamma: f64 = gamma
+        .trim()
+        .parse()
+        .map_err(|_| format!("--gamma '{gamma}' is not a number"))?;
+    let filter = Filter::new(paths, gamma)?;
+    let harmonics = parse_harmonics(harmonics)?;
+    let tones = parse_tones(tones)?;
+
+    let mut accuracy = Accuracy::default_for(&filter);
+    if let Some(steps) = steps {
+        accuracy.steps = parse_count("steps", steps, 1, 100_000_000)? as usize;
+    }
+    if let Some(periods) = periods {
+        accuracy.periods = periods
+            .trim()
+            .parse()
+            .map_err(|_| format!("--periods '{periods}' is not a whole number"))?;
+    }
+    accuracy.check(&filter, &tones, &harmonics)?;
+    let left = (-filter.gamma * (accuracy.periods - 1) as f64).exp();
+    if left > model::SETTLED {
+        eprintln!(
+            "novtile: note: after {} periods the start-up transient is still {left:.2e} of the signal, above {:.0e}",
+            accuracy.periods,
+            model::SETTLED
+        );
+    }
+
+    let mut results = Vec::new();
+    for tone in &tones {
+        results.push(model::tone(&filter, *tone, harmonics.clone(), &accuracy)?);
+    }
+
+    let mut text = String::new();
+    match format {
+        Format::Csv => {
+            text.push_str("route,fin_fs,k,re,im,db\n");
+            for result in &results {
+                let fin = result.frequency;
+                for (k, value) in &result.harmonics {
+                    text.push_str(&format!(
+                        "htf,{fin},{k},{:.12e},{:.12e},{}\n",
+                        value.re,
+                        value.im,
+                        decibels(*value)
+                    ));
+                }
+                for (route, value) in [("sampled", result.sampled), ("closed", result.closed)] {
+                    text.push_str(&format!(
+                        "{route},{fin},,{:.12e},{:.12e},{}\n",
+                        value.re,
+                        value.im,
+                        decibels(value)
+                    ));
+                }
+            }
+        }
+        Format::Table => {
+            text.push_str(&format!(
+                "ideal {paths}-path filter, gamma {gamma}, {} steps a period, {} periods from rest\n\n",
+                accuracy.steps, accuracy.periods
+            ));
+            text.push_str("harmonic transfer functions H_k (review, 3.4, Eq. 36)\n");
+            text.push_str(&format!(
+                "{:>8} {:>5} {:>14} {:>14} {:>12}\n",
+                "fin/fs", "k", "re", "im", "dB"
+            ));
+            for result in &results {
+                for (k, value) in &result.harmonics {
+                    text.push_str(&format!(
+                        "{:>8} {k:>5} {:>14.6e} {:>14.6e} {:>12}\n",
+                        result.frequency,
+                        value.re,
+                        value.im,
+                        decibels(*value)
+                    ));
+                }
+            }
+            text.push_str("\nsampled response of path 0 at the end of its window\n");
+            text.push_str(&format!(
+                "{:>8} {:>14} {:>14} {:>14}\n",
+                "fin/fs", "integrated dB", "Eq. 29 dB", "difference"
+            ));
+            for result in &results {
+                let difference = (result.sampled - result.closed).abs() / result.closed.abs();
+                text.push_str(&format!(
+                    "{:>8} {:>14} {:>14} {:>14.2e}\n",
+                    result.frequency,
+                    decibels(result.sampled),
+                    decibels(result.closed),
+                    difference
+                ));
+            }
+        }
+    }
+    print!("{text}");
+    Ok(())
+}
+
 /// Writes every file beside its final name first, so that a failure leaves nothing new behind.
 fn write_all(out: &Path, outputs: &[Output]) -> Result<(), String> {
     // the folders this call creates, deepest first, to be removed again on failure
@@ -192,6 +380,23 @@ fn main() -> ExitCode {
         }
     };
     let result = match cli.command {
+        Command::Model {
+            paths,
+            gamma,
+            k,
+            fin,
+            steps,
+            periods,
+            format,
+        } => model(
+            &paths,
+            &gamma,
+            &k,
+            &fin,
+            steps.as_deref(),
+            periods.as_deref(),
+            format,
+        ),
         Command::Npath {
             paths,
             fs,
@@ -227,6 +432,24 @@ mod tests {
     fn garbled_numbers_fail() {
         for text in ["abc", "", "1kk", "k", "1x", "500M", "1e999", "nan"] {
             assert!(parse_si(text).is_err(), "{text}");
+        }
+    }
+
+    #[test]
+    fn harmonic_ranges() {
+        assert_eq!(parse_harmonics("-8..8").unwrap(), -8..=8);
+        assert_eq!(parse_harmonics(" 4 ").unwrap(), 4..=4);
+        assert_eq!(parse_harmonics("-3..-3").unwrap(), -3..=-3);
+        for text in ["5..-5", "1..x", "..4", "1...4", "", "1.5..2"] {
+            assert!(parse_harmonics(text).is_err(), "{text}");
+        }
+    }
+
+    #[test]
+    fn tone_lists() {
+        assert_eq!(parse_tones("0,1fs,2.5, 4 fs,-1").unwrap(), [0.0, 1.0, 2.5, 4.0, -1.0]);
+        for text in ["", "1fs,", "1fs,,2fs", "fs", "1hz", "1fs2", "inf", "nan"] {
+            assert!(parse_tones(text).is_err(), "{text}");
         }
     }
 

@@ -32,6 +32,12 @@ Only a run of `signoff run signoff/np4.toml` whose last line is `SIGNOFF PASS` i
 ## Command line
 
 ```
+novtile model --paths 4 --gamma 0.02 --k -8..8 --fin 0,1fs,2fs,4fs,8fs
+```
+
+This integrates an ideal N-path filter of Gamma = tau/(RC) from rest for a cosine and a sine at each tone, and prints the harmonic transfer functions H_k over the range of k. Beside them it prints the sampled response of path 0, integrated and in closed form. The values shown are the defaults, `--format csv` gives one row per value, and doc/model.md describes the method, the options and the agreement with the review's tables.
+
+```
 novtile npath --paths 4 --fs 500e6 --rser 1k --trim-bits 3 --out build/np4
 ```
 
@@ -57,4 +63,4 @@ Signal ports of the ringed cells leave on Metal2 across the ring; vss is the rin
 
 ## Documents
 
-doc/cells.md describes the leaf cells and their extracted figures. doc/design_review.rst lists every finding of the design reviews with its failing case, severity, fix and the test or run that covers it; `make test` renders it with docutils and fails on any warning.
+doc/model.md describes the ideal model and reproduces the review's tables; `make model-doc` writes it from runs of `novtile model`, and `make test` fails when its tables are out of date. doc/cells.md describes the leaf cells and their extracted figures. doc/design_review.rst lists every finding of the design reviews with its failing case, severity, fix and the test or run that covers it; `make test` renders it with docutils and fails on any warning.
