@@ -232,7 +232,7 @@ fn model(
 
     let mut accuracy = Accuracy::default_for(&filter);
     if let Some(steps) = steps {
-        accuracy.steps = parse_count("steps", steps, 1, 100_000_000)? as usize;
+        accuracy.steps = parse_count("steps", steps, 1, model::MOST_STEPS as u32)? as usize;
     }
     if let Some(periods) = periods {
         accuracy.periods = periods
@@ -408,7 +408,8 @@ fn main() -> ExitCode {
     match result {
         Ok(()) => ExitCode::SUCCESS,
         Err(message) => {
-            eprintln!("novtile: {message}");
+            let message: Vec<&str> = message.split_whitespace().collect();
+            eprintln!("novtile: {}", message.join(" "));
             ExitCode::FAILURE
         }
     }
@@ -447,7 +448,10 @@ mod tests {
 
     #[test]
     fn tone_lists() {
-        assert_eq!(parse_tones("0,1fs,2.5, 4 fs,-1").unwrap(), [0.0, 1.0, 2.5, 4.0, -1.0]);
+        assert_eq!(
+            parse_tones("0,1fs,2.5, 4 fs,-1").unwrap(),
+            [0.0, 1.0, 2.5, 4.0, -1.0]
+        );
         for text in ["", "1fs,", "1fs,,2fs", "fs", "1hz", "1fs2", "inf", "nan"] {
             assert!(parse_tones(text).is_err(), "{text}");
         }

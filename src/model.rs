@@ -2,15 +2,29 @@ use std::ops::RangeInclusive;
 
 use crate::harmonics::{self, Complex, Segment};
 
-/// The start-up transient left at the measured period, relative to the signal.
+/// The start-up transient left at the measured period, relative to the capacitor voltage.
 pub const SETTLED: f64 = 1e-6;
 pub const DEFAULT_STEPS: usize = 2000;
+pub const MOST_STEPS: usize = 1_000_000;
 pub const MOST_PATHS: usize = 64;
+pub const LEAST_GAMMA: f64 = 1e-9;
 
 // quadrature limits of the Eq. 36 integral, in steps
 const STEPS_PER_CYCLE: f64 = 32.0;
 const STEPS_PER_TIME_CONSTANT: f64 = 20.0;
-const MOST_STEPS_IN_RUN: f64 = 1e10;
+
+// work of one command, about 30 s and 20 s on one core
+const MOST_INTEGRATION_STEPS: f64 = 1e10;
+const MOST_EXTRACTION_SAMPLES: f64 = 1e9;
+
+/// A number for a message, in exponent form when it is very large or small.
+fn short(value: f64) -> String {
+    if value == 0.0 || (1e-4..1e6).contains(&value.abs()) {
+        format!("{value}")
+    } else {
+        format!("{value:e}")
+    }
+}
 
 /// An ideal N-path filter in time normalised to Ts = 1; each path conducts for 1/N.
 #[derive(Clone, Copy, Debug)]
@@ -25,8 +39,11 @@ impl Filter {
         if !(2..=MOST_PATHS).contains(&paths) {
             return Err(format!("--paths {paths} is outside 2 to {MOST_PATHS}"));
         }
-        if !(gamma > 0.0 && gamma.is_finite()) {
-            return Err(format!("--gamma {gamma} must be a finite number above 0"));
+        if !(gamma >= LEAST_GAMMA && gamma.is_finite()) {
+            return Err(format!(
+                "--gamma {} must be a finite number of at least {LEAST_GAMMA:e}",
+                short(gamma)
+            ));
         }
         Ok(Filter { paths, gamma })
     }
@@ -43,7 +60,7 @@ impl Filter {
     /// steady value. Each capacitor decays by e^-gamma in its one window a period, and the
     /// last period is the one that is measured.
     pub fn settling_periods(&self) -> u64 {
-        (SETTLED.recip().ln() / self.gamma).ceil() as u64 + 1
+        ((SETTLED.recip().ln() / self.gamma).ceil() as u64).saturating_add(1)
     }
 }
 
@@ -78,6 +95,9 @@ impl Accuracy {
                 self.steps
             ));
         }
+        if self.steps > MOST_STEPS {
+            return Err(format!("--steps {} is above {MOST_STEPS}", self.steps));
+        }
         if self.periods == 0 {
             return Err("--periods must be at least 1".into());
         }
@@ -86,28 +106,42 @@ impl Accuracy {
             .iter()
             .flat_map(|tone| {
                 [*harmonics.start(), *harmonics.end()]
-                    .map(|k| (tone + k as f64).abs().max(k.abs() as f64))
+                    .map(|k| (tone + k as f64).abs().max((k as f64).abs()))
             })
             .fold(0.0, f64::max);
         let needed = (STEPS_PER_CYCLE * highest).ceil();
         if (self.steps as f64) < needed {
             return Err(format!(
-                "--steps {} is too coarse for an output tone at {highest} fs: give at least {needed}, {STEPS_PER_CYCLE} a cycle",
-                self.steps
+                "--steps {} is too coarse for a harmonic at {} fs: give at least {}, {STEPS_PER_CYCLE} a cycle",
+                self.steps,
+                short(highest),
+                short(needed)
             ));
         }
         let per_time_constant = self.steps as f64 * filter.time_constant();
         if per_time_constant < STEPS_PER_TIME_CONSTANT {
             return Err(format!(
-                "--gamma {} is too large for --steps {}: the time constant spans {per_time_constant:.1} steps, and at least {STEPS_PER_TIME_CONSTANT} are needed",
-                filter.gamma, self.steps
+                "--gamma {} is too large for --steps {}: the time constant spans {} steps, and at least {STEPS_PER_TIME_CONSTANT} are needed",
+                short(filter.gamma),
+                self.steps,
+                short(per_time_constant)
             ));
         }
-        let total = self.steps as f64 * self.periods as f64;
-        if total > MOST_STEPS_IN_RUN {
+        let runs = 2.0 * tones.len() as f64;
+        let integration = runs * self.steps as f64 * self.periods as f64;
+        if integration > MOST_INTEGRATION_STEPS {
             return Err(format!(
-                "{} periods of {} steps make {total:.3e} steps a run, above the limit of {MOST_STEPS_IN_RUN:.0e}: raise --gamma or lower --steps or --periods",
-                self.periods, self.steps
+                "{} runs of {} periods of {} steps make {integration:.2e} steps, above {MOST_INTEGRATION_STEPS:.0e}: raise --gamma or give fewer tones, steps or periods",
+                runs, self.periods, self.steps
+            ));
+        }
+        let count = (*harmonics.end() as f64 - *harmonics.start() as f64) + 1.0;
+        let extraction = tones.len() as f64 * count * (self.steps + filter.paths) as f64;
+        if extraction > MOST_EXTRACTION_SAMPLES {
+            return Err(format!(
+                "{} tones of {count} harmonics over {} steps make {extraction:.2e} products, above {MOST_EXTRACTION_SAMPLES:.0e}: give fewer tones, harmonics or steps",
+                tones.len(),
+                self.steps
             ));
         }
         Ok(())
@@ -290,6 +324,9 @@ mod tests {
         assert!(Filter::new(1, 0.02).is_err());
         assert!(Filter::new(65, 0.02).is_err());
         assert!(Filter::new(4, 0.0).is_err());
+        assert!(Filter::new(4, 1e-9).is_ok());
+        assert!(Filter::new(4, 0.99e-9).is_err());
+        assert!(Filter::new(4, 5e-324).is_err());
         assert!(Filter::new(4, -0.1).is_err());
         assert!(Filter::new(4, f64::NAN).is_err());
         assert!(Filter::new(4, f64::INFINITY).is_err());
@@ -362,16 +399,43 @@ mod tests {
                 .check(&Filter::new(4, 25.1).unwrap(), &[0.0], &(0..=0))
                 .is_err()
         );
+        // two runs of 2000 steps a period reach 1e10 steps at 2.5 million periods
         let long = Accuracy {
             steps: 2000,
-            periods: 5_000_000,
+            periods: 2_500_000,
         };
         assert!(long.check(&filter, &[1.0], &(0..=0)).is_ok());
+        assert!(long.check(&filter, &[1.0, 2.0], &(0..=0)).is_err());
         let too_long = Accuracy {
             steps: 2000,
-            periods: 5_000_001,
+            periods: 2_500_001,
         };
         assert!(too_long.check(&filter, &[1.0], &(0..=0)).is_err());
+        // 16004 samples a tone, so 62 tones of 1000 harmonics stay below 1e9 products and 63 do not
+        let wide = Accuracy {
+            steps: 16000,
+            periods: 1,
+        };
+        let tones = vec![0.0; 62];
+        assert!(wide.check(&filter, &tones, &(-500..=499)).is_ok());
+        assert!(
+            wide.check(&filter, &[tones, vec![0.0]].concat(), &(-500..=499))
+                .is_err()
+        );
+        assert!(wide.check(&filter, &[0.0], &(i64::MIN..=0)).is_err());
+        let most = Accuracy {
+            steps: 1_000_000,
+            periods: 1,
+        };
+        assert!(most.check(&filter, &[0.0], &(0..=0)).is_ok());
+        assert!(
+            Accuracy {
+                steps: 1_000_008,
+                ..most
+            }
+            .check(&filter, &[0.0], &(0..=0))
+            .is_err()
+        );
     }
 
     #[test]

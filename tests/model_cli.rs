@@ -1,5 +1,7 @@
 use std::process::{Command, Output};
 
+use novtile::model::{self, Accuracy, Filter};
+
 // gamma 0.5 settles in 29 periods, which keeps these runs short
 const FAST: [&str; 4] = ["--paths", "4", "--gamma", "0.5"];
 
@@ -13,7 +15,7 @@ fn model(extra: &[&str]) -> Output {
 
 #[test]
 fn bad_arguments_end_with_one_line() {
-    let cases: [&[&str]; 14] = [
+    let cases: [&[&str]; 18] = [
         &["--paths", "1"],
         &["--paths", "65"],
         &["--paths", "four"],
@@ -28,6 +30,10 @@ fn bad_arguments_end_with_one_line() {
         &["--steps", "0"],
         &["--steps", "2002"],
         &["--format", "xml"],
+        &["--gamma", "1e-300"],
+        &["--gamma", "5e-324", "--periods", "3"],
+        &["--k", "-9223372036854775808..0"],
+        &["--fin", "1fs,\nx"],
     ];
     for case in cases {
         let output = model(case);
@@ -101,5 +107,131 @@ fn short_runs_say_how_much_transient_is_left() {
     let stderr = String::from_utf8_lossy(&output.stderr);
     assert!(stderr.contains("start-up transient"), "{stderr}");
     let settled = model(&[&FAST[..], &["--k", "0", "--fin", "1"]].concat());
+    assert!(settled.stderr.is_empty());
+}
+
+fn csv_rows(text: &str) -> Vec<Vec<String>> {
+    text.lines()
+        .skip(1)
+        .map(|line| line.split(',').map(String::from).collect())
+        .collect()
+}
+
+fn close(found: f64, expected: f64) -> bool {
+    (found - expected).abs() <= 1e-9 * expected.abs().max(1e-12)
+}
+
+#[test]
+fn csv_carries_the_phase_of_every_route() {
+    let filter = Filter::new(4, 0.5).unwrap();
+    let accuracy = Accuracy::default_for(&filter);
+    let output = model(
+        &[
+            &FAST[..],
+            &["--k", "-4..4", "--fin", "0.37,-1.3", "--format", "csv"],
+        ]
+        .concat(),
+    );
+    assert!(output.status.success());
+    let rows = csv_rows(&String::from_utf8(output.stdout).unwrap());
+
+    let mut checked = 0;
+    for tone in [0.37, -1.3] {
+        let expected = model::tone(&filter, tone, -4..=4, &accuracy).unwrap();
+        for row in rows
+            .iter()
+            .filter(|row| row[1].parse::<f64>().unwrap() == tone)
+        {
+            let value = match row[0].as_str() {
+                "htf" => {
+                    let k: i64 = row[2].parse().unwrap();
+                    expected
+                        .harmonics
+                        .iter()
+                        .find(|(index, _)| *index == k)
+                        .unwrap()
+                        .1
+                }
+                "sampled" => expected.sampled,
+                "closed" => expected.closed,
+                other => panic!("route {other}"),
+            };
+            let (re, im): (f64, f64) = (row[3].parse().unwrap(), row[4].parse().unwrap());
+            assert!(
+                close(re, value.re) && close(im, value.im),
+                "{row:?} against {value:?}"
+            );
+            checked += 1;
+        }
+    }
+    assert_eq!(checked, 2 * (9 + 2));
+}
+
+#[test]
+fn table_prints_the_same_figures_as_the_csv() {
+    // three periods leave the integrated sample well away from Eq. 29
+    let arguments = [
+        &FAST[..],
+        &["--k", "-4..4", "--fin", "0.37", "--periods", "3"],
+    ]
+    .concat();
+    let table = String::from_utf8(model(&arguments).stdout).unwrap();
+    let csv =
+        String::from_utf8(model(&[&arguments[..], &["--format", "csv"]].concat()).stdout).unwrap();
+    let rows = csv_rows(&csv);
+    let route = |name: &str, k: &str| {
+        rows.iter()
+            .find(|row| row[0] == name && row[2] == k)
+            .unwrap()
+    };
+
+    let mut harmonics = 0;
+    let mut sampled = 0;
+    for line in table.lines() {
+        let fields: Vec<&str> = line.split_whitespace().collect();
+        if fields.first() != Some(&"0.37") {
+            continue;
+        }
+        let number = |index: usize| fields[index].parse::<f64>().unwrap();
+        let rounded = |text: &str| format!("{:.6}", text.parse::<f64>().unwrap());
+        if fields.len() == 5 {
+            let row = route("htf", fields[1]);
+            let (re, im): (f64, f64) = (row[3].parse().unwrap(), row[4].parse().unwrap());
+            assert!(
+                (number(2) - re).abs() <= 1e-6 * re.abs().max(1e-300),
+                "{line} / {row:?}"
+            );
+            assert!(
+                (number(3) - im).abs() <= 1e-6 * im.abs().max(1e-300),
+                "{line} / {row:?}"
+            );
+            assert_eq!(fields[4], rounded(&row[5]), "{line}");
+            harmonics += 1;
+        } else {
+            assert_eq!(fields.len(), 4, "{line}");
+            let (integrated, closed) = (route("sampled", ""), route("closed", ""));
+            assert_eq!(fields[1], rounded(&integrated[5]), "{line}");
+            assert_eq!(fields[2], rounded(&closed[5]), "{line}");
+            let part = |row: &Vec<String>, index: usize| row[index].parse::<f64>().unwrap();
+            let difference = (part(integrated, 3) - part(closed, 3))
+                .hypot(part(integrated, 4) - part(closed, 4))
+                / part(closed, 3).hypot(part(closed, 4));
+            assert!(difference > 1e-3);
+            assert!(
+                (number(3) - difference).abs() <= 0.01 * difference,
+                "{line}"
+            );
+            sampled += 1;
+        }
+    }
+    assert_eq!((harmonics, sampled), (9, 1));
+}
+
+#[test]
+fn note_appears_exactly_below_the_settling_count() {
+    // gamma 0.5 settles in ceil(ln(1e6)/0.5) + 1 = 29 periods
+    let short = model(&[&FAST[..], &["--k", "0", "--fin", "1", "--periods", "28"]].concat());
+    assert!(String::from_utf8_lossy(&short.stderr).contains("start-up transient"));
+    let settled = model(&[&FAST[..], &["--k", "0", "--fin", "1", "--periods", "29"]].concat());
     assert!(settled.stderr.is_empty());
 }

@@ -15,13 +15,23 @@ Every path is integrated from rest for a cosine and for a sine input. A capacito
 its own window. Each step applies the exact solution of RC dv/dt = u - v for the sinusoidal u over
 that step, so the step count sets the resolution of the extraction and not the accuracy of v.
 A capacitor decays by e^-Gamma a period, so the run lasts ceil(ln(1e6)/Gamma) + 1 periods, after
-which the start-up transient is below 1e-6 of the signal in the last period. For Gamma = 0.02
-that is 692 periods.
+which the start-up transient is below 1e-6 of the capacitor voltage in the last period. For
+Gamma = 0.02 that is 692 periods. The sampled value is then within 1e-6 of its steady value. An
+H_k far below the capacitor voltage carries a larger relative error. In the run
+`novtile model --k 0 --fin 0.6`, H0 is -88.7591 dB and the sample -39.89 dB, and H0 is 0.0008 dB
+from the steady-state value of -88.7584 dB, computed by the closed form that tests/model.rs holds
+the integration to.
 
 H_k is extracted over the last period by Eq. 36 of the review (section 3.4), with Simpson's rule
 in each window. The window edges fall on steps, so the step count must be a multiple of 2N
-(2000 by default, raised to the next multiple). A step count that gives fewer than 32 steps a
-cycle of the highest output tone, or fewer than 20 steps a time constant, is refused.
+(2000 by default, raised to the next multiple). The integrand of H_k holds the frequencies k fs
+and fin + k fs, and a step count that gives fewer than 32 steps a cycle of either, or fewer than
+20 steps a time constant, is refused.
+
+The work of one command is limited by counts. At most 1e6 steps a period, at most 1e10 steps
+over all runs (two a tone), and at most 1e9 products of samples and harmonics in the extraction
+are accepted, and Gamma must be at least 1e-9. A run outside these limits ends with a one-line
+error before anything is integrated.
 
 The second route is the sampled response. The capacitor of path 0 at the end of its window in the
 last period, referred to the input phase at that instant, is printed beside the closed form of
@@ -31,10 +41,10 @@ the discrete-time ODE method (section 3.2, Table 2), which equals the adjoint-ne
 | option | default | meaning |
 |---|---|---|
 | `--paths` | 4 | number of paths, 2 to 64 |
-| `--gamma` | 0.02 | tau/(RC), above 0 |
+| `--gamma` | 0.02 | tau/(RC), at least 1e-9 |
 | `--k` | -8..8 | harmonic indices, A..B with A <= B, or one index |
 | `--fin` | 0,1fs,2fs,4fs,8fs | input tones in units of fs, `fs` optional |
-| `--steps` | 2000, raised to a multiple of 2N | time steps a period |
+| `--steps` | 2000, raised to a multiple of 2N | time steps a period, at most 1e6 |
 | `--periods` | ceil(ln(1e6)/Gamma) + 1 | periods from rest; fewer print a note with the transient left |
 | `--format` | table | `table`, or `csv` with the header `route,fin_fs,k,re,im,db` |
 
@@ -102,4 +112,4 @@ The difference is the start-up transient left after 692 periods, e^(-0.02 x 692)
 
 ## Benchmark
 
-`novtile model --paths 4 --gamma 0.02 --k -8..8` computes Tables 3 and 4 at the default accuracy. It was run 5 times by `make model-doc`, pinned to one core (Intel(R) Xeon(R) Processor @ 2.60GHz), and the slowest run took 0.075 CPU seconds (0.076 s wall time), against the budget of one second.
+`novtile model --paths 4 --gamma 0.02 --k -8..8` computes Tables 3 and 4 at the default accuracy. It was run 5 times by `make model-doc`, pinned to one core (Intel(R) Xeon(R) Processor @ 2.60GHz), and the slowest run took 0.074 CPU seconds (0.076 s wall time), against the budget of one second.
