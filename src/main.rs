@@ -244,7 +244,7 @@ fn model(
     let left = (-filter.gamma * (accuracy.periods - 1) as f64).exp();
     if left > model::SETTLED {
         eprintln!(
-            "novtile: note: after {} periods the start-up transient is still {left:.2e} of the signal, above {:.0e}",
+            "novtile: note: after {} periods the start-up transient is still {left:.2e} of the capacitor voltage, above {:.0e}",
             accuracy.periods,
             model::SETTLED
         );
