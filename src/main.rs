@@ -241,7 +241,7 @@ fn model(
             .map_err(|_| format!("--periods '{periods}' is not a whole number"))?;
     }
     accuracy.check(&filter, &tones, &harmonics)?;
-    let left = (-filter.gamma * (accuracy.periods - 1) as f64).exp();
+    let left = filter.transient_left(accuracy.periods);
     if left > model::SETTLED {
         eprintln!(
             "novtile: note: after {} periods the start-up transient is still {left:.2e} of the capacitor voltage, above {:.0e}",

@@ -62,6 +62,11 @@ impl Filter {
     pub fn settling_periods(&self) -> u64 {
         ((SETTLED.recip().ln() / self.gamma).ceil() as u64).saturating_add(1)
     }
+
+    /// The transient left at the start of the last of so many periods, relative to the capacitor voltage.
+    pub fn transient_left(&self, periods: u64) -> f64 {
+        (-self.gamma * periods.saturating_sub(1) as f64).exp()
+    }
 }
 
 #[derive(Clone, Copy, Debug)]
@@ -156,8 +161,8 @@ pub enum Drive {
 
 /// One excitation integrated to the end of its last period.
 pub struct Run {
-    /// the output over the last period, one segment a window, times from the period's start
-    pub segments: Vec<Segment>,
+    /// the output over the last period, one capacitor's samples a window
+    pub windows: Vec<Vec<f64>>,
     /// the capacitor of path 0 at the end of its window in the last period
     pub sample: f64,
     /// e^(j 2 pi fin t0) at the start t0 of the last period
@@ -186,7 +191,7 @@ pub fn integrate(filter: &Filter, tone: f64, drive: Drive, accuracy: &Accuracy) 
     let fraction = tone - tone.trunc();
 
     let mut voltage = vec![0.0; filter.paths];
-    let mut segments = Vec::with_capacity(filter.paths);
+    let mut windows = Vec::with_capacity(filter.paths);
     let mut sample = 0.0;
     let mut anchor = Complex::new(1.0, 0.0);
     for period in 0..accuracy.periods {
@@ -213,19 +218,12 @@ pub fn integrate(filter: &Filter, tone: f64, drive: Drive, accuracy: &Accuracy) 
                 if path == 0 {
                     sample = *capacitor;
                 }
-                segments.push(Segment {
-                    start: first as f64 * step,
-                    step,
-                    values: values
-                        .into_iter()
-                        .map(|value| Complex::new(value, 0.0))
-                        .collect(),
-                });
+                windows.push(values);
             }
         }
     }
     Run {
-        segments,
+        windows,
         sample,
         anchor,
     }
@@ -250,18 +248,19 @@ pub fn tone(
     let cosine = integrate(filter, frequency, Drive::Cosine, accuracy);
     let sine = integrate(filter, frequency, Drive::Sine, accuracy);
 
+    let step = 1.0 / accuracy.steps as f64;
     let combined: Vec<Segment> = cosine
-        .segments
+        .windows
         .iter()
-        .zip(&sine.segments)
-        .map(|(real, imaginary)| Segment {
-            start: real.start,
-            step: real.step,
-            values: real
-                .values
+        .zip(&sine.windows)
+        .enumerate()
+        .map(|(path, (w_i, w_q))| Segment {
+            start: path as f64 * filter.window(),
+            step,
+            values: w_i
                 .iter()
-                .zip(&imaginary.values)
-                .map(|(w_i, w_q)| Complex::new(w_i.re, w_q.re))
+                .zip(w_q)
+                .map(|(real, imaginary)| Complex::new(*real, *imaginary))
                 .collect(),
         })
         .collect();
@@ -305,8 +304,11 @@ mod tests {
         assert_eq!(filter.settling_periods(), 692);
         let faster = Filter::new(8, 0.1).unwrap();
         assert_eq!(faster.settling_periods(), 140);
-        assert!((-0.02 * 691.0f64).exp() <= SETTLED);
-        assert!((-0.02 * 690.0f64).exp() > SETTLED);
+        for filter in [filter, faster] {
+            let least = filter.settling_periods();
+            assert!(filter.transient_left(least) <= SETTLED);
+            assert!(filter.transient_left(least - 1) > SETTLED);
+        }
     }
 
     #[test]

@@ -111,8 +111,9 @@ fn short_runs_say_how_much_transient_is_left() {
 }
 
 fn csv_rows(text: &str) -> Vec<Vec<String>> {
-    text.lines()
-        .skip(1)
+    let mut lines = text.lines();
+    assert_eq!(lines.next(), Some("route,fin_fs,k,re,im,db"));
+    lines
         .map(|line| line.split(',').map(String::from).collect())
         .collect()
 }
