@@ -2,6 +2,7 @@ PYTHON ?= python3
 CELL ?= np4
 OUT := build/np4
 LEAVES := np_swpair np_capunit np_rser
+SCHEMATICS := $(LEAVES) np_clkgen
 NOVTILE := target/release/novtile
 NPATH := --paths 4 --fs 500e6 --rser 1k --trim-bits 3
 
@@ -23,12 +24,14 @@ cells: novtile
 	scripts/merge_lef.sh $(OUT)/np4_cells.lef $(LEAVES:%=$(OUT)/%.lef)
 
 # the schematics that signoff's lvs and the netgen test hold the layouts to
-schematics: $(LEAVES:%=build/xschem/%.spice)
+schematics: $(SCHEMATICS:%=build/xschem/%.spice)
 
 build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p build/xschem
 	xschem -q -x -n -s --rcfile xschem/xschemrc -o build/xschem $< < /dev/null > build/xschem/$*.log 2>&1
 	@! grep -q 'IS MISSING' $@
+
+build/xschem/np_clkgen.spice: $(wildcard xschem/np_ck_*.sch xschem/np_ck_*.sym)
 
 # every device generator over a spread of sizes, through the kit's DRC deck
 gallery: novtile

@@ -1,4 +1,5 @@
 pub mod cells;
+pub mod clkgen;
 pub mod devices;
 pub mod gds;
 pub mod geometry;

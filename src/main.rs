@@ -6,7 +6,7 @@ use std::process::ExitCode;
 use clap::{Parser, Subcommand, ValueEnum};
 use novtile::harmonics::Complex;
 use novtile::model::{self, Accuracy, Filter};
-use novtile::{cells, gds, lef, netlist};
+use novtile::{cells, clkgen, gds, lef, netlist};
 
 #[derive(Parser)]
 #[command(
@@ -145,7 +145,8 @@ fn npath(paths: &str, fs: &str, rser: &str, trim_bits: &str, out: &Path) -> Resu
         rser_ohms: ohms,
         ..Default::default()
     };
-    let masters = cells::leaf_cells(&sizes)?;
+    let mut masters = cells::leaf_cells(&sizes)?;
+    masters.push(clkgen::np_clkgen()?);
     let mut outputs = Vec::new();
     for master in &masters {
         outputs.push(Output {

@@ -21,6 +21,11 @@ fn parameters(model: &Model) -> String {
             width,
             length,
             fingers,
+        }
+        | Model::LvPmos {
+            width,
+            length,
+            fingers,
         } => {
             format!(
                 "w={} l={} ng={fingers}",

@@ -27,6 +27,7 @@ pub struct Port {
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum Model {
     LvNmos { width: Nm, length: Nm, fingers: u32 },
+    LvPmos { width: Nm, length: Nm, fingers: u32 },
     Cmim { width: Nm, length: Nm },
     Rppd { width: Nm, length: Nm },
 }
@@ -35,6 +36,7 @@ impl Model {
     pub fn name(&self) -> &'static str {
         match self {
             Model::LvNmos { .. } => "sg13_lv_nmos",
+            Model::LvPmos { .. } => "sg13_lv_pmos",
             Model::Cmim { .. } => "cap_cmim",
             Model::Rppd { .. } => "rppd",
         }
@@ -43,7 +45,7 @@ impl Model {
     /// Terminals in the order of the kit's subcircuit.
     pub fn terminals(&self) -> &'static [&'static str] {
         match self {
-            Model::LvNmos { .. } => &["d", "g", "s", "b"],
+            Model::LvNmos { .. } | Model::LvPmos { .. } => &["d", "g", "s", "b"],
             Model::Cmim { .. } => &["plus", "minus"],
             Model::Rppd { .. } => &["1", "2", "bn"],
         }

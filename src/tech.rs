@@ -17,6 +17,7 @@ const fn layer(name: &'static str, layer: i16, datatype: i16) -> Layer {
 }
 
 pub const ACTIV: Layer = layer("Activ.drawing", 1, 0);
+pub const NWELL: Layer = layer("NWell.drawing", 31, 0);
 pub const GATPOLY: Layer = layer("GatPoly.drawing", 5, 0);
 pub const PSD: Layer = layer("pSD.drawing", 14, 0);
 pub const SALBLOCK: Layer = layer("SalBlock.drawing", 28, 0);
@@ -113,6 +114,15 @@ pub const PSD_A: Nm = 310; // pSD.a min width
 pub const PSD_C1: Nm = 30; // pSD.c1 min enclosure of P+Activ in PWell
 pub const PSD_D: Nm = 180; // pSD.d min space to unrelated N+Activ in PWell
 pub const PSD_J: Nm = 300; // pSD.j min space to NFET gate
+pub const PSD_C: Nm = 180; // pSD.c min enclosure of P+Activ in NWell
+pub const PSD_D1: Nm = 30; // pSD.d1 min space to N+Activ in NWell
+pub const PSD_I: Nm = 300; // pSD.i min enclosure of PFET gate
+
+// NWell
+pub const NW_C: Nm = 310; // NW.c min enclosure of P+Activ
+pub const NW_D: Nm = 310; // NW.d min space to external N+Activ
+pub const NW_E: Nm = 240; // NW.e min enclosure of an NWell tie
+pub const NW_F: Nm = 240; // NW.f min space to a substrate tie
 
 // cont
 pub const CNT_A: Nm = 160; // Cnt.a width
@@ -134,6 +144,13 @@ pub const V1_C1: Nm = 50; // V1.c1 min Metal1 endcap enclosure of Via1
 pub const M2_A: Nm = 200; // M2.a min width
 pub const M2_B: Nm = 210; // M2.b min space
 pub const M2_C1: Nm = 50; // M2.c1 min endcap enclosure of Via1
+pub const M2_C: Nm = 5; // M2.c min enclosure of Via1
+pub const MN_D: i128 = 144_000; // M2.d and M3.d min area, nm2
+pub const V2_A: Nm = 190; // V2.a width
+pub const V2_C1: Nm = 50; // V2.c1 min Metal2 endcap enclosure of Via2
+pub const M3_A: Nm = 200; // M3.a min width
+pub const M3_B: Nm = 210; // M3.b min space
+pub const M3_C1: Nm = 50; // M3.c1 min endcap enclosure of Via2
 
 // salblock, extblock and rppd
 pub const SAL_C: Nm = 200; // Sal.c min extension over Activ or GatPoly

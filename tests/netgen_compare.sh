@@ -6,7 +6,7 @@ tool_dir=${1:-build/np4}
 if (($# > 0)); then shift; fi
 cells=("$@")
 if ((${#cells[@]} == 0)); then
-    cells=(np_swpair np_capunit np_rser)
+    cells=(np_swpair np_capunit np_rser np_clkgen)
 fi
 work=${NETGEN_WORK:-$root/build/tests/netgen}
 
@@ -53,8 +53,10 @@ source {$kit_setup}
 # of the two derived cap_cmim properties (area), so ng, w and l are added back.
 foreach circuit {-circuit1 -circuit2} {
     set present [cells list -all \$circuit]
-    if {[lsearch -exact \$present sg13_lv_nmos] >= 0} {
-        property "\$circuit sg13_lv_nmos" add {ng integer 0}
+    foreach device {sg13_lv_nmos sg13_lv_pmos} {
+        if {[lsearch -exact \$present \$device] >= 0} {
+            property "\$circuit \$device" add {ng integer 0}
+        }
     }
     if {[lsearch -exact \$present cap_cmim] >= 0} {
         property "\$circuit cap_cmim" add {w double 0.01} {l double 0.01}
@@ -68,7 +70,7 @@ foreach circuit {-circuit1 -circuit2} {
 set missing 0
 foreach circuit {-circuit1 -circuit2} {
     set present [cells list -all \$circuit]
-    foreach {device keys} {sg13_lv_nmos {w l ng} cap_cmim {w l} rppd {w l}} {
+    foreach {device keys} {sg13_lv_nmos {w l ng} sg13_lv_pmos {w l ng} cap_cmim {w l} rppd {w l}} {
         if {[lsearch -exact \$present \$device] < 0} continue
         set compared {}
         foreach entry [property "\$circuit \$device"] {

@@ -1,9 +1,9 @@
 * np_clkgen as sized by hand before the layout, for the sizing deck only
 * the schematic of record is xschem/np_clkgen.sch
 
-.subckt ck_inv a y vdd vss wn=0.5u wp=1u
-xp y a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1
-xn y a vss vss sg13_lv_nmos w={wn} l=0.13u ng=1
+.subckt ck_inv a y vdd vss wn=0.5u wp=1u ng=1
+xp y a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng={ng}
+xn y a vss vss sg13_lv_nmos w={wn} l=0.13u ng={ng}
 .ends
 
 .subckt ck_nand2 a b y vdd vss wn=0.6u wp=0.6u
@@ -35,7 +35,7 @@ x8 lq qb vdd vss ck_inv wn=0.5u wp=1u
 
 .subckt np_clkgen clk rst_n ph0 ph1 ph2 ph3 vdd vss
 xb1 clk ckb vdd vss ck_inv wn=1u wp=2u
-xb2 ckb ck vdd vss ck_inv wn=3u wp=6u
+xb2 ckb ck vdd vss ck_inv wn=3u wp=6u ng=3
 xr0 d0 rst_n ck s0 x0 vdd vss ck_dff
 xr1 x0 rst_n ck x1 qb1 vdd vss ck_dff
 xr2 x1 rst_n ck x2 qb2 vdd vss ck_dff
@@ -49,8 +49,8 @@ xg0 p0 y3 y0 vdd vss ck_nand2 wn=1u wp=1u
 xg1 p1 y0 y1 vdd vss ck_nand2 wn=1u wp=1u
 xg2 p2 y1 y2 vdd vss ck_nand2 wn=1u wp=1u
 xg3 p3 y2 y3 vdd vss ck_nand2 wn=1u wp=1u
-xo0 y0 ph0 vdd vss ck_inv wn=2u wp=4u
-xo1 y1 ph1 vdd vss ck_inv wn=2u wp=4u
-xo2 y2 ph2 vdd vss ck_inv wn=2u wp=4u
-xo3 y3 ph3 vdd vss ck_inv wn=2u wp=4u
+xo0 y0 ph0 vdd vss ck_inv wn=2u wp=4u ng=2
+xo1 y1 ph1 vdd vss ck_inv wn=2u wp=4u ng=2
+xo2 y2 ph2 vdd vss ck_inv wn=2u wp=4u ng=2
+xo3 y3 ph3 vdd vss ck_inv wn=2u wp=4u ng=2
 .ends
