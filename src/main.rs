@@ -5,7 +5,7 @@ use std::process::ExitCode;
 
 use clap::{Parser, Subcommand, ValueEnum};
 use novtile::harmonics::Complex;
-use novtile::model::{self, Accuracy, Filter};
+use novtile::model::{self, Accuracy, Filter, Window, Windows};
 use novtile::{cells, gds, lef, netlist};
 
 #[derive(Parser)]
@@ -41,6 +41,9 @@ enum Command {
         /// periods integrated from rest [default: enough for a transient below 1e-6]
         #[arg(long, allow_hyphen_values = true)]
         periods: Option<String>,
+        /// measured switch windows, START:END a path in periods (0:0.255,0.255:0.5,...)
+        #[arg(long, allow_hyphen_values = true)]
+        windows: Option<String>,
         #[arg(long, value_enum, default_value = "table")]
         format: Format,
     },
@@ -204,6 +207,26 @@ fn parse_tones(text: &str) -> Result<Vec<f64>, String> {
         .collect()
 }
 
+/// Switch windows as a comma list of START:END pairs in periods.
+fn parse_windows(text: &str) -> Result<Vec<Window>, String> {
+    text.split(',')
+        .map(|item| {
+            let garbled = || {
+                format!(
+                    "--windows '{text}': '{}' is not a window START:END such as 0.25:0.5",
+                    item.trim()
+                )
+            };
+            let (start, end) = item.split_once(':').ok_or_else(garbled)?;
+            let number = |part: &str| part.trim().parse::<f64>().map_err(|_| garbled());
+            Ok(Window {
+                start: number(start)?,
+                end: number(end)?,
+            })
+        })
+        .collect()
+}
+
 fn decibels(value: Complex) -> String {
     if value.abs() == 0.0 {
         "-inf".into()
@@ -219,6 +242,7 @@ fn model(
     tones: &str,
     steps: Option<&str>,
     periods: Option<&str>,
+    windows: Option<&str>,
     format: Format,
 ) -> Result<(), String> {
     let paths = parse_count("paths", paths, 2, model::MOST_PATHS as u32)? as usize;
@@ -229,8 +253,15 @@ fn model(
     let filter = Filter::new(paths, gamma)?;
     let harmonics = parse_harmonics(harmonics)?;
     let tones = parse_tones(tones)?;
+    let windows = match windows {
+        Some(text) => Some(Windows::new(&filter, parse_windows(text)?)?),
+        None => None,
+    };
 
-    let mut accuracy = Accuracy::default_for(&filter);
+    let mut accuracy = match &windows {
+        Some(windows) => Accuracy::for_windows(&filter, windows),
+        None => Accuracy::default_for(&filter),
+    };
     if let Some(steps) = steps {
         accuracy.steps = parse_count("steps", steps, 1, model::MOST_STEPS as u32)? as usize;
     }
@@ -240,8 +271,16 @@ fn model(
             .parse()
             .map_err(|_| format!("--periods '{periods}' is not a whole number"))?;
     }
-    accuracy.check(&filter, &tones, &harmonics)?;
-    let left = filter.transient_left(accuracy.periods);
+    let left = match &windows {
+        Some(windows) => {
+            accuracy.check_windows(&filter, windows, &tones, &harmonics)?;
+            windows.transient_left(&filter, accuracy.periods)
+        }
+        None => {
+            accuracy.check(&filter, &tones, &harmonics)?;
+            filter.transient_left(accuracy.periods)
+        }
+    };
     if left > model::SETTLED {
         eprintln!(
             "novtile: note: after {} periods the start-up transient is still {left:.2e} of the capacitor voltage, above {:.0e}",
@@ -250,18 +289,32 @@ fn model(
         );
     }
 
+    // frequency, H_k, and the integrated and Eq. 29 samples for the equal windows
     let mut results = Vec::new();
     for tone in &tones {
-        results.push(model::tone(&filter, *tone, harmonics.clone(), &accuracy)?);
+        results.push(match &windows {
+            Some(windows) => {
+                let found = model::windowed(&filter, windows, *tone, harmonics.clone(), &accuracy)?;
+                (found.frequency, found.harmonics, None)
+            }
+            None => {
+                let found = model::tone(&filter, *tone, harmonics.clone(), &accuracy)?;
+                (
+                    found.frequency,
+                    found.harmonics,
+                    Some((found.sampled, found.closed)),
+                )
+            }
+        });
     }
+    let left_out = "sampled response left out: Eq. 29 holds for equal windows only";
 
     let mut text = String::new();
     match format {
         Format::Csv => {
             text.push_str("route,fin_fs,k,re,im,db\n");
-            for result in &results {
-                let fin = result.frequency;
-                for (k, value) in &result.harmonics {
+            for (fin, harmonics, samples) in &results {
+                for (k, value) in harmonics {
                     text.push_str(&format!(
                         "htf,{fin},{k},{:.12e},{:.12e},{}\n",
                         value.re,
@@ -269,7 +322,10 @@ fn model(
                         decibels(*value)
                     ));
                 }
-                for (route, value) in [("sampled", result.sampled), ("closed", result.closed)] {
+                let Some((sampled, closed)) = samples else {
+                    continue;
+                };
+                for (route, value) in [("sampled", *sampled), ("closed", *closed)] {
                     text.push_str(&format!(
                         "{route},{fin},,{:.12e},{:.12e},{}\n",
                         value.re,
@@ -277,6 +333,9 @@ fn model(
                         decibels(value)
                     ));
                 }
+            }
+            if windows.is_some() {
+                eprintln!("novtile: note: {left_out}");
             }
         }
         Format::Table => {
@@ -289,29 +348,36 @@ fn model(
                 "{:>8} {:>5} {:>14} {:>14} {:>12}\n",
                 "fin/fs", "k", "re", "im", "dB"
             ));
-            for result in &results {
-                for (k, value) in &result.harmonics {
+            for (fin, harmonics, _) in &results {
+                for (k, value) in harmonics {
                     text.push_str(&format!(
                         "{:>8} {k:>5} {:>14.6e} {:>14.6e} {:>12}\n",
-                        result.frequency,
+                        fin,
                         value.re,
                         value.im,
                         decibels(*value)
                     ));
                 }
             }
-            text.push_str("\nsampled response of path 0 at the end of its window\n");
-            text.push_str(&format!(
-                "{:>8} {:>14} {:>14} {:>14}\n",
-                "fin/fs", "integrated dB", "Eq. 29 dB", "difference"
-            ));
-            for result in &results {
-                let difference = (result.sampled - result.closed).abs() / result.closed.abs();
+            if windows.is_some() {
+                text.push_str(&format!("\n{left_out}\n"));
+            } else {
+                text.push_str("\nsampled response of path 0 at the end of its window\n");
+                text.push_str(&format!(
+                    "{:>8} {:>14} {:>14} {:>14}\n",
+                    "fin/fs", "integrated dB", "Eq. 29 dB", "difference"
+                ));
+            }
+            for (fin, _, samples) in &results {
+                let Some((sampled, closed)) = samples else {
+                    continue;
+                };
+                let difference = (*sampled - *closed).abs() / closed.abs();
                 text.push_str(&format!(
                     "{:>8} {:>14} {:>14} {:>14.2e}\n",
-                    result.frequency,
-                    decibels(result.sampled),
-                    decibels(result.closed),
+                    fin,
+                    decibels(*sampled),
+                    decibels(*closed),
                     difference
                 ));
             }
@@ -387,6 +453,7 @@ fn main() -> ExitCode {
             fin,
             steps,
             periods,
+            windows,
             format,
         } => model(
             &paths,
@@ -395,6 +462,7 @@ fn main() -> ExitCode {
             &fin,
             steps.as_deref(),
             periods.as_deref(),
+            windows.as_deref(),
             format,
         ),
         Command::Npath {

@@ -9,6 +9,11 @@ pub const MOST_STEPS: usize = 1_000_000;
 pub const MOST_PATHS: usize = 64;
 pub const LEAST_GAMMA: f64 = 1e-9;
 
+/// Window edges closer than this, in periods, are one edge.
+pub const COINCIDENT: f64 = 1e-12;
+/// Window edges are accepted from -1 to 2 periods.
+pub const EDGE_RANGE: (f64, f64) = (-1.0, 2.0);
+
 // quadrature limits of the Eq. 36 integral, in steps
 const STEPS_PER_CYCLE: f64 = 32.0;
 const STEPS_PER_TIME_CONSTANT: f64 = 20.0;
@@ -93,6 +98,16 @@ impl Accuracy {
         tones: &[f64],
         harmonics: &RangeInclusive<i64>,
     ) -> Result<(), String> {
+        self.check_grid(filter, tones, harmonics)?;
+        self.check_work(tones, harmonics, self.steps, self.steps + filter.paths)
+    }
+
+    fn check_grid(
+        &self,
+        filter: &Filter,
+        tones: &[f64],
+        harmonics: &RangeInclusive<i64>,
+    ) -> Result<(), String> {
         let unit = 2 * filter.paths;
         if self.steps == 0 || !self.steps.is_multiple_of(unit) {
             return Err(format!(
@@ -132,24 +147,97 @@ impl Accuracy {
                 short(per_time_constant)
             ));
         }
+        Ok(())
+    }
+
+    fn check_work(
+        &self,
+        tones: &[f64],
+        harmonics: &RangeInclusive<i64>,
+        steps: usize,
+        samples: usize,
+    ) -> Result<(), String> {
         let runs = 2.0 * tones.len() as f64;
-        let integration = runs * self.steps as f64 * self.periods as f64;
+        let integration = runs * steps as f64 * self.periods as f64;
         if integration > MOST_INTEGRATION_STEPS {
             return Err(format!(
                 "{} runs of {} periods of {} steps make {integration:.2e} steps, above {MOST_INTEGRATION_STEPS:.0e}: raise --gamma or give fewer tones, steps or periods",
-                runs, self.periods, self.steps
+                runs, self.periods, steps
             ));
         }
         let count = (*harmonics.end() as f64 - *harmonics.start() as f64) + 1.0;
-        let extraction = tones.len() as f64 * count * (self.steps + filter.paths) as f64;
+        let extraction = tones.len() as f64 * count * samples as f64;
         if extraction > MOST_EXTRACTION_SAMPLES {
             return Err(format!(
                 "{} tones of {count} harmonics over {} steps make {extraction:.2e} products, above {MOST_EXTRACTION_SAMPLES:.0e}: give fewer tones, harmonics or steps",
                 tones.len(),
-                self.steps
+                steps
             ));
         }
         Ok(())
+    }
+
+    /// The default accuracy for measured windows: the step count of the equal windows and
+    /// the settling count of the windows.
+    pub fn for_windows(filter: &Filter, windows: &Windows) -> Accuracy {
+        Accuracy {
+            periods: windows.settling_periods(filter),
+            ..Accuracy::default_for(filter)
+        }
+    }
+
+    /// The rules of `check`, and a refusal of every segment between window edges that is
+    /// shorter than one step. With ideal switches even a sliver of overlap equalises the
+    /// joined capacitors in full, and a sliver below one step is more likely rounding in the
+    /// measured edges than a real overlap, so it must be resolved on purpose with more steps.
+    pub fn check_windows(
+        &self,
+        filter: &Filter,
+        windows: &Windows,
+        tones: &[f64],
+        harmonics: &RangeInclusive<i64>,
+    ) -> Result<(), String> {
+        windows.fits(filter)?;
+        if windows.nominal {
+            return self.check(filter, tones, harmonics);
+        }
+        self.check_grid(filter, tones, harmonics)?;
+
+        let step = 1.0 / self.steps as f64;
+        let least = step * (1.0 - 1e-9);
+        if let Some(span) = windows
+            .spans
+            .iter()
+            .filter(|span| span.length() < least)
+            .min_by(|one, other| one.length().total_cmp(&other.length()))
+        {
+            let unit = 2 * filter.paths;
+            let needed = ((1.0 - 1e-9) / span.length() / unit as f64).ceil() * unit as f64;
+            let remedy = if needed <= MOST_STEPS as f64 {
+                format!(
+                    "give --steps {} or more, or make the edges meet",
+                    short(needed)
+                )
+            } else {
+                format!("no step count up to {MOST_STEPS} resolves it, so make the edges meet")
+            };
+            // rounded to the edge tolerance, so that 0.00049 is not shown as 0.0004899999999999904
+            let rounded = |value: f64| short((value / COINCIDENT).round() * COINCIDENT);
+            return Err(format!(
+                "--windows make {} of {} periods at {}, shorter than one step of {}: {remedy}",
+                span.kind(),
+                rounded(span.length()),
+                rounded(span.start),
+                short(step)
+            ));
+        }
+
+        let steps: usize = windows
+            .spans
+            .iter()
+            .map(|span| intervals(span.length(), self.steps))
+            .sum();
+        self.check_work(tones, harmonics, steps, steps + windows.spans.len())
     }
 }
 
@@ -292,6 +380,479 @@ pub fn closed_form(filter: &Filter, frequency: f64) -> Complex {
     let numerator = one - Complex::turns(-frequency * window).scale(beta);
     let denominator = one - Complex::turns(-frequency).scale(beta);
     lowpass * numerator * denominator.recip()
+}
+
+/// The switch window of one path, in periods from the nominal start of path 0. It repeats
+/// every period.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Window {
+    pub start: f64,
+    pub end: f64,
+}
+
+impl Window {
+    pub fn length(&self) -> f64 {
+        self.end - self.start
+    }
+}
+
+/// The time between two neighbouring window edges, with the paths that conduct in it.
+#[derive(Clone, Debug, PartialEq)]
+struct Span {
+    start: f64,
+    end: f64,
+    group: Vec<usize>,
+    /// a path joins the group at the start, so the group voltages equalise there
+    joined: bool,
+    /// for a gap, a path of the group before it, whose voltage the output holds
+    held: usize,
+}
+
+impl Span {
+    fn length(&self) -> f64 {
+        self.end - self.start
+    }
+
+    fn kind(&self) -> &'static str {
+        match self.group.len() {
+            0 => "a gap",
+            1 => "a segment",
+            _ => "an overlap",
+        }
+    }
+}
+
+/// Simpson intervals of a span, even and no longer than one step of the period.
+fn intervals(length: f64, steps: usize) -> usize {
+    // the slack keeps a length that is a whole number of steps from gaining two by rounding
+    let pairs = (length * steps as f64 / 2.0 * (1.0 - 1e-9)).ceil().max(1.0);
+    2 * pairs as usize
+}
+
+/// Measured switch windows, one a path, and the spans between their edges over one period
+/// that starts at the earliest edge.
+#[derive(Clone, Debug)]
+pub struct Windows {
+    windows: Vec<Window>,
+    spans: Vec<Span>,
+    nominal: bool,
+}
+
+impl Windows {
+    pub fn new(filter: &Filter, windows: Vec<Window>) -> Result<Windows, String> {
+        if windows.len() != filter.paths {
+            return Err(format!(
+                "--windows gives {} windows for {} paths",
+                windows.len(),
+                filter.paths
+            ));
+        }
+        let (lowest, highest) = EDGE_RANGE;
+        for (path, window) in windows.iter().enumerate() {
+            let named = format!("--windows: window {path} ({}:{})", window.start, window.end);
+            if !(window.start.is_finite() && window.end.is_finite()) {
+                return Err(format!("{named} has an edge that is not finite"));
+            }
+            if window.start < lowest || window.end > highest {
+                return Err(format!(
+                    "{named} reaches outside {lowest} to {highest} periods"
+                ));
+            }
+            let length = window.length();
+            if !(length > COINCIDENT) {
+                return Err(format!(
+                    "{named} has a length of {}, which must be above {COINCIDENT:e}",
+                    short(length)
+                ));
+            }
+            if length >= 1.0 {
+                return Err(format!(
+                    "{named} has a length of {}, which must be below one period",
+                    short(length)
+                ));
+            }
+        }
+
+        let paths = filter.paths as f64;
+        let nominal = windows.iter().enumerate().all(|(path, window)| {
+            (window.start - path as f64 / paths).abs() <= COINCIDENT
+                && (window.end - (path + 1) as f64 / paths).abs() <= COINCIDENT
+        });
+        let spans = spans(&windows);
+        if let Some(lost) =
+            (0..windows.len()).find(|path| !spans.iter().any(|span| span.group.contains(path)))
+        {
+            return Err(format!(
+                "--windows: window {lost} conducts in no span between the edges"
+            ));
+        }
+        Ok(Windows {
+            windows,
+            spans,
+            nominal,
+        })
+    }
+
+    pub fn windows(&self) -> &[Window] {
+        &self.windows
+    }
+
+    /// True when every edge is within COINCIDENT of the equal windows, which then take the
+    /// integrator of the equal windows.
+    pub fn is_nominal(&self) -> bool {
+        self.nominal
+    }
+
+    fn fits(&self, filter: &Filter) -> Result<(), String> {
+        if self.windows.len() == filter.paths {
+            Ok(())
+        } else {
+            Err(format!(
+                "--windows gives {} windows for {} paths",
+                self.windows.len(),
+                filter.paths
+            ))
+        }
+    }
+
+    /// The map of the capacitor voltages over one period with the input at zero. Its
+    /// powers carry the start-up transient, because equalising never raises the largest
+    /// deviation and charging only lowers it.
+    fn period_map(&self, filter: &Filter) -> Matrix {
+        let mut map = Matrix::identity(filter.paths);
+        for span in &self.spans {
+            let size = span.group.len();
+            if size == 0 {
+                continue;
+            }
+            if span.joined && size > 1 {
+                let mean: Vec<f64> = (0..filter.paths)
+                    .map(|column| {
+                        span.group
+                            .iter()
+                            .map(|row| map.at(*row, column))
+                            .sum::<f64>()
+                            / size as f64
+                    })
+                    .collect();
+                for row in &span.group {
+                    map.row_mut(*row).copy_from_slice(&mean);
+                }
+            }
+            let decay = (-span.length() / (size as f64 * filter.time_constant())).exp();
+            for row in &span.group {
+                map.row_mut(*row)
+                    .iter_mut()
+                    .for_each(|value| *value *= decay);
+            }
+        }
+        map
+    }
+
+    /// Periods after which the transient is below SETTLED, as `Filter::settling_periods`
+    /// counts them for the equal windows.
+    pub fn settling_periods(&self, filter: &Filter) -> u64 {
+        if self.nominal {
+            return filter.settling_periods();
+        }
+
+        // powers map^(2^k) until one is settled, then the least count by descending them
+        let mut powers = vec![self.period_map(filter)];
+        while powers.last().unwrap().norm() > SETTLED {
+            if powers.len() == 64 {
+                return u64::MAX;
+            }
+            let last = powers.last().unwrap();
+            powers.push(last.product(last));
+        }
+        let mut count: u64 = 0;
+        let mut reached = Matrix::identity(filter.paths);
+        for (power, matrix) in powers.iter().enumerate().rev() {
+            let next = reached.product(matrix);
+            if next.norm() > SETTLED {
+                reached = next;
+                count += 1 << power;
+            }
+        }
+        count.saturating_add(2)
+    }
+
+    /// The transient left at the start of the last of so many periods, relative to the capacitor voltage.
+    pub fn transient_left(&self, filter: &Filter, periods: u64) -> f64 {
+        if self.nominal {
+            return filter.transient_left(periods);
+        }
+        let mut power = self.period_map(filter);
+        let mut left = Matrix::identity(filter.paths);
+        let mut count = periods.saturating_sub(1);
+        while count > 0 {
+            if count & 1 == 1 {
+                left = left.product(&power);
+            }
+            count >>= 1;
+            if count > 0 {
+                power = power.product(&power);
+            }
+        }
+        left.norm()
+    }
+}
+
+fn spans(windows: &[Window]) -> Vec<Span> {
+    let reduced = |time: f64| time - time.floor();
+    let mut edges: Vec<f64> = windows
+        .iter()
+        .flat_map(|window| [reduced(window.start), reduced(window.end)])
+        .collect();
+    edges.sort_by(f64::total_cmp);
+    let mut kept: Vec<f64> = Vec::new();
+    for edge in edges {
+        if kept.last().is_none_or(|last| edge - last > COINCIDENT) {
+            kept.push(edge);
+        }
+    }
+    while kept.len() > 1 && kept[0] + 1.0 - kept[kept.len() - 1] <= COINCIDENT {
+        kept.pop();
+    }
+
+    let count = kept.len();
+    let mut spans: Vec<Span> = (0..count)
+        .map(|index| {
+            let start = kept[index];
+            let end = if index + 1 < count {
+                kept[index + 1]
+            } else {
+                kept[0] + 1.0
+            };
+            let middle = 0.5 * (start + end);
+            let group = windows
+                .iter()
+                .enumerate()
+                .filter(|(_, window)| {
+                    (middle - reduced(window.start)).rem_euclid(1.0) < window.length()
+                })
+                .map(|(path, _)| path)
+                .collect();
+            Span {
+                start,
+                end,
+                group,
+                joined: false,
+                held: 0,
+            }
+        })
+        .collect();
+
+    for index in 0..count {
+        let before = &spans[(index + count - 1) % count];
+        let joined = spans[index]
+            .group
+            .iter()
+            .any(|path| !before.group.contains(path));
+        let held = (1..=count)
+            .map(|back| &spans[(index + count - back) % count])
+            .find_map(|span| span.group.first().copied())
+            .unwrap_or(0);
+        spans[index].joined = joined;
+        spans[index].held = held;
+    }
+    spans
+}
+
+/// A small dense square matrix for the period map.
+#[derive(Clone, Debug)]
+struct Matrix {
+    size: usize,
+    values: Vec<f64>,
+}
+
+impl Matrix {
+    fn identity(size: usize) -> Matrix {
+        let mut values = vec![0.0; size * size];
+        for index in 0..size {
+            values[index * size + index] = 1.0;
+        }
+        Matrix { size, values }
+    }
+
+    fn at(&self, row: usize, column: usize) -> f64 {
+        self.values[row * self.size + column]
+    }
+
+    fn row_mut(&mut self, row: usize) -> &mut [f64] {
+        &mut self.values[row * self.size..(row + 1) * self.size]
+    }
+
+    fn product(&self, other: &Matrix) -> Matrix {
+        let size = self.size;
+        let mut values = vec![0.0; size * size];
+        for row in 0..size {
+            for middle in 0..size {
+                let factor = self.at(row, middle);
+                if factor == 0.0 {
+                    continue;
+                }
+                for column in 0..size {
+                    values[row * size + column] += factor * other.at(middle, column);
+                }
+            }
+        }
+        Matrix { size, values }
+    }
+
+    /// largest row sum of magnitudes
+    fn norm(&self) -> f64 {
+        self.values
+            .chunks(self.size)
+            .map(|row| row.iter().map(|value| value.abs()).sum::<f64>())
+            .fold(0.0, f64::max)
+    }
+}
+
+/// The output over the last period, one list of samples a span, and the anchor of that period.
+fn integrate_windows(
+    filter: &Filter,
+    windows: &Windows,
+    tone: f64,
+    drive: Drive,
+    accuracy: &Accuracy,
+) -> (Vec<Vec<f64>>, Complex) {
+    let omega = 2.0 * std::f64::consts::PI * tone;
+    let drive = match drive {
+        Drive::Cosine => Complex::new(1.0, 0.0),
+        Drive::Sine => Complex::new(0.0, -1.0),
+    };
+    let gains: Vec<Complex> = (0..=filter.paths)
+        .map(|size| Complex::new(1.0, omega * size as f64 * filter.time_constant()).recip())
+        .collect();
+
+    // time grid and decay of every span
+    struct Grid {
+        rotation: Vec<Complex>,
+        decay: f64,
+    }
+    let grids: Vec<Grid> = windows
+        .spans
+        .iter()
+        .map(|span| {
+            let count = intervals(span.length(), accuracy.steps);
+            let step = span.length() / count as f64;
+            let size = span.group.len().max(1) as f64;
+            Grid {
+                rotation: (0..=count)
+                    .map(|index| Complex::turns(tone * (span.start + step * index as f64)))
+                    .collect(),
+                decay: (-step / (size * filter.time_constant())).exp(),
+            }
+        })
+        .collect();
+    let fraction = tone - tone.trunc();
+
+    // the run starts from rest at the first edge, so each period begins there
+    let mut voltage = vec![0.0; filter.paths];
+    let mut output = Vec::with_capacity(windows.spans.len());
+    let mut anchor = Complex::new(1.0, 0.0);
+    for period in 0..accuracy.periods {
+        let last = period + 1 == accuracy.periods;
+        anchor = Complex::turns((fraction * period as f64).fract());
+        for (span, grid) in windows.spans.iter().zip(&grids) {
+            let Some(&first) = span.group.first() else {
+                if last {
+                    output.push(vec![voltage[span.held]; grid.rotation.len()]);
+                }
+                continue;
+            };
+
+            if span.joined && span.group.len() > 1 {
+                let mean = span.group.iter().map(|path| voltage[*path]).sum::<f64>()
+                    / span.group.len() as f64;
+                for path in &span.group {
+                    voltage[*path] = mean;
+                }
+            }
+
+            let phasor = drive * gains[span.group.len()] * anchor;
+            let mut capacitor = voltage[first];
+            let mut values = Vec::new();
+            if last {
+                values.reserve(grid.rotation.len());
+                values.push(capacitor);
+            }
+            let mut steady = (phasor * grid.rotation[0]).re;
+            for rotation in &grid.rotation[1..] {
+                let next = (phasor * *rotation).re;
+                capacitor = next + grid.decay * (capacitor - steady);
+                steady = next;
+                if last {
+                    values.push(capacitor);
+                }
+            }
+            for path in &span.group {
+                voltage[*path] = capacitor;
+            }
+            if last {
+                output.push(values);
+            }
+        }
+    }
+    (output, anchor)
+}
+
+/// H_k of a filter with measured windows.
+pub struct Windowed {
+    pub frequency: f64,
+    pub harmonics: Vec<(i64, Complex)>,
+}
+
+/// H_k for every k in the range by Eq. 36 over the last period, with measured windows.
+/// Each capacitor charges through R while its path conducts alone, holds in a gap, where
+/// the output holds the path that conducted last, and shares its charge with every path
+/// that joins it in an overlap, after which the group charges as one capacitor.
+pub fn windowed(
+    filter: &Filter,
+    windows: &Windows,
+    frequency: f64,
+    harmonics: RangeInclusive<i64>,
+    accuracy: &Accuracy,
+) -> Result<Windowed, String> {
+    windows.fits(filter)?;
+
+    // the equal windows keep their own integrator, so that they give its figures exactly
+    if windows.nominal {
+        let found = tone(filter, frequency, harmonics, accuracy)?;
+        return Ok(Windowed {
+            frequency,
+            harmonics: found.harmonics,
+        });
+    }
+
+    let (cosine, anchor) = integrate_windows(filter, windows, frequency, Drive::Cosine, accuracy);
+    let (sine, _) = integrate_windows(filter, windows, frequency, Drive::Sine, accuracy);
+    let combined: Vec<Segment> = windows
+        .spans
+        .iter()
+        .zip(cosine.iter().zip(&sine))
+        .map(|(span, (w_i, w_q))| Segment {
+            start: span.start,
+            step: span.length() / (w_i.len() - 1) as f64,
+            values: w_i
+                .iter()
+                .zip(w_q)
+                .map(|(real, imaginary)| Complex::new(*real, *imaginary))
+                .collect(),
+        })
+        .collect();
+
+    let reference = anchor.conj();
+    let mut found = Vec::new();
+    for k in harmonics {
+        let value = harmonics::coefficient(&combined, frequency + k as f64)?;
+        found.push((k, value * reference));
+    }
+    Ok(Windowed {
+        frequency,
+        harmonics: found,
+    })
 }
 
 #[cfg(test)]
@@ -438,6 +999,293 @@ mod tests {
             .check(&filter, &[0.0], &(0..=0))
             .is_err()
         );
+    }
+
+    fn windows(filter: &Filter, pairs: &[(f64, f64)]) -> Result<Windows, String> {
+        let list = pairs
+            .iter()
+            .map(|&(start, end)| Window { start, end })
+            .collect();
+        Windows::new(filter, list)
+    }
+
+    fn shifted(paths: usize, shift: f64) -> Vec<(f64, f64)> {
+        (0..paths)
+            .map(|path| {
+                let width = 1.0 / paths as f64;
+                (
+                    path as f64 * width + shift,
+                    (path + 1) as f64 * width + shift,
+                )
+            })
+            .collect()
+    }
+
+    #[test]
+    fn window_limits_sit_at_their_values() {
+        let filter = Filter::new(2, 0.02).unwrap();
+        let good = windows(&filter, &[(0.0, 0.5), (0.5, 1.0)]).unwrap();
+        assert!(good.is_nominal());
+        assert_eq!(good.windows().len(), 2);
+
+        for (pairs, accepted) in [
+            (vec![(0.0, 0.5)], false),
+            (vec![(0.0, 0.5), (0.5, 1.0), (0.0, 0.1)], false),
+            (vec![(0.0, 0.999), (0.5, 1.0)], true),
+            (vec![(0.0, 1.0), (0.5, 1.0)], false),
+            (vec![(-0.25, 0.75), (0.5, 1.0)], false),
+            (vec![(0.0, 0.5), (0.5, 0.5)], false),
+            (vec![(0.0, 0.5), (0.5, 0.4)], false),
+            (vec![(0.0, 0.5), (0.5, 0.5 + 1e-12)], false),
+            (vec![(0.0, 0.5), (0.5, 0.5 + 2e-12)], true),
+            (vec![(-1.0, -0.5), (0.5, 1.0)], true),
+            (vec![(-1.000001, -0.5), (0.5, 1.0)], false),
+            (vec![(0.0, 0.5), (1.5, 2.0)], true),
+            (vec![(0.0, 0.5), (1.5, 2.000001)], false),
+            (vec![(f64::NAN, 0.5), (0.5, 1.0)], false),
+            (vec![(0.0, f64::INFINITY), (0.5, 1.0)], false),
+            (vec![(f64::NEG_INFINITY, 0.5), (0.5, 1.0)], false),
+        ] {
+            assert_eq!(
+                windows(&filter, &pairs).is_ok(),
+                accepted,
+                "{pairs:?}: {:?}",
+                windows(&filter, &pairs).err()
+            );
+        }
+    }
+
+    #[test]
+    fn nominal_windows_are_recognised_within_the_edge_tolerance() {
+        let filter = Filter::new(3, 0.02).unwrap();
+        let third = 1.0 / 3.0;
+        let close = [
+            (0.0, third + 1e-13),
+            (third, 2.0 * third),
+            (2.0 * third, 1.0),
+        ];
+        assert!(windows(&filter, &close).unwrap().is_nominal());
+        let apart = [
+            (0.0, third + 2e-12),
+            (third + 2e-12, 2.0 * third),
+            (2.0 * third, 1.0),
+        ];
+        assert!(!windows(&filter, &apart).unwrap().is_nominal());
+        assert!(!windows(&filter, &shifted(3, 0.1)).unwrap().is_nominal());
+    }
+
+    #[test]
+    fn spans_name_gaps_overlaps_and_the_held_path() {
+        let filter = Filter::new(2, 0.02).unwrap();
+
+        // a gap after each window
+        let gaps = windows(&filter, &[(0.1, 0.4), (0.5, 0.9)]).unwrap();
+        let found: Vec<(f64, f64, Vec<usize>)> = gaps
+            .spans
+            .iter()
+            .map(|span| (span.start, span.end, span.group.clone()))
+            .collect();
+        assert_eq!(
+            found,
+            [
+                (0.1, 0.4, vec![0]),
+                (0.4, 0.5, vec![]),
+                (0.5, 0.9, vec![1]),
+                (0.9, 1.1, vec![]),
+            ]
+        );
+        assert_eq!((gaps.spans[1].held, gaps.spans[3].held), (0, 1));
+        assert!(
+            gaps.spans
+                .iter()
+                .all(|span| span.group.is_empty() || span.joined)
+        );
+
+        // path 1 wraps past the period, so both conduct at the first edge
+        let overlaps = windows(&filter, &[(0.0, 0.6), (0.5, 1.1)]).unwrap();
+        let groups: Vec<(Vec<usize>, bool)> = overlaps
+            .spans
+            .iter()
+            .map(|span| (span.group.clone(), span.joined))
+            .collect();
+        assert_eq!(
+            groups,
+            [
+                (vec![0, 1], true),
+                (vec![0], false),
+                (vec![0, 1], true),
+                (vec![1], false),
+            ]
+        );
+        assert!((overlaps.spans[0].length() - 0.1).abs() < 1e-15);
+    }
+
+    #[test]
+    fn edges_equal_after_reduction_are_one_edge() {
+        // 1.1 reduces to 0.1 + 8e-17, which must not leave a sliver beside 0.1
+        let filter = Filter::new(4, 0.02).unwrap();
+        assert_ne!(1.1 - 1.1f64.floor(), 0.1);
+        let pairs = [(0.1, 0.35), (0.35, 0.6), (0.6, 0.85), (0.85, 1.1)];
+        let found = windows(&filter, &pairs).unwrap();
+        assert_eq!(found.spans.len(), 4);
+        assert!(found.spans.iter().all(|span| span.group.len() == 1));
+        assert!((found.spans[0].start - 0.1).abs() < 1e-15);
+    }
+
+    #[test]
+    fn intervals_are_even_and_no_longer_than_a_step() {
+        assert_eq!(intervals(0.25, 2000), 500);
+        assert_eq!(intervals(0.255, 2000), 510);
+        assert_eq!(intervals(0.0005, 2000), 2);
+        assert_eq!(intervals(1e-9, 2000), 2);
+        assert_eq!(intervals(0.2501, 2000), 502);
+        for length in [0.1234, 0.0011, 0.5, 0.999] {
+            let count = intervals(length, 2000);
+            assert_eq!(count % 2, 0);
+            assert!(
+                length / count as f64 <= 1.0 / 2000.0 * (1.0 + 1e-9),
+                "{length}"
+            );
+        }
+    }
+
+    #[test]
+    fn settling_of_measured_windows_follows_the_shortest_window() {
+        let filter = Filter::new(4, 0.02).unwrap();
+        let shift = windows(&filter, &shifted(4, 0.1)).unwrap();
+        assert_eq!(shift.settling_periods(&filter), filter.settling_periods());
+
+        // the short windows decay by e^(-0.0196) a period: ceil(ln(1e6)/0.0196) + 1
+        let longer_even = [(0.0, 0.255), (0.255, 0.5), (0.5, 0.755), (0.755, 1.0)];
+        let longer_odd = [(0.0, 0.245), (0.245, 0.5), (0.5, 0.745), (0.745, 1.0)];
+        for pairs in [longer_even, longer_odd] {
+            let found = windows(&filter, &pairs).unwrap();
+            let count = found.settling_periods(&filter);
+            assert_eq!(count, 706, "{pairs:?}");
+            assert!(found.transient_left(&filter, count) <= SETTLED);
+            assert!(found.transient_left(&filter, count - 1) > SETTLED);
+        }
+
+        // sharing slows the decay of an overlap, and the count follows it
+        let overlap = windows(
+            &filter,
+            &shifted(4, 0.0)
+                .iter()
+                .map(|&(start, end)| (start - 0.01, end + 0.01))
+                .collect::<Vec<_>>(),
+        )
+        .unwrap();
+        let count = overlap.settling_periods(&filter);
+        assert!(overlap.transient_left(&filter, count) <= SETTLED);
+        assert!(overlap.transient_left(&filter, count - 1) > SETTLED);
+    }
+
+    #[test]
+    fn short_spans_are_refused_just_below_one_step() {
+        let filter = Filter::new(4, 0.02).unwrap();
+        let accuracy = Accuracy {
+            steps: 2000,
+            periods: 10,
+        };
+        let check = |pairs: &[(f64, f64)]| {
+            accuracy.check_windows(
+                &filter,
+                &windows(&filter, pairs).unwrap(),
+                &[1.0],
+                &(-8..=8),
+            )
+        };
+        let gap = |width: f64| [(0.0, 0.25 - width), (0.25, 0.5), (0.5, 0.75), (0.75, 1.0)];
+        let overlap = |width: f64| [(0.0, 0.25 + width), (0.25, 0.5), (0.5, 0.75), (0.75, 1.0)];
+        assert!(check(&gap(0.0005)).is_ok());
+        assert!(check(&overlap(0.0005)).is_ok());
+        let refused = check(&gap(0.00049)).unwrap_err();
+        assert!(refused.contains("a gap of 0.00049"), "{refused}");
+        assert!(refused.contains("--steps 2048"), "{refused}");
+        let refused = check(&overlap(0.00049)).unwrap_err();
+        assert!(refused.contains("an overlap of 0.00049"), "{refused}");
+        let refused = check(&gap(1e-9)).unwrap_err();
+        assert!(refused.contains("no step count"), "{refused}");
+
+        // the shortest is named whichever path holds it
+        let both = [(0.0, 0.2497), (0.25, 0.5), (0.5, 0.7504), (0.75, 1.0)];
+        let swapped = [(0.0, 0.2496), (0.25, 0.5), (0.5, 0.7503), (0.75, 1.0)];
+        assert!(check(&both).unwrap_err().contains("a gap of 0.0003"));
+        assert!(
+            check(&swapped)
+                .unwrap_err()
+                .contains("an overlap of 0.0003")
+        );
+
+        // the rules of check still apply
+        let shift = windows(&filter, &shifted(4, 0.1)).unwrap();
+        assert!(
+            accuracy
+                .check_windows(&filter, &shift, &[62.6], &(0..=0))
+                .is_err()
+        );
+        assert!(
+            accuracy
+                .check_windows(&filter, &shift, &[62.5], &(0..=0))
+                .is_ok()
+        );
+        assert!(
+            Accuracy {
+                steps: 2004,
+                ..accuracy
+            }
+            .check_windows(&filter, &shift, &[1.0], &(0..=0))
+            .is_err()
+        );
+        let other = Filter::new(2, 0.02).unwrap();
+        assert!(
+            accuracy
+                .check_windows(&other, &shift, &[1.0], &(0..=0))
+                .is_err()
+        );
+    }
+
+    #[test]
+    fn work_of_measured_windows_counts_every_span() {
+        // 2000 steps become 2002 with a gap of 0.0005: 1e10 steps at 2497502 periods of two runs
+        let filter = Filter::new(4, 0.02).unwrap();
+        let found = windows(
+            &filter,
+            &[(0.0, 0.2495), (0.25, 0.5), (0.5, 0.75), (0.75, 1.0)],
+        )
+        .unwrap();
+        let spans: usize = found
+            .spans
+            .iter()
+            .map(|span| intervals(span.length(), 2000))
+            .sum();
+        assert_eq!(spans, 2002);
+        let long = Accuracy {
+            steps: 2000,
+            periods: 2_497_502,
+        };
+        assert!(
+            long.check_windows(&filter, &found, &[1.0], &(0..=0))
+                .is_ok()
+        );
+        let longer = Accuracy {
+            periods: 2_497_503,
+            ..long
+        };
+        assert!(
+            longer
+                .check_windows(&filter, &found, &[1.0], &(0..=0))
+                .is_err()
+        );
+    }
+
+    #[test]
+    fn windows_of_another_filter_fail() {
+        let four = Filter::new(4, 0.02).unwrap();
+        let two = Filter::new(2, 0.02).unwrap();
+        let found = windows(&four, &shifted(4, 0.1)).unwrap();
+        let accuracy = Accuracy::default_for(&two);
+        assert!(windowed(&two, &found, 1.0, 0..=0, &accuracy).is_err());
     }
 
     #[test]
