@@ -31,6 +31,12 @@ fn short(value: f64) -> String {
     }
 }
 
+/// A window edge or length for a message, rounded to 1e-15 periods to drop the rounding of
+/// the sums that made it.
+fn edge(value: f64) -> String {
+    short((value * 1e15).round() / 1e15)
+}
+
 /// An ideal N-path filter in time normalised to Ts = 1; each path conducts for 1/N.
 #[derive(Clone, Copy, Debug)]
 pub struct Filter {
@@ -221,13 +227,11 @@ impl Accuracy {
             } else {
                 format!("no step count up to {MOST_STEPS} resolves it, so make the edges meet")
             };
-            // rounded to the edge tolerance, so that 0.00049 is not shown as 0.0004899999999999904
-            let rounded = |value: f64| short((value / COINCIDENT).round() * COINCIDENT);
             return Err(format!(
                 "--windows make {} of {} periods at {}, shorter than one step of {}: {remedy}",
                 span.kind(),
-                rounded(span.length()),
-                rounded(span.start),
+                edge(span.length()),
+                edge(span.start),
                 short(step)
             ));
         }
@@ -449,7 +453,11 @@ impl Windows {
         }
         let (lowest, highest) = EDGE_RANGE;
         for (path, window) in windows.iter().enumerate() {
-            let named = format!("--windows: window {path} ({}:{})", window.start, window.end);
+            let named = format!(
+                "--windows: window {path} ({}:{})",
+                short(window.start),
+                short(window.end)
+            );
             if !(window.start.is_finite() && window.end.is_finite()) {
                 return Err(format!("{named} has an edge that is not finite"));
             }
@@ -462,13 +470,13 @@ impl Windows {
             if !(length > COINCIDENT) {
                 return Err(format!(
                     "{named} has a length of {}, which must be above {COINCIDENT:e}",
-                    short(length)
+                    edge(length)
                 ));
             }
             if length >= 1.0 {
                 return Err(format!(
                     "{named} has a length of {}, which must be below one period",
-                    short(length)
+                    edge(length)
                 ));
             }
         }

@@ -236,3 +236,151 @@ fn note_appears_exactly_below_the_settling_count() {
     let settled = model(&[&FAST[..], &["--k", "0", "--fin", "1", "--periods", "29"]].concat());
     assert!(settled.stderr.is_empty());
 }
+
+const EQUAL: &str = "0:0.25,0.25:0.5,0.5:0.75,0.75:1";
+
+fn refused(case: &[&str]) -> String {
+    let output = model(case);
+    let stderr = String::from_utf8_lossy(&output.stderr).to_string();
+    assert!(!output.status.success(), "{case:?}");
+    assert!(output.stdout.is_empty(), "{case:?}");
+    assert_eq!(stderr.lines().count(), 1, "{case:?}: {stderr}");
+    assert!(stderr.starts_with("novtile: "), "{case:?}: {stderr}");
+    stderr
+}
+
+#[test]
+fn bad_windows_end_with_one_line() {
+    let cases: [(&str, &str); 16] = [
+        ("0:0.25,0.25:0.5,0.5:0.75", "3 windows for 4 paths"),
+        (
+            "0:0.25,0.25:0.5,0.5:0.75,0.75:1,0:0.1",
+            "5 windows for 4 paths",
+        ),
+        ("0:0.25,0.25:x,0.5:0.75,0.75:1", "'0.25:x' is not a window"),
+        ("0:0.25,0.25;0.5,0.5:0.75,0.75:1", "is not a window"),
+        ("0:0.25,,0.5:0.75,0.75:1", "is not a window"),
+        ("0:0.25,0.25:0.5:0.6,0.5:0.75,0.75:1", "is not a window"),
+        ("", "is not a window"),
+        ("0:0.25,0.25:0.25,0.5:0.75,0.75:1", "length of 0,"),
+        ("0:0.25,0.3:0.25,0.5:0.75,0.75:1", "length of -0.05"),
+        ("0:1,0.25:0.5,0.5:0.75,0.75:1", "below one period"),
+        ("-0.5:0.5,0.25:0.5,0.5:0.75,0.75:1", "below one period"),
+        ("nan:0.25,0.25:0.5,0.5:0.75,0.75:1", "not finite"),
+        ("0:inf,0.25:0.5,0.5:0.75,0.75:1", "not finite"),
+        ("0:0.25,0.25:0.5,0.5:0.75,0.75:1e999", "not finite"),
+        ("-1.001:-0.75,0.25:0.5,0.5:0.75,0.75:1", "outside -1 to 2"),
+        ("0:0.24951,0.25:0.5,0.5:0.75,0.75:1", "a gap of 0.00049"),
+    ];
+    for (windows, expected) in cases {
+        let stderr =
+            refused(&[&FAST[..], &["--k", "0", "--fin", "1", "--windows", windows]].concat());
+        assert!(stderr.contains(expected), "{windows}: {stderr}");
+    }
+    assert!(refused(&["--windows"]).starts_with("novtile: "));
+}
+
+#[test]
+fn windows_just_inside_each_limit_run() {
+    for windows in [
+        "0:0.2495,0.25:0.5,0.5:0.75,0.75:1",
+        "0:0.2505,0.25:0.5,0.5:0.75,0.75:1",
+        "-1:-0.75,-0.75:-0.5,-0.5:-0.25,-0.25:0",
+        "1:1.25,1.25:1.5,1.5:1.75,1.75:2",
+        "0:0.999,0.25:0.5,0.5:0.75,0.75:1",
+    ] {
+        let output =
+            model(&[&FAST[..], &["--k", "0", "--fin", "1", "--windows", windows]].concat());
+        assert!(
+            output.status.success(),
+            "{windows}: {}",
+            String::from_utf8_lossy(&output.stderr)
+        );
+    }
+    // the gap of 0.00049 runs once the steps resolve it
+    let output = model(
+        &[
+            &FAST[..],
+            &["--k", "0", "--fin", "1", "--steps", "2048"],
+            &["--windows", "0:0.24951,0.25:0.5,0.5:0.75,0.75:1"],
+        ]
+        .concat(),
+    );
+    assert!(output.status.success());
+}
+
+#[test]
+fn explicit_equal_windows_print_the_default_figures() {
+    let arguments = [&FAST[..], &["--k", "-4..4", "--fin", "0.37,1,2.5"]].concat();
+    let explicit = [&arguments[..], &["--windows", EQUAL]].concat();
+
+    let table = String::from_utf8(model(&arguments).stdout).unwrap();
+    let output = model(&explicit);
+    assert!(output.status.success());
+    assert!(output.stderr.is_empty());
+    let windowed = String::from_utf8(output.stdout).unwrap();
+    let harmonics = |text: &str| -> Vec<String> {
+        text.lines()
+            .filter(|line| line.split_whitespace().count() == 5)
+            .map(String::from)
+            .collect()
+    };
+    assert_eq!(harmonics(&table).len(), 1 + 3 * 9);
+    assert_eq!(harmonics(&table), harmonics(&windowed));
+    assert_eq!(table.lines().next(), windowed.lines().next());
+    let left_out: Vec<&str> = windowed
+        .lines()
+        .filter(|line| line.contains("left out"))
+        .collect();
+    assert_eq!(
+        left_out,
+        ["sampled response left out: Eq. 29 holds for equal windows only"]
+    );
+    assert!(!windowed.contains("Eq. 29 dB"));
+
+    let csv =
+        String::from_utf8(model(&[&arguments[..], &["--format", "csv"]].concat()).stdout).unwrap();
+    let output = model(&[&explicit[..], &["--format", "csv"]].concat());
+    assert!(output.status.success());
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert_eq!(stderr.lines().count(), 1, "{stderr}");
+    assert!(stderr.contains("left out"), "{stderr}");
+    let rows = |text: &str, route: &str| -> Vec<String> {
+        text.lines()
+            .filter(|line| line.starts_with(route))
+            .map(String::from)
+            .collect()
+    };
+    let measured = String::from_utf8(output.stdout).unwrap();
+    assert_eq!(rows(&csv, "htf,").len(), 3 * 9);
+    assert_eq!(rows(&csv, "htf,"), rows(&measured, "htf,"));
+    assert_eq!(rows(&measured, "route,").len(), 1);
+    assert_eq!(measured.lines().count(), 1 + 3 * 9);
+}
+
+#[test]
+fn measured_windows_keep_the_transient_note() {
+    // the short windows settle in more periods than the equal ones, so 29 leaves a note
+    let windows = "0:0.3,0.3:0.5,0.5:0.8,0.8:1";
+    let short = model(
+        &[
+            &FAST[..],
+            &[
+                "--k",
+                "0",
+                "--fin",
+                "1",
+                "--periods",
+                "29",
+                "--windows",
+                windows,
+            ],
+        ]
+        .concat(),
+    );
+    assert!(short.status.success());
+    assert!(String::from_utf8_lossy(&short.stderr).contains("start-up transient"));
+    let settled = model(&[&FAST[..], &["--k", "0", "--fin", "1", "--windows", windows]].concat());
+    assert!(settled.status.success());
+    assert!(settled.stderr.is_empty());
+}
