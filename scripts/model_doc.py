@@ -13,6 +13,10 @@ import time
 FIXTURE = "tests/fixtures/review_tables.csv"
 TABLES = ["model", "--paths", "4", "--gamma", "0.02", "--k", "-8..8", "--fin", "0,1fs,2fs,4fs,8fs", "--format", "csv"]
 RESIDUALS = ["model", "--paths", "4", "--gamma", "0.1", "--k", "0", "--fin", "4fs,8fs", "--format", "csv"]
+# paths 0 and 2 longer by d = 0.005 Ts and paths 1 and 3 shorter, 10 ps at Ts = 2 ns
+ALTERNATING_ERROR = 0.005
+ALTERNATING = ["model", "--paths", "4", "--gamma", "0.02", "--k", "-2", "--fin", "1fs", "--windows",
+               "0:0.255,0.255:0.5,0.5:0.755,0.755:1", "--format", "csv"]
 BENCHMARK = ["model", "--paths", "4", "--gamma", "0.02", "--k", "-8..8"]
 BENCHMARK_RUNS = 5
 BENCHMARK_HEADING = "## Benchmark"
@@ -66,6 +70,7 @@ the discrete-time ODE method (section 3.2, Table 2), which equals the adjoint-ne
 | `--fin` | 0,1fs,2fs,4fs,8fs | input tones in units of fs, `fs` optional |
 | `--steps` | 2000, raised to a multiple of 2N | time steps a period, at most 1e6 |
 | `--periods` | ceil(ln(1e6)/Gamma) + 1 | periods from rest; fewer print a note with the transient left |
+| `--windows` | equal windows | measured windows, one START:END pair a path (see below) |
 | `--format` | table | `table`, or `csv` with the header `route,fin_fs,k,re,im,db` |
 
 In the CSV, route `htf` holds H_k, route `sampled` the integrated sample and route `closed` Eq. 29,
@@ -171,7 +176,59 @@ def tables(novtile):
     out.append("")
     out.append("The difference is the start-up transient left after 692 periods, e^(-0.02 x 692) = 9.8e-7. "
                "The test allows 1e-6 at twenty tones for Gamma = 0.02 and 0.10 at 4 paths and 0.05 at 8 paths.\n")
+    out.append(windows(novtile))
     return "\n".join(out)
+
+
+MEASURED_WINDOWS = """\
+## Measured windows
+
+`--windows` gives every path its own switch window, as a start and an end in periods counted from
+the nominal start of path 0, one START:END pair a path in path order. A window repeats every
+period. It can start before 0 or end after 1, but it must be shorter than one period and its edges
+must lie between -1 and 2 periods. Uneven handovers make the paths differ, so the indices that are
+not multiples of N no longer cancel.
+
+A path that conducts alone charges through R as with equal windows. In a gap every capacitor holds
+its charge, and the output holds the voltage of the path that conducted last. When a path joins
+others in an overlap, the joined capacitors equalise to their mean, the group charges through R as
+one capacitor of its size times C, and a path that leaves keeps the group voltage of that instant.
+
+The period is split at every window edge and begins at the earliest one, where the run from rest
+also begins. Each span between edges gets its own even number of steps, none longer than 1/steps,
+so the step rules above hold in every span. Edges closer than 1e-12 Ts are taken as one edge.
+A span shorter than one step is refused, because even a sliver of overlap equalises the joined
+capacitors in full and a sliver that short is more likely rounding in the measured edges than a
+real overlap. The settling count follows the slowest decay of the start-up transient over one
+period of the given windows. Windows within 1e-12 Ts of the equal ones print exactly the figures of
+the equal windows. The sampled route of Eq. 29 holds for equal windows only, so with `--windows`
+it is left out, and the output says so in one line (on stderr for the CSV).
+
+### Alternating window error
+
+Paths 0 and 2 are made longer by d and paths 1 and 3 shorter by d, with the handover edges moved
+so that no gap or overlap appears. Averaging the input over each window, as the review does for
+large RC (section 3.4, Eq. 37), gives |H_-2(fs)| = 16 (pi - 2) d / pi^2 = 1.8507 d to first order
+for Gamma -> 0, and tests/model.rs holds the derivation. An error of 10 ps at Ts = 2 ns is
+d = 0.005.
+"""
+
+
+def windows(novtile):
+    found = run(novtile, ALTERNATING)
+    mine = decibels(value(found, "htf", 1, -2))
+    first_order = decibels(16 * (math.pi - 2) / math.pi**2 * ALTERNATING_ERROR)
+    return "\n".join([
+        MEASURED_WINDOWS,
+        f"`{command(ALTERNATING)}`",
+        "",
+        "| d | novtile \\|H_-2(fs)\\| (dB) | first order (dB) | difference (dB) |",
+        "|---|---|---|---|",
+        f"| {ALTERNATING_ERROR} | {mine:.4f} | {first_order:.4f} | {mine - first_order:+.4f} |",
+        "",
+        "Tolerance: 5e-4 relative to the first-order value at d = 0.0025, 0.005 and 0.01, which "
+        "leaves room for the d^2 terms and the finite Gamma (tests/model.rs).\n",
+    ])
 
 
 def benchmark(novtile):

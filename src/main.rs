@@ -526,6 +526,31 @@ mod tests {
     }
 
     #[test]
+    fn window_lists() {
+        let found = parse_windows("-0.1:0.2, 0.2 : 0.45,1e-1:1.1").unwrap();
+        let pairs: Vec<(f64, f64)> = found
+            .iter()
+            .map(|window| (window.start, window.end))
+            .collect();
+        assert_eq!(pairs, [(-0.1, 0.2), (0.2, 0.45), (0.1, 1.1)]);
+        // numbers that are not finite pass here and are refused by Windows::new
+        assert!(parse_windows("nan:inf").unwrap()[0].start.is_nan());
+        for text in [
+            "",
+            "0.25",
+            "0:0.25,",
+            "0:0.25,,0.5:1",
+            "0:x",
+            ":0.25",
+            "0:0.25:0.5",
+            "0;0.25",
+            "0:0.25fs",
+        ] {
+            assert!(parse_windows(text).is_err(), "{text}");
+        }
+    }
+
+    #[test]
     fn counts_have_limits() {
         assert!(parse_count("paths", "1", 2, 16).is_err());
         assert!(parse_count("paths", "17", 2, 16).is_err());

@@ -35,7 +35,7 @@ Only a run of `signoff run signoff/np4.toml` whose last line is `SIGNOFF PASS` i
 novtile model --paths 4 --gamma 0.02 --k -8..8 --fin 0,1fs,2fs,4fs,8fs
 ```
 
-This integrates an ideal N-path filter of Gamma = tau/(RC) from rest for a cosine and a sine at each tone, and prints the harmonic transfer functions H_k over the range of k. Beside them it prints the sampled response of path 0, integrated and in closed form. The values shown are the defaults, `--format csv` gives one row per value, and doc/model.md describes the method, the options and the agreement with the review's tables.
+This integrates an ideal N-path filter of Gamma = tau/(RC) from rest for a cosine and a sine at each tone, and prints the harmonic transfer functions H_k over the range of k. Beside them it prints the sampled response of path 0, integrated and in closed form. The values shown are the defaults, `--format csv` gives one row per value, and doc/model.md describes the method, the options and the agreement with the review's tables. `--windows` gives every path a measured switch window instead of the equal ones, for the harmonics that uneven handovers leave (H_-2 at fs among them).
 
 ```
 novtile npath --paths 4 --fs 500e6 --rser 1k --trim-bits 3 --out build/np4
