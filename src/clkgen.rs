@@ -107,48 +107,74 @@ fn flip_flop(name: &str, d: &str, e: &str, ck: &str, q: &str, qb: &str) -> Block
     }
 }
 
-/// The blocks of np_clkgen from left to right.
-fn blocks() -> Vec<Block> {
-    let mut blocks = vec![Block {
+/// The two-inverter clock buffer from clk.
+fn clock_buffer(first: &str, middle: &str, output: &str) -> Block {
+    Block {
         gates: vec![
-            gate("xb1", INVERTER, 1000, 2000, &["clk"], "ckb"),
+            gate(first, INVERTER, 1000, 2000, &["clk"], middle),
             gate(
-                "xb2",
+                &format!("{first}b"),
                 Kind::Inverter { fingers: 3 },
                 3000,
                 6000,
-                &["ckb"],
-                "ck",
+                &[middle],
+                output,
             ),
         ],
-    }];
+    }
+}
 
-    // the first stage stores the complement of its bit, so the start-up gate is one nand3
-    blocks.push(flip_flop("xr0", "d0", "rst_n", "ck", "s0", "x0"));
-    blocks.push(Block {
-        gates: vec![gate("xs", NAND3, 900, 600, &["s0", "qb1", "qb2"], "d0")],
-    });
-    blocks.push(flip_flop("xr1", "x0", "rst_n", "ck", "x1", "qb1"));
-    blocks.push(flip_flop("xr2", "x1", "rst_n", "ck", "x2", "qb2"));
-    blocks.push(flip_flop("xr3", "x2", "rst_n", "ck", "x3", "qb3"));
+/// The blocks of np_clkgen from left to right.
+fn blocks() -> Vec<Block> {
+    let mut blocks = vec![clock_buffer("xb1", "ckb", "ck")];
 
-    // retiming and driver slices, all alike
-    for path in 0..4 {
+    // ring; the first stage stores the complement of its bit, so the start-up gate is one nand3,
+    // and each stage sends the complement of its bit to the retiming through an inverter of its own
+    let stages = [
+        ("d0", "s0", "x0", "x0"),
+        ("x0", "x1", "qb1", "x1"),
+        ("x1", "x2", "qb2", "x2"),
+        ("x2", "x3", "qb3", "x3"),
+    ];
+    for (index, (d, q, qb, bit)) in stages.iter().enumerate() {
+        let mut stage = flip_flop(&format!("xr{index}"), d, "rst_n", "ck", q, qb);
+        stage.gates.push(gate(
+            &format!("xu{index}"),
+            INVERTER,
+            1000,
+            2000,
+            &[bit],
+            &format!("dn{index}"),
+        ));
+        blocks.push(stage);
+        if index == 0 {
+            blocks.push(Block {
+                gates: vec![gate("xs", NAND3, 900, 600, &["s0", "qb1", "qb2"], "d0")],
+            });
+        }
+    }
+
+    // the retiming has a clock buffer of its own, so the ring does not bend its edges
+    blocks.push(clock_buffer("xb3", "ckc", "ckt"));
+
+    // retiming and driver slices, all alike; paths 0 and 2 share their centre with 1 and 3, so a
+    // gradient along the row (the clock's own delay among them) does not reach H-2
+    for path in SLICE_ORDER {
         let before = (path + 3) % 4;
         let mut slice = flip_flop(
             &format!("xt{path}"),
-            &format!("x{path}"),
+            &format!("dn{path}"),
             "vdd",
-            "ck",
+            "ckt",
+            &format!("pn{path}"),
             &format!("p{path}"),
-            &format!("pb{path}"),
         );
         slice.gates.push(gate(
             &format!("xg{path}"),
-            NAND2,
+            NAND3,
             1000,
             1000,
-            &[&format!("p{path}"), &format!("y{before}")],
+            &[&format!("p{path}"), &format!("y{before}"), "rst_n"],
             &format!("y{path}"),
         ));
         slice.gates.push(gate(
@@ -163,6 +189,13 @@ fn blocks() -> Vec<Block> {
     }
     blocks
 }
+
+const SLICE_ORDER: [usize; 4] = [0, 1, 3, 2];
+
+// the feedback nets from bottom to top, so that the stub lengths of paths 0 and 2 add up to those of
+// 1 and 3; a vdd shield runs below, between and above them
+const BUS: [&str; 4] = ["y0", "y1", "y3", "y2"];
+const BUS_TRACKS: usize = 2 * BUS.len() + 1;
 
 /// A place where a net reaches Metal2 through Via1.
 #[derive(Clone, Debug)]
@@ -482,7 +515,7 @@ pub fn np_clkgen() -> Result<Master, String> {
     let mut taps = Vec::new();
     for (index, block) in blocks.iter().enumerate() {
         // an empty column before every block carries a tap of the vdd rail
-        taps.push(column_x(column));
+        taps.push((column_x(column), index));
         column += 2;
         for gate in &block.gates {
             add_devices(&mut master, gate);
@@ -492,12 +525,12 @@ pub fn np_clkgen() -> Result<Master, String> {
         }
     }
     let row_right = column_x(column);
-    for &x in &taps {
+    for &(x, block) in &taps {
         pins.push(Pin {
             net: "vdd".to_string(),
             x,
             y: (RAIL.y0 + RAIL.y1) / 2,
-            block: usize::MAX,
+            block,
         });
     }
 
@@ -538,32 +571,50 @@ pub fn np_clkgen() -> Result<Master, String> {
         }
     }
 
-    // the feedback nets y0 to y3 run over all four slices, so that each has the same length
-    let slices: Vec<&Pin> = pins
-        .iter()
-        .filter(|pin| pin.block != usize::MAX && pin.block + 4 >= blocks.len())
-        .collect();
-    let slice_x0 = slices.iter().map(|pin| pin.x).min().unwrap() - VIA_REACH;
-    let slice_x1 = slices.iter().map(|pin| pin.x).max().unwrap() + VIA_REACH;
-    for span in &mut global {
-        if span.net.len() == 2 && span.net.starts_with('y') {
-            span.x0 = slice_x0;
-            span.x1 = slice_x1;
-        }
-    }
-
     let local_tracks = local
         .iter_mut()
         .map(|spans| assign_tracks(spans))
         .max()
         .unwrap_or(0);
+    let bus_track = |index: usize| local_tracks + index;
     let global_tracks = assign_tracks(&mut global);
-    let mut spans: Vec<Span> = local.into_iter().flatten().collect();
     for span in &mut global {
-        span.track += local_tracks;
+        span.track += local_tracks + BUS_TRACKS;
     }
-    spans.extend(global);
-    let tracks = local_tracks + global_tracks;
+    let tracks = local_tracks + BUS_TRACKS + global_tracks;
+
+    // the feedback nets run over all four slices on tracks of one length between vdd shields
+    let first_slice = blocks.len() - SLICE_ORDER.len();
+    let slice_x: Vec<Nm> = pins
+        .iter()
+        .filter(|pin| pin.block >= first_slice)
+        .map(|pin| pin.x)
+        .collect();
+    let bus_x0 = slice_x.iter().min().unwrap() - VIA_REACH;
+    let bus_x1 = slice_x.iter().max().unwrap() + VIA_REACH;
+    let mut spans: Vec<Span> = local.into_iter().flatten().collect();
+    for span in global {
+        if !BUS.contains(&span.net.as_str()) {
+            spans.push(span);
+        }
+    }
+    for (index, net) in BUS.iter().enumerate() {
+        spans.push(Span {
+            net: net.to_string(),
+            x0: bus_x0,
+            x1: bus_x1,
+            track: bus_track(2 * index + 1),
+        });
+    }
+    let shields: Vec<Nm> = (0..=BUS.len())
+        .map(|index| track_y(bus_track(2 * index)))
+        .collect();
+    for &y in &shields {
+        canvas.rect(
+            METAL3,
+            Rect::new(bus_x0, y - M3_A / 2, bus_x1, y + M3_A / 2),
+        );
+    }
 
     // Metal3 tracks, Metal2 stubs down to the pins and Via2 where they meet
     let mut port_rects: Vec<(String, Rect)> = Vec::new();
@@ -575,8 +626,18 @@ pub fn np_clkgen() -> Result<Master, String> {
             port_rects.push((span.net.clone(), rect));
         }
         for pin in &nets[&span.net] {
-            let low = pin.y.min(y) - VIA_REACH;
-            let high = pin.y.max(y) + VIA_REACH;
+            // a vdd pin under the bus also feeds every shield
+            let shielding = span.net == "vdd" && pin.x > bus_x0 && pin.x < bus_x1;
+            let mut low = pin.y.min(y);
+            let mut high = pin.y.max(y);
+            if shielding {
+                low = low.min(shields[0]);
+                high = high.max(shields[BUS.len()]);
+                for &shield in &shields {
+                    canvas.rect(VIA2, Rect::centred(pin.x, shield, V2_A, V2_A));
+                }
+            }
+            let (low, high) = (low - VIA_REACH, high + VIA_REACH);
             let least = snap_up((MN_D / M2_A as i128) as Nm + GRID);
             let (low, high) = if high - low < least {
                 let extra = snap_up((least - (high - low) + 1) / 2);
@@ -702,6 +763,9 @@ mod tests {
                 }
             }
         }
-        assert_eq!(master.devices.len(), 2 + 2 + 8 * 32 + 6 + 4 * 6);
+        assert_eq!(
+            master.devices.len(),
+            4 + 4 + 8 * 32 + 4 * 2 + 6 + 4 * (6 + 2)
+        );
     }
 }

@@ -35,20 +35,26 @@ x8 lq qb vdd vss ck_inv wn=0.5u wp=1u
 
 .subckt np_clkgen clk rst_n ph0 ph1 ph2 ph3 vdd vss
 xb1 clk ckb vdd vss ck_inv wn=1u wp=2u
-xb2 ckb ck vdd vss ck_inv wn=3u wp=6u ng=3
+xb1b ckb ck vdd vss ck_inv wn=3u wp=6u ng=3
+xb3 clk ckc vdd vss ck_inv wn=1u wp=2u
+xb3b ckc ckt vdd vss ck_inv wn=3u wp=6u ng=3
 xr0 d0 rst_n ck s0 x0 vdd vss ck_dff
 xr1 x0 rst_n ck x1 qb1 vdd vss ck_dff
 xr2 x1 rst_n ck x2 qb2 vdd vss ck_dff
 xr3 x2 rst_n ck x3 qb3 vdd vss ck_dff
 xs s0 qb1 qb2 d0 vdd vss ck_nand3
-xt0 x0 vdd ck p0 pb0 vdd vss ck_dff
-xt1 x1 vdd ck p1 pb1 vdd vss ck_dff
-xt2 x2 vdd ck p2 pb2 vdd vss ck_dff
-xt3 x3 vdd ck p3 pb3 vdd vss ck_dff
-xg0 p0 y3 y0 vdd vss ck_nand2 wn=1u wp=1u
-xg1 p1 y0 y1 vdd vss ck_nand2 wn=1u wp=1u
-xg2 p2 y1 y2 vdd vss ck_nand2 wn=1u wp=1u
-xg3 p3 y2 y3 vdd vss ck_nand2 wn=1u wp=1u
+xu0 x0 dn0 vdd vss ck_inv wn=1u wp=2u
+xu1 x1 dn1 vdd vss ck_inv wn=1u wp=2u
+xu2 x2 dn2 vdd vss ck_inv wn=1u wp=2u
+xu3 x3 dn3 vdd vss ck_inv wn=1u wp=2u
+xt0 dn0 vdd ckt pn0 p0 vdd vss ck_dff
+xt1 dn1 vdd ckt pn1 p1 vdd vss ck_dff
+xt2 dn2 vdd ckt pn2 p2 vdd vss ck_dff
+xt3 dn3 vdd ckt pn3 p3 vdd vss ck_dff
+xg0 p0 y3 rst_n y0 vdd vss ck_nand3 wn=1u wp=1u
+xg1 p1 y0 rst_n y1 vdd vss ck_nand3 wn=1u wp=1u
+xg2 p2 y1 rst_n y2 vdd vss ck_nand3 wn=1u wp=1u
+xg3 p3 y2 rst_n y3 vdd vss ck_nand3 wn=1u wp=1u
 xo0 y0 ph0 vdd vss ck_inv wn=2u wp=4u ng=2
 xo1 y1 ph1 vdd vss ck_inv wn=2u wp=4u ng=2
 xo2 y2 ph2 vdd vss ck_inv wn=2u wp=4u ng=2
