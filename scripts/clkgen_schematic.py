@@ -115,6 +115,10 @@ PINS = {
               "vdd": (0, -40, "u"), "vss": (0, 40, "d")},
     "nand3": {"a": (-50, -20, "l"), "b": (-50, 0, "l"), "c": (-50, 20, "l"), "y": (60, 0, "r"),
               "vdd": (0, -50, "u"), "vss": (0, 50, "d")},
+    "cinv": {"a": (-50, -20, "l"), "pc": (-50, 0, "l"), "nc": (-50, 20, "l"), "y": (60, 0, "r"),
+             "vdd": (0, -50, "u"), "vss": (0, 50, "d")},
+    "cnand": {"a": (-60, -30, "l"), "b": (-60, -10, "l"), "pc": (-60, 10, "l"), "nc": (-60, 30, "l"),
+              "y": (70, 0, "r"), "vdd": (0, -60, "u"), "vss": (0, 60, "d")},
     "dff": {"d": (-60, -20, "l"), "e": (-60, 0, "l"), "ck": (-60, 20, "l"), "q": (60, -20, "r"),
             "qb": (60, 20, "r"), "vdd": (0, -60, "u"), "vss": (0, 60, "d")},
 }
@@ -183,21 +187,55 @@ def nand_schematic(path, inputs, wn, wp):
     s.write(path)
 
 
+def labelled_mos(s, kind, name, x, y, w, top, gate, bottom):
+    s.mos(kind, name, x, y, w, 1)
+    s.stub(x + 20, y - 30, top, "u")
+    s.stub(x - 20, y, gate, "l")
+    s.stub(x + 20, y + 30, bottom, "d")
+    s.stub(x + 20, y, "vdd" if kind == "pmos" else "vss", "r", 40)
+
+
+# drives y only while pc is low and nc is high
+def cinv_schematic(path, wn, wp):
+    s = Sch()
+    s.pins([("a", "in"), ("pc", "in"), ("nc", "in"), ("y", "out"), ("vdd", "inout"), ("vss", "inout")])
+    labelled_mos(s, "pmos", "Mpc", 200, -300, wp, "vdd", "pc", "np")
+    labelled_mos(s, "pmos", "Mpa", 200, -180, wp, "np", "a", "y")
+    labelled_mos(s, "nmos", "Mna", 200, -40, wn, "y", "a", "nn")
+    labelled_mos(s, "nmos", "Mnc", 200, 80, wn, "nn", "nc", "vss")
+    s.write(path)
+
+
+def cnand_schematic(path, wn, wp):
+    s = Sch()
+    s.pins([("a", "in"), ("b", "in"), ("pc", "in"), ("nc", "in"), ("y", "out"), ("vdd", "inout"),
+            ("vss", "inout")])
+    labelled_mos(s, "pmos", "Mpa", 200, -300, wp, "vdd", "a", "px")
+    labelled_mos(s, "pmos", "Mpb", 400, -300, wp, "vdd", "b", "px")
+    labelled_mos(s, "pmos", "Mpc", 300, -180, wp, "px", "pc", "y")
+    labelled_mos(s, "nmos", "Mna", 300, -40, wn, "y", "a", "n1")
+    labelled_mos(s, "nmos", "Mnb", 300, 80, wn, "n1", "b", "n2")
+    labelled_mos(s, "nmos", "Mnc", 300, 200, wn, "n2", "nc", "vss")
+    s.write(path)
+
+
 # flip-flop
 def dff_schematic(path):
     s = Sch()
     s.pins([("d", "in"), ("e", "in"), ("ck", "in"), ("q", "out"), ("qb", "out"),
             ("vdd", "inout"), ("vss", "inout")], x=-300)
-    s.text(0, -380, "edge-triggered core")
-    place(s, "nand2", "np_ck_nand2_ff", "x1", 100, -250, {"a": "n4", "b": "n2", "y": "n1"})
-    place(s, "nand2", "np_ck_nand2_ff", "x2", 350, -250, {"a": "n1", "b": "ck", "y": "n2"})
-    place(s, "nand3", "np_ck_nand3", "x3", 100, 0, {"a": "n2", "b": "ck", "c": "n4", "y": "n3"})
-    place(s, "nand3", "np_ck_nand3", "x4", 350, 0, {"a": "n3", "b": "d", "c": "e", "y": "n4"})
-    s.text(600, -380, "output latch")
-    place(s, "nand2", "np_ck_nand2_ff", "x5", 700, -250, {"a": "n2", "b": "lb", "y": "lq"})
-    place(s, "nand2", "np_ck_nand2_ff", "x6", 700, 0, {"a": "lq", "b": "n3", "y": "lb"})
-    place(s, "inv", "np_ck_inv_ff", "x7", 950, -250, {"a": "lb", "y": "q"})
-    place(s, "inv", "np_ck_inv_ff", "x8", 950, 0, {"a": "lq", "y": "qb"})
+    s.text(0, -380, "master, open while ck is low")
+    place(s, "inv", "np_ck_inv_ff", "xc", 0, -250, {"a": "ck", "y": "cb"})
+    place(s, "cnand", "np_ck_cnand", "xm", 250, -250, {"a": "d", "b": "e", "pc": "ck", "nc": "cb", "y": "m"})
+    place(s, "cinv", "np_ck_cinv_k", "xk", 250, 0, {"a": "mb", "pc": "cb", "nc": "ck", "y": "m"})
+    place(s, "inv", "np_ck_inv_ff", "xi", 500, -250, {"a": "m", "y": "mb"})
+    s.text(700, -380, "slaves, open while ck is high")
+    place(s, "cinv", "np_ck_cinv_s", "xs", 750, -250, {"a": "m", "pc": "cb", "nc": "ck", "y": "s"})
+    place(s, "cinv", "np_ck_cinv_k", "xl", 750, 0, {"a": "qb", "pc": "ck", "nc": "cb", "y": "s"})
+    place(s, "inv", "np_ck_inv_ff", "xr", 1000, -250, {"a": "s", "y": "qb"})
+    place(s, "cinv", "np_ck_cinv_s", "xn", 750, 250, {"a": "mb", "pc": "cb", "nc": "ck", "y": "sn"})
+    place(s, "cinv", "np_ck_cinv_k", "xo", 750, 500, {"a": "q", "pc": "ck", "nc": "cb", "y": "sn"})
+    place(s, "inv", "np_ck_inv_ff", "xq", 1000, 250, {"a": "sn", "y": "q"})
     s.write(path)
 
 
@@ -215,18 +253,15 @@ def clkgen_schematic(path):
     s.text(-400, -340, "ring")
     place(s, "nand3", "np_ck_nand3", "xs", -300, -200,
           {"a": "s0", "b": "qb1", "c": "qb2", "y": "d0"})
-    ring = [("d0", "s0", "x0", "x0"), ("x0", "x1", "qb1", "x1"), ("x1", "x2", "qb2", "x2"),
-            ("x2", "x3", "qb3", "x3")]
-    for stage, (d, q, qb, bit) in enumerate(ring):
+    ring = [("d0", "s0", "x0"), ("x0", "x1", "qb1"), ("x1", "x2", "qb2"), ("x2", "x3", "qb3")]
+    for stage, (d, q, qb) in enumerate(ring):
         place(s, "dff", "np_ck_dff", f"xr{stage}", 450 * stage, -200,
               {"d": d, "e": "rst_n", "ck": "ck", "q": q, "qb": qb})
-        place(s, "inv", "np_ck_inv_ckb", f"xu{stage}", 450 * stage + 250, -60,
-              {"a": bit, "y": f"dn{stage}"})
 
     s.text(-400, 20, "retiming")
     for path_index in range(4):
         place(s, "dff", "np_ck_dff", f"xt{path_index}", 450 * path_index, 150,
-              {"d": f"dn{path_index}", "e": "vdd", "ck": "ckt", "q": f"pn{path_index}",
+              {"d": "s0" if path_index == 0 else f"qb{path_index}", "e": "vdd", "ck": "ckt", "q": f"pn{path_index}",
                "qb": f"p{path_index}"})
 
     s.text(-400, 360, "phase drivers")
@@ -245,17 +280,21 @@ inv_symbol(f"{OUT}/np_ck_inv_ff.sym")
 inv_symbol(f"{OUT}/np_ck_inv_ckb.sym")
 inv_symbol(f"{OUT}/np_ck_inv_ck.sym")
 inv_symbol(f"{OUT}/np_ck_inv_ph.sym")
-nand_symbol(f"{OUT}/np_ck_nand2_ff.sym", "ab")
+nand_symbol(f"{OUT}/np_ck_cinv_s.sym", ["a", "pc", "nc"])
+nand_symbol(f"{OUT}/np_ck_cinv_k.sym", ["a", "pc", "nc"])
+nand_symbol(f"{OUT}/np_ck_cnand.sym", ["a", "b", "pc", "nc"])
 nand_symbol(f"{OUT}/np_ck_nand3_ph.sym", "abc")
 nand_symbol(f"{OUT}/np_ck_nand3.sym", "abc")
 dff_symbol(f"{OUT}/np_ck_dff.sym")
 
-inv_schematic(f"{OUT}/np_ck_inv_ff.sch", 0.5, 1, 1)
+inv_schematic(f"{OUT}/np_ck_inv_ff.sch", 1, 2, 1)
 inv_schematic(f"{OUT}/np_ck_inv_ckb.sch", 1, 2, 1)
 inv_schematic(f"{OUT}/np_ck_inv_ck.sch", 3, 6, 3)
 inv_schematic(f"{OUT}/np_ck_inv_ph.sch", 2, 4, 2)
-nand_schematic(f"{OUT}/np_ck_nand2_ff.sch", "ab", 0.6, 0.6)
+cinv_schematic(f"{OUT}/np_ck_cinv_s.sch", 1, 1)
+cinv_schematic(f"{OUT}/np_ck_cinv_k.sch", 0.5, 0.5)
+cnand_schematic(f"{OUT}/np_ck_cnand.sch", 1, 1)
 nand_schematic(f"{OUT}/np_ck_nand3_ph.sch", "abc", 1, 1)
-nand_schematic(f"{OUT}/np_ck_nand3.sch", "abc", 0.9, 0.6)
+nand_schematic(f"{OUT}/np_ck_nand3.sch", "abc", 1, 1)
 dff_schematic(f"{OUT}/np_ck_dff.sch")
 clkgen_schematic(f"{OUT}/np_clkgen.sch")

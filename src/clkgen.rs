@@ -41,13 +41,36 @@ const NMOS_PIN: Nm = NMOS_TOP + 150;
 const VIA_REACH: Nm = V1_A / 2 + M2_C1;
 
 const TRACK_FIRST: Nm = 200;
-const TRACK_PITCH: Nm = 420;
+// twice the least pitch, because neighbours in one flip-flop switch one after the other
+const TRACK_PITCH: Nm = 840;
 const PORT_TRACK: Nm = 2000;
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 enum Kind {
     Inverter { fingers: u32 },
     Nand { inputs: usize },
+    Stick,
+}
+
+/// What a diffusion column holds in one row.
+#[derive(Clone, Debug, PartialEq, Eq)]
+enum Side {
+    Net(String),
+    Bare,
+    Absent,
+}
+
+/// Columns of a gate drawn column by column; diffusion and gate columns alternate.
+#[derive(Clone, Debug, PartialEq, Eq)]
+enum Column {
+    Diffusion {
+        pmos: Side,
+        nmos: Side,
+    },
+    Gate {
+        pmos: Option<String>,
+        nmos: Option<String>,
+    },
 }
 
 /// One static CMOS gate, widths per transistor (an inverter's total over its fingers).
@@ -59,21 +82,181 @@ struct Gate {
     pmos: Nm,
     inputs: Vec<String>,
     output: String,
+    columns: Vec<Column>,
 }
 
 fn gate(name: &str, kind: Kind, nmos: Nm, pmos: Nm, inputs: &[&str], output: &str) -> Gate {
-    Gate {
+    let mut gate = Gate {
         name: name.to_string(),
         kind,
         nmos,
         pmos,
         inputs: inputs.iter().map(|input| input.to_string()).collect(),
         output: output.to_string(),
+        columns: Vec::new(),
+    };
+    if let Kind::Nand { .. } = kind {
+        gate.columns = nand_columns(&gate.inputs, output);
+    }
+    gate
+}
+
+fn net(name: &str) -> Side {
+    Side::Net(name.to_string())
+}
+
+fn both(input: &str) -> Column {
+    Column::Gate {
+        pmos: Some(input.to_string()),
+        nmos: Some(input.to_string()),
     }
 }
 
+/// PMOS in parallel from the output to vdd, NMOS in series with the first input next to the output.
+fn nand_columns(inputs: &[String], output: &str) -> Vec<Column> {
+    let count = inputs.len();
+    let mut columns = Vec::new();
+    for index in 0..=count {
+        let pmos = if index % 2 == 0 {
+            net("vdd")
+        } else {
+            net(output)
+        };
+        let nmos = if index == 0 {
+            net(output)
+        } else if index == count {
+            net("vss")
+        } else {
+            Side::Bare
+        };
+        columns.push(Column::Diffusion { pmos, nmos });
+        if index < count {
+            columns.push(both(&inputs[index]));
+        }
+    }
+    columns
+}
+
+/// An inverter that drives only while its PMOS clock is low and its NMOS clock high.
+fn clocked_inverter(
+    name: &str,
+    nmos: Nm,
+    pmos: Nm,
+    input: &str,
+    output: &str,
+    pmos_clock: &str,
+    nmos_clock: &str,
+) -> Gate {
+    let columns = vec![
+        Column::Diffusion {
+            pmos: net("vdd"),
+            nmos: Side::Absent,
+        },
+        Column::Gate {
+            pmos: Some(pmos_clock.to_string()),
+            nmos: None,
+        },
+        Column::Diffusion {
+            pmos: Side::Bare,
+            nmos: net(output),
+        },
+        both(input),
+        Column::Diffusion {
+            pmos: net(output),
+            nmos: Side::Bare,
+        },
+        Column::Gate {
+            pmos: None,
+            nmos: Some(nmos_clock.to_string()),
+        },
+        Column::Diffusion {
+            pmos: Side::Absent,
+            nmos: net("vss"),
+        },
+    ];
+    stick(
+        name,
+        nmos,
+        pmos,
+        &[input, pmos_clock, nmos_clock],
+        output,
+        columns,
+    )
+}
+
+/// A two-input NAND that drives only while its PMOS clock is low and its NMOS clock high.
+fn clocked_nand(
+    name: &str,
+    inputs: [&str; 2],
+    output: &str,
+    pmos_clock: &str,
+    nmos_clock: &str,
+) -> Gate {
+    let middle = format!("{name}_x");
+    let columns = vec![
+        Column::Diffusion {
+            pmos: net("vdd"),
+            nmos: net(output),
+        },
+        both(inputs[0]),
+        Column::Diffusion {
+            pmos: net(&middle),
+            nmos: Side::Bare,
+        },
+        both(inputs[1]),
+        Column::Diffusion {
+            pmos: net("vdd"),
+            nmos: Side::Bare,
+        },
+        Column::Gate {
+            pmos: None,
+            nmos: Some(nmos_clock.to_string()),
+        },
+        Column::Diffusion {
+            pmos: Side::Absent,
+            nmos: net("vss"),
+        },
+        Column::Gate {
+            pmos: None,
+            nmos: None,
+        },
+        Column::Diffusion {
+            pmos: net(&middle),
+            nmos: Side::Absent,
+        },
+        Column::Gate {
+            pmos: Some(pmos_clock.to_string()),
+            nmos: None,
+        },
+        Column::Diffusion {
+            pmos: net(output),
+            nmos: Side::Absent,
+        },
+    ];
+    stick(
+        name,
+        1000,
+        1000,
+        &[inputs[0], inputs[1], pmos_clock, nmos_clock],
+        output,
+        columns,
+    )
+}
+
+fn stick(
+    name: &str,
+    nmos: Nm,
+    pmos: Nm,
+    inputs: &[&str],
+    output: &str,
+    columns: Vec<Column>,
+) -> Gate {
+    let mut gate = gate(name, Kind::Stick, nmos, pmos, inputs, output);
+    gate.columns = columns;
+    gate
+}
+
 const INVERTER: Kind = Kind::Inverter { fingers: 1 };
-const NAND2: Kind = Kind::Nand { inputs: 2 };
 const NAND3: Kind = Kind::Nand { inputs: 3 };
 
 /// Gates placed side by side; blocks of one design are drawn and routed alike.
@@ -81,28 +264,31 @@ struct Block {
     gates: Vec<Gate>,
 }
 
-/// The six-NAND edge-triggered flip-flop with a data enable and two output inverters.
+/// A static master-slave flip-flop of clocked gates that takes d and e on the rising edge of ck.
+/// Two slaves of opposite sense make q and qb equally fast.
 fn flip_flop(name: &str, d: &str, e: &str, ck: &str, q: &str, qb: &str) -> Block {
-    let net = |inner: &str| format!("{name}_{inner}");
-    let (n1, n2, n3, n4, lq, lb) = (
-        net("n1"),
-        net("n2"),
-        net("n3"),
-        net("n4"),
-        net("lq"),
-        net("lb"),
+    let inner = |part: &str| format!("{name}_{part}");
+    let (cb, m, mb, s, sn) = (
+        inner("cb"),
+        inner("m"),
+        inner("mb"),
+        inner("s"),
+        inner("sn"),
     );
-    let part = |inner: &str| format!("{name}_{inner}");
     Block {
         gates: vec![
-            gate(&part("x4"), NAND3, 900, 600, &[&n3, d, e], &n4),
-            gate(&part("x1"), NAND2, 600, 600, &[&n4, &n2], &n1),
-            gate(&part("x2"), NAND2, 600, 600, &[&n1, ck], &n2),
-            gate(&part("x3"), NAND3, 900, 600, &[&n2, ck, &n4], &n3),
-            gate(&part("x5"), NAND2, 600, 600, &[&n2, &lb], &lq),
-            gate(&part("x6"), NAND2, 600, 600, &[&lq, &n3], &lb),
-            gate(&part("x7"), INVERTER, 500, 1000, &[&lb], q),
-            gate(&part("x8"), INVERTER, 500, 1000, &[&lq], qb),
+            gate(&inner("xc"), INVERTER, 1000, 2000, &[ck], &cb),
+            // master, open while ck is low, and its keeper, which holds m while ck is high
+            clocked_nand(&inner("xm"), [d, e], &m, ck, &cb),
+            clocked_inverter(&inner("xk"), 500, 500, &mb, &m, &cb, ck),
+            gate(&inner("xi"), INVERTER, 1000, 2000, &[&m], &mb),
+            // slaves, open while ck is high, each held by a keeper from its output
+            clocked_inverter(&inner("xs"), 1000, 1000, &m, &s, &cb, ck),
+            clocked_inverter(&inner("xl"), 500, 500, qb, &s, ck, &cb),
+            gate(&inner("xr"), INVERTER, 1000, 2000, &[&s], qb),
+            clocked_inverter(&inner("xn"), 1000, 1000, &mb, &sn, &cb, ck),
+            clocked_inverter(&inner("xo"), 500, 500, q, &sn, ck, &cb),
+            gate(&inner("xq"), INVERTER, 1000, 2000, &[&sn], q),
         ],
     }
 }
@@ -129,29 +315,21 @@ fn blocks() -> Vec<Block> {
     let mut blocks = vec![clock_buffer("xb1", "ckb", "ck")];
 
     // ring; the first stage stores the complement of its bit, so the start-up gate is one nand3,
-    // and each stage sends the complement of its bit to the retiming through an inverter of its own
+    // and every stage sends the complement of its bit to the retiming
     let stages = [
-        ("d0", "s0", "x0", "x0"),
-        ("x0", "x1", "qb1", "x1"),
-        ("x1", "x2", "qb2", "x2"),
-        ("x2", "x3", "qb3", "x3"),
+        ("d0", "s0", "x0"),
+        ("x0", "x1", "qb1"),
+        ("x1", "x2", "qb2"),
+        ("x2", "x3", "qb3"),
     ];
-    for (index, (d, q, qb, bit)) in stages.iter().enumerate() {
-        let mut stage = flip_flop(&format!("xr{index}"), d, "rst_n", "ck", q, qb);
-        stage.gates.push(gate(
-            &format!("xu{index}"),
-            INVERTER,
-            1000,
-            2000,
-            &[bit],
-            &format!("dn{index}"),
-        ));
-        blocks.push(stage);
+    for (index, (d, q, qb)) in stages.iter().enumerate() {
+        // the start-up gate sits right before the data input of the first stage
         if index == 0 {
             blocks.push(Block {
-                gates: vec![gate("xs", NAND3, 900, 600, &["s0", "qb1", "qb2"], "d0")],
+                gates: vec![gate("xs", NAND3, 1000, 1000, &["s0", "qb1", "qb2"], "d0")],
             });
         }
+        blocks.push(flip_flop(&format!("xr{index}"), d, "rst_n", "ck", q, qb));
     }
 
     // the retiming has a clock buffer of its own, so the ring does not bend its edges
@@ -161,9 +339,14 @@ fn blocks() -> Vec<Block> {
     // gradient along the row (the clock's own delay among them) does not reach H-2
     for path in SLICE_ORDER {
         let before = (path + 3) % 4;
+        let complement = if path == 0 {
+            "s0".to_string()
+        } else {
+            format!("qb{path}")
+        };
         let mut slice = flip_flop(
             &format!("xt{path}"),
-            &format!("dn{path}"),
+            &complement,
             "vdd",
             "ckt",
             &format!("pn{path}"),
@@ -234,37 +417,56 @@ fn add_devices(master: &mut Master, gate: &Gate) {
                 &[&gate.output, input, "vss", "vss"],
             );
         }
-        Kind::Nand { inputs } => {
-            for (index, input) in gate.inputs.iter().enumerate() {
-                master.device(
-                    &format!("M{}_p{index}", gate.name),
-                    Model::LvPmos {
-                        width: gate.pmos,
-                        length: LENGTH,
-                        fingers: 1,
-                    },
-                    &[&gate.output, input, "vdd", "vdd"],
-                );
-            }
-            let node = |index: usize| {
-                if index == 0 {
-                    gate.output.clone()
-                } else if index == inputs {
-                    "vss".to_string()
-                } else {
-                    format!("{}_m{index}", gate.name)
-                }
+        Kind::Nand { .. } | Kind::Stick => {
+            // a bare diffusion is a node of the stack alone
+            let node = |side: &Side, row: &str, index: usize| match side {
+                Side::Net(name) => name.clone(),
+                _ => format!("{}_{row}{index}", gate.name),
             };
-            for (index, input) in gate.inputs.iter().enumerate() {
-                master.device(
-                    &format!("M{}_n{index}", gate.name),
-                    Model::LvNmos {
-                        width: gate.nmos,
-                        length: LENGTH,
-                        fingers: 1,
-                    },
-                    &[&node(index), input, &node(index + 1), "vss"],
-                );
+            let columns = &gate.columns;
+            for index in (1..columns.len()).step_by(2) {
+                let Column::Gate { pmos, nmos } = &columns[index] else {
+                    unreachable!("checked by draw_gate")
+                };
+                let (
+                    Column::Diffusion { pmos: p0, nmos: n0 },
+                    Column::Diffusion { pmos: p1, nmos: n1 },
+                ) = (&columns[index - 1], &columns[index + 1])
+                else {
+                    unreachable!("checked by draw_gate")
+                };
+                if let Some(input) = pmos {
+                    master.device(
+                        &format!("M{}_p{index}", gate.name),
+                        Model::LvPmos {
+                            width: gate.pmos,
+                            length: LENGTH,
+                            fingers: 1,
+                        },
+                        &[
+                            &node(p0, "p", index - 1),
+                            input,
+                            &node(p1, "p", index + 1),
+                            "vdd",
+                        ],
+                    );
+                }
+                if let Some(input) = nmos {
+                    master.device(
+                        &format!("M{}_n{index}", gate.name),
+                        Model::LvNmos {
+                            width: gate.nmos,
+                            length: LENGTH,
+                            fingers: 1,
+                        },
+                        &[
+                            &node(n0, "n", index - 1),
+                            input,
+                            &node(n1, "n", index + 1),
+                            "vss",
+                        ],
+                    );
+                }
             }
         }
     }
@@ -274,6 +476,24 @@ fn via1(canvas: &mut Canvas, x: Nm, y: Nm) {
     canvas.rect(VIA1, Rect::centred(x, y, V1_A, V1_A));
 }
 
+/// Columns of an inverter, fingers side by side with sources at both ends.
+fn inverter_columns(gate: &Gate, fingers: u32) -> Vec<Column> {
+    let input = &gate.inputs[0];
+    let mut columns = Vec::new();
+    for index in 0..=fingers {
+        let (pmos, nmos) = if index % 2 == 0 {
+            (net("vdd"), net("vss"))
+        } else {
+            (net(&gate.output), net(&gate.output))
+        };
+        columns.push(Column::Diffusion { pmos, nmos });
+        if index < fingers {
+            columns.push(both(input));
+        }
+    }
+    columns
+}
+
 /// Draws one gate from a column on and returns its pins and the column after it.
 fn draw_gate(
     canvas: &mut Canvas,
@@ -281,7 +501,7 @@ fn draw_gate(
     first: i64,
     block: usize,
 ) -> Result<(Vec<Pin>, i64), String> {
-    let (count, nmos_height, pmos_height) = match gate.kind {
+    let (columns, nmos_height, pmos_height, fingers) = match gate.kind {
         Kind::Inverter { fingers } => {
             let fingers_nm = fingers as Nm;
             if gate.nmos % fingers_nm != 0 || gate.pmos % fingers_nm != 0 {
@@ -291,12 +511,13 @@ fn draw_gate(
                 ));
             }
             (
-                fingers as usize,
+                inverter_columns(gate, fingers),
                 gate.nmos / fingers_nm,
                 gate.pmos / fingers_nm,
+                fingers,
             )
         }
-        Kind::Nand { inputs } => (inputs, gate.nmos, gate.pmos),
+        Kind::Nand { .. } | Kind::Stick => (gate.columns.clone(), gate.nmos, gate.pmos, 1),
     };
     let least = CNT_A + 2 * CNT_C;
     for height in [nmos_height, pmos_height] {
@@ -313,124 +534,223 @@ fn draw_gate(
             gate.name
         ));
     }
+    check_columns(&gate.name, &columns)?;
 
-    let last = first + 2 * count as i64;
-    let left = column_x(first) - CNT_A / 2 - CNT_C;
-    let right = column_x(last) + CNT_A / 2 + CNT_C;
-    let nmos = Rect::new(left, NMOS_BOTTOM, right, NMOS_BOTTOM + nmos_height);
-    let pmos = Rect::new(left, PMOS_TOP - pmos_height, right, PMOS_TOP);
-    canvas.rect(ACTIV, nmos);
-    canvas.rect(ACTIV, pmos);
+    let x_of = |index: usize| column_x(first + index as i64);
+    let rows = [
+        (true, PMOS_TOP - pmos_height, PMOS_TOP),
+        (false, NMOS_BOTTOM, NMOS_BOTTOM + nmos_height),
+    ];
     let mut pins = Vec::new();
 
-    // gates, with one contact in the band or a bar joining the fingers
-    for index in 0..count {
-        let x = column_x(first + 2 * index as i64 + 1);
-        canvas.rect(
-            GATPOLY,
-            Rect::new(
-                x - LENGTH / 2,
-                NMOS_BOTTOM - GAT_C,
-                x + LENGTH / 2,
-                PMOS_TOP + GAT_C,
-            ),
-        );
-        let contacted = match gate.kind {
-            Kind::Inverter { .. } => index == 0,
-            Kind::Nand { .. } => true,
-        };
-        if contacted {
-            canvas.rect(GATPOLY, Rect::centred(x, BAND_CENTRE, GATE_PAD, GATE_PAD));
-            canvas.rect(CONT, Rect::centred(x, BAND_CENTRE, CNT_A, CNT_A));
-            canvas.rect(METAL1, Rect::centred(x, BAND_CENTRE, STRAP, GATE_PAD_METAL));
-            let input = match gate.kind {
-                Kind::Inverter { .. } => &gate.inputs[0],
-                Kind::Nand { .. } => &gate.inputs[index],
-            };
-            pins.push(Pin {
-                net: input.clone(),
-                x,
-                y: BAND_CENTRE,
-                block,
-            });
+    // diffusion runs of each row
+    for &(pmos, y0, y1) in &rows {
+        let mut start: Option<usize> = None;
+        for index in (0..columns.len()).step_by(2) {
+            let present = side(&columns[index], pmos) != &Side::Absent;
+            if present && start.is_none() {
+                start = Some(index);
+            }
+            let continues =
+                index + 1 < columns.len() && gate_net(&columns[index + 1], pmos).is_some();
+            if let Some(from) = start
+                && !continues
+            {
+                canvas.rect(
+                    ACTIV,
+                    Rect::new(
+                        x_of(from) - CNT_A / 2 - CNT_C,
+                        y0,
+                        x_of(index) + CNT_A / 2 + CNT_C,
+                        y1,
+                    ),
+                );
+                start = None;
+            }
         }
     }
-    if let Kind::Inverter { fingers } = gate.kind
-        && fingers > 1
+
+    // gates, each with a contact in the band, or a bar joining an inverter's fingers
+    let mut first_gate = None;
+    let mut last_gate = 0;
+    for index in (1..columns.len()).step_by(2) {
+        let Column::Gate { pmos, nmos } = &columns[index] else {
+            unreachable!("checked above")
+        };
+        let Some(input) = pmos.as_ref().or(nmos.as_ref()) else {
+            continue;
+        };
+        let x = x_of(index);
+        let bottom = if nmos.is_some() {
+            NMOS_BOTTOM - GAT_C
+        } else {
+            BAND_CENTRE - GATE_PAD / 2
+        };
+        let top = if pmos.is_some() {
+            PMOS_TOP + GAT_C
+        } else {
+            BAND_CENTRE + GATE_PAD / 2
+        };
+        canvas.rect(
+            GATPOLY,
+            Rect::new(x - LENGTH / 2, bottom, x + LENGTH / 2, top),
+        );
+        last_gate = index;
+        if first_gate.is_some() && fingers > 1 {
+            continue;
+        }
+        first_gate.get_or_insert(index);
+        canvas.rect(GATPOLY, Rect::centred(x, BAND_CENTRE, GATE_PAD, GATE_PAD));
+        canvas.rect(CONT, Rect::centred(x, BAND_CENTRE, CNT_A, CNT_A));
+        canvas.rect(METAL1, Rect::centred(x, BAND_CENTRE, STRAP, GATE_PAD_METAL));
+        pins.push(Pin {
+            net: input.clone(),
+            x,
+            y: BAND_CENTRE,
+            block,
+        });
+    }
+    if fingers > 1
+        && let Some(first_gate) = first_gate
     {
-        let x0 = column_x(first + 1) - GATE_PAD / 2;
-        let x1 = column_x(last - 1) + GATE_PAD / 2;
         canvas.rect(
             GATPOLY,
             Rect::new(
-                x0,
+                x_of(first_gate) - GATE_PAD / 2,
                 BAND_CENTRE - GATE_PAD / 2,
-                x1,
+                x_of(last_gate) + GATE_PAD / 2,
                 BAND_CENTRE + GATE_PAD / 2,
             ),
         );
     }
 
     // diffusion columns
-    for index in 0..=count {
-        let x = column_x(first + 2 * index as i64);
-        let source = index % 2 == 0;
-        let pmos_net = if source { "vdd" } else { gate.output.as_str() };
-        let nmos_net = match gate.kind {
-            Kind::Inverter { .. } => Some(if source { "vss" } else { gate.output.as_str() }),
-            Kind::Nand { inputs } => {
-                if index == 0 {
-                    Some(gate.output.as_str())
-                } else if index == inputs {
-                    Some("vss")
-                } else {
-                    None
-                }
-            }
+    for index in (0..columns.len()).step_by(2) {
+        let x = x_of(index);
+        let pmos_net = match side(&columns[index], true) {
+            Side::Net(name) => Some(name.as_str()),
+            _ => None,
         };
-        let pmos_metal = contacts(canvas, x, pmos.y0, pmos.y1);
-        let nmos_metal = nmos_net.map(|_| contacts(canvas, x, nmos.y0, nmos.y1));
-
+        let nmos_net = match side(&columns[index], false) {
+            Side::Net(name) => Some(name.as_str()),
+            _ => None,
+        };
+        let pmos_metal = pmos_net.map(|_| contacts(canvas, x, rows[0].1, rows[0].2));
+        let nmos_metal = nmos_net.map(|_| contacts(canvas, x, rows[1].1, rows[1].2));
         let strap = |y0: Nm, y1: Nm| Rect::new(x - STRAP / 2, y0, x + STRAP / 2, y1);
-        if pmos_net == "vdd" {
-            canvas.rect(METAL1, strap(pmos_metal.0, RAIL.y0 + 50));
+        if pmos_net == Some("vdd") {
+            canvas.rect(METAL1, strap(pmos_metal.unwrap().0, RAIL.y0 + 50));
         }
-        match nmos_net {
-            Some("vss") => {
-                canvas.rect(METAL1, strap(-100, nmos_metal.unwrap().1));
-            }
-            Some(net) if net == pmos_net => {
-                canvas.rect(METAL1, strap(nmos_metal.unwrap().0, pmos_metal.1));
+        if nmos_net == Some("vss") {
+            canvas.rect(METAL1, strap(-100, nmos_metal.unwrap().1));
+        }
+        match (signal(pmos_net), signal(nmos_net)) {
+            (Some(upper), Some(lower)) if upper == lower => {
+                canvas.rect(METAL1, strap(nmos_metal.unwrap().0, pmos_metal.unwrap().1));
                 pins.push(Pin {
-                    net: net.to_string(),
+                    net: upper.to_string(),
                     x,
                     y: BAND_CENTRE,
                     block,
                 });
             }
-            Some(net) => {
+            (Some(upper), Some(lower)) => {
+                return Err(format!(
+                    "{}: column {index} carries {upper} and {lower}, two pins in one column",
+                    gate.name
+                ));
+            }
+            (Some(upper), None) => {
+                canvas.rect(METAL1, strap(PMOS_PIN - VIA_REACH, pmos_metal.unwrap().1));
+                pins.push(Pin {
+                    net: upper.to_string(),
+                    x,
+                    y: PMOS_PIN,
+                    block,
+                });
+            }
+            (None, Some(lower)) => {
                 canvas.rect(METAL1, strap(nmos_metal.unwrap().0, NMOS_PIN + VIA_REACH));
                 pins.push(Pin {
-                    net: net.to_string(),
+                    net: lower.to_string(),
                     x,
                     y: NMOS_PIN,
                     block,
                 });
             }
-            None => {}
-        }
-        let joined = nmos_net == Some(pmos_net);
-        if pmos_net != "vdd" && !joined {
-            canvas.rect(METAL1, strap(PMOS_PIN - VIA_REACH, pmos_metal.1));
-            pins.push(Pin {
-                net: pmos_net.to_string(),
-                x,
-                y: PMOS_PIN,
-                block,
-            });
+            (None, None) => {}
         }
     }
-    Ok((pins, last + 1))
+    Ok((pins, first + columns.len() as i64))
+}
+
+fn signal(name: Option<&str>) -> Option<&str> {
+    name.filter(|name| *name != "vdd" && *name != "vss")
+}
+
+fn side(column: &Column, pmos: bool) -> &Side {
+    match column {
+        Column::Diffusion {
+            pmos: upper,
+            nmos: lower,
+        } => {
+            if pmos {
+                upper
+            } else {
+                lower
+            }
+        }
+        Column::Gate { .. } => &Side::Absent,
+    }
+}
+
+fn gate_net(column: &Column, pmos: bool) -> Option<&String> {
+    match column {
+        Column::Gate {
+            pmos: upper,
+            nmos: lower,
+        } => {
+            if pmos {
+                upper.as_ref()
+            } else {
+                lower.as_ref()
+            }
+        }
+        Column::Diffusion { .. } => None,
+    }
+}
+
+/// Diffusion and gate columns alternate, begin and end on diffusion, and every device has both ends.
+fn check_columns(name: &str, columns: &[Column]) -> Result<(), String> {
+    if columns.len() % 2 == 0 {
+        return Err(format!("{name}: a gate must begin and end on diffusion"));
+    }
+    for (index, column) in columns.iter().enumerate() {
+        match (index % 2, column) {
+            (0, Column::Diffusion { .. }) => {}
+            (1, Column::Gate { pmos, nmos }) => {
+                if let (Some(upper), Some(lower)) = (pmos, nmos)
+                    && upper != lower
+                {
+                    return Err(format!(
+                        "{name}: column {index} splits its gate between {upper} and {lower}"
+                    ));
+                }
+                for (row, net) in [(true, pmos), (false, nmos)] {
+                    if net.is_some()
+                        && (side(&columns[index - 1], row) == &Side::Absent
+                            || side(&columns[index + 1], row) == &Side::Absent)
+                    {
+                        return Err(format!(
+                            "{name}: the device of column {index} lacks a diffusion"
+                        ));
+                    }
+                }
+            }
+            _ => return Err(format!("{name}: column {index} is out of turn")),
+        }
+    }
+    Ok(())
 }
 
 /// Contacts up a diffusion column; returns the span of the Metal1 over them.
@@ -472,8 +792,23 @@ fn assign_tracks(spans: &mut [Span]) -> usize {
     ends.len()
 }
 
+/// Tracks fill the rows nearest the band first, so that the stubs of the gates' own nets stay short.
 fn track_y(track: usize) -> Nm {
-    TRACK_FIRST + track as Nm * TRACK_PITCH
+    let below: Vec<Nm> = (0..)
+        .map(|index| BAND_CENTRE - TRACK_PITCH / 2 - index * TRACK_PITCH)
+        .take_while(|&y| y >= TRACK_FIRST)
+        .collect();
+    let above = |index: usize| BAND_CENTRE + TRACK_PITCH / 2 + index as Nm * TRACK_PITCH;
+    let pairs = 2 * below.len();
+    if track < pairs {
+        if track % 2 == 0 {
+            below[track / 2]
+        } else {
+            above(track / 2)
+        }
+    } else {
+        above(track - below.len())
+    }
 }
 
 /// Metal3 at least as long as M3.d needs.
@@ -695,7 +1030,8 @@ pub fn np_clkgen() -> Result<Master, String> {
         ),
     );
 
-    let top = NWELL_TOP.max(track_y(tracks.saturating_sub(1)) + 400) + NW_F;
+    let highest = (0..tracks).map(track_y).max().unwrap_or(0);
+    let top = NWELL_TOP.max(highest + 400) + NW_F;
     let inner = Rect::new(0, 0, row_right + FIRST_COLUMN, top);
     let ring = ptap_ring(inner);
     master.shapes(canvas.shapes);
@@ -763,9 +1099,6 @@ mod tests {
                 }
             }
         }
-        assert_eq!(
-            master.devices.len(),
-            4 + 4 + 8 * 32 + 4 * 2 + 6 + 4 * (6 + 2)
-        );
+        assert_eq!(master.devices.len(), 8 + 8 * 34 + 6 + 4 * 8);
     }
 }

@@ -14,6 +14,7 @@ plan=(
     baseline_swpair         np_swpair  -                                        0
     baseline_capunit        np_capunit -                                        0
     baseline_rser           np_rser    -                                        0
+    baseline_clkgen         np_clkgen  -                                        0
     swapped_net             np_swpair  np_swpair_swapped_net.patch              1
     series_w3p1             np_swpair  np_swpair_series_w3p1.patch              1
     series_w_past_tolerance np_swpair  np_swpair_series_w_past_tolerance.patch  1
@@ -21,6 +22,7 @@ plan=(
     capunit_same_area       np_capunit np_capunit_same_area.patch               1
     rser_past_tolerance     np_rser    np_rser_past_tolerance.patch             1
     rser_no_ends            np_rser    np_rser_no_ends.patch                    2
+    clkgen_wrong_feedback   np_clkgen  np_clkgen_wrong_feedback.patch           1
     missing_netlist         np_capunit missing                                  2
 )
 
