@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of np4 was read in three rounds before any work was filed: a first review (R1 to R10), a second reading against the specification (S1 and S2) and a review of the next work (T1 to T5). Each finding is listed below with its failing case, its severity, the fix that the plan carries and the test or run that covers it today. A finding whose part is not built yet names the row of signoff/pending that keeps it open.
+The plan of np4 was read in three rounds before any work was filed: a first review (R1 to R10), a second reading against the specification (S1 and S2) and a review of the next work (T1 to T5). The clock generator of doc/clkgen.md was reviewed against the specification and the plan alone before it was built (C1 to C8). Each finding is listed below with its failing case, its severity, the fix that the plan carries and the test or run that covers it today. A finding whose part is not built yet names the row of signoff/pending that keeps it open.
 
 Severity is fatal where a binding row or the sign-off itself cannot pass, serious where a wrong circuit or a wrong figure can pass unnoticed, and minor where only the bookkeeping of a run fails.
 
@@ -119,3 +119,51 @@ Figures quoted as measured here come from the run named in the same cell. The ot
      - The clock generator never overlaps at any corner, and the allowed gap comes from a rule measured with the real driver edges.
      - None yet.
      - open: novtile:npath:clock_generator
+   * - C1
+     - At the operating point every phase sat near 1.0 V and stayed there for about 1 ns, because a synchronous reset forces no latch and the four driver nand2 gates formed a loop that settled mid-rail. All path capacitors were joined through ``com`` and ``out``.
+     - serious, a start that ignores it measures unsettled figures
+     - The drivers became nand3 gates with ``rst_n`` nearest vss, so ``rst_n`` low holds every phase off from the operating point on. Benches hold ``rst_n`` low through t = 0 and two clock edges.
+     - The timing bench of benches/clkgen/timing checks the phases at t = 0.
+     - fixed in np_clkgen
+   * - C2
+     - The ring bent the shared clock edge differently on each of the four edges, so the windows at 0.35 V differed by up to 2.4 ps at tt and 3.8 ps at ss before layout (model \|H\_-2(fs)\| of 0.00064 and 0.00094).
+     - serious, small before layout
+     - The retiming flip-flops have a clock buffer of their own from ``clk``.
+     - The windows before layout agree within 0.02 ps at tt (doc/clkgen.md). The extracted figures are in doc/feasibility.md.
+     - fixed in np_clkgen
+   * - C3
+     - Slices in a row in path order give y3 a wire three slices long and the phase outputs wires of 3, 2, 1 and 0 slices. 9 fF more on y3 alone gave \|H\_-2(fs)\| = 0.0130 (73 % of the limit) in the reviewer's probe, about 4.6 ps per fF on a y node.
+     - fatal as first drawn
+     - The slices are placed in the order 0 1 3 2, so a gradient along the row cancels at H\_-2. The feedback nets run on tracks of one length over all four slices between vdd shields, in the order y0 y1 y3 y2, so the stub lengths of paths 0 and 2 add up to those of 1 and 3. Each phase port is a track of its own slice.
+     - The extracted edges and \|H\_-2(fs)\| from them in doc/feasibility.md.
+     - see doc/feasibility.md
+   * - C4
+     - The plan's gap figure (8 %, -22 dB) does not hold for this circuit, where ``out`` holds during a gap. The reviewer's probe with the real edges gave better gain and rejection than ideal 30 ps edges with no gap.
+     - serious, a stale rule could shrink the gap and cost gain
+     - The handover study (benches/clkgen/handover) measured the rule with the real edge rates: gaps between 20 and 200 ps at 0.6 V keep both rows with margin at every corner, and overlap costs about 0.03 dB per ps.
+     - benches/clkgen/handover/results.md, tests/test_handover.py.
+     - held; the rule is in doc/feasibility.md
+   * - C5
+     - The retiming delays the phases to 69 to 84 degrees of fs after ``clk`` at tt, against the 40 to 60 degrees that T3 quotes, and ph0 moves by about 36 degrees between ff and ss.
+     - minor
+     - The benches take their start from the edges measured at each corner, as T3 asks; the tables of doc/feasibility.md give them.
+     - doc/feasibility.md
+     - held
+   * - C6
+     - The plan still speaks of a NOR of three outputs, a choice between a dummy input and retiming, and an asynchronous-looking reset.
+     - minor
+     - doc/clkgen.md describes the circuit as built. The plan itself is a shared document that the project does not edit.
+     - None.
+     - open in the plan
+   * - C7
+     - The ring's margin of 20 % at ss before layout would be eaten by wiring, the extra buffer and mismatch.
+     - minor as found; it proved fatal in the first extraction
+     - The first layout with the six-NAND flip-flop did not count at tt once extracted, because its clock-to-output and the start-up path grew with the wiring. The flip-flop was replaced by a master-slave flip-flop of clocked gates with two slaves, and the start-up path was shortened by placement.
+     - The extracted timing runs of doc/feasibility.md.
+     - see doc/feasibility.md
+   * - C8
+     - ``rst_n`` released near a rising edge of ``clk`` can be taken differently by the ring stages, and a state such as 1010 turns on ph0 and ph2 together, because a driver waits only for the phase before it.
+     - minor
+     - Benches release ``rst_n`` away from the rising edges, and doc/clkgen.md says that the release must be synchronous to the falling edge of ``clk``.
+     - The timing bench releases ``rst_n`` 0.12 ns after a falling edge.
+     - held

@@ -96,15 +96,17 @@ def nand_symbol(path, inputs):
     symbol(path, pins, body, labels)
 
 
-def dff_symbol(path):
+def dff_symbol(path, inputs):
     body = ["L 4 -40 -40 40 -40 {}", "L 4 -40 40 40 40 {}", "L 4 -40 -40 -40 40 {}", "L 4 40 -40 40 40 {}",
-            "L 4 -40 14 -32 20 {}", "L 4 -40 26 -32 20 {}"]
-    pins = [("d", "in", -60, -20, -40, -20), ("e", "in", -60, 0, -40, 0), ("ck", "in", -60, 20, -40, 20),
-            ("q", "out", 60, -20, 40, -20), ("qb", "out", 60, 20, 40, 20),
-            ("vdd", "inout", 0, -60, 0, -40), ("vss", "inout", 0, 60, 0, 40)]
+            "L 4 -40 24 -32 30 {}", "L 4 -40 36 -32 30 {}"]
+    ys = [-20, 0] if len(inputs) == 2 else [-30, -10, 10]
+    ck_y = 20 if len(inputs) == 2 else 30
+    pins = [(name, "in", -60, y, -40, y) for name, y in zip(inputs, ys)]
+    pins += [("ck", "in", -60, ck_y, -40, ck_y), ("q", "out", 60, -20, 40, -20), ("qb", "out", 60, 20, 40, 20),
+             ("vdd", "inout", 0, -60, 0, -40), ("vss", "inout", 0, 60, 0, 40)]
     labels = [("@symname", -6, 42, 0, 1, 0.2), ("@name", -6, -56, 0, 1, 0.2),
-              ("d", -36, -26, 0, 0, 0.2), ("e", -36, -6, 0, 0, 0.2), ("ck", -28, 14, 0, 0, 0.2),
-              ("q", 36, -26, 0, 1, 0.2), ("qb", 36, 14, 0, 1, 0.2)] + supply_labels(-40, 40)
+              ("ck", -28, ck_y - 6, 0, 0, 0.2), ("q", 36, -26, 0, 1, 0.2), ("qb", 36, 14, 0, 1, 0.2)]
+    labels += [(name, -36, y - 6, 0, 0, 0.2) for name, y in zip(inputs, ys)] + supply_labels(-40, 40)
     symbol(path, pins, body, labels)
 
 
@@ -119,6 +121,10 @@ PINS = {
              "vdd": (0, -50, "u"), "vss": (0, 50, "d")},
     "cnand": {"a": (-60, -30, "l"), "b": (-60, -10, "l"), "pc": (-60, 10, "l"), "nc": (-60, 30, "l"),
               "y": (70, 0, "r"), "vdd": (0, -60, "u"), "vss": (0, 60, "d")},
+    "cnand3": {"a": (-70, -40, "l"), "b": (-70, -20, "l"), "c": (-70, 0, "l"), "pc": (-70, 20, "l"),
+               "nc": (-70, 40, "l"), "y": (80, 0, "r"), "vdd": (0, -70, "u"), "vss": (0, 70, "d")},
+    "dff3": {"d": (-60, -30, "l"), "e": (-60, -10, "l"), "f": (-60, 10, "l"), "ck": (-60, 30, "l"),
+             "q": (60, -20, "r"), "qb": (60, 20, "r"), "vdd": (0, -60, "u"), "vss": (0, 60, "d")},
     "dff": {"d": (-60, -20, "l"), "e": (-60, 0, "l"), "ck": (-60, 20, "l"), "q": (60, -20, "r"),
             "qb": (60, 20, "r"), "vdd": (0, -60, "u"), "vss": (0, 60, "d")},
 }
@@ -219,23 +225,42 @@ def cnand_schematic(path, wn, wp):
     s.write(path)
 
 
-# flip-flop
-def dff_schematic(path):
+def cnand3_schematic(path, wn, wp):
     s = Sch()
-    s.pins([("d", "in"), ("e", "in"), ("ck", "in"), ("q", "out"), ("qb", "out"),
+    s.pins([("a", "in"), ("b", "in"), ("c", "in"), ("pc", "in"), ("nc", "in"), ("y", "out"),
+            ("vdd", "inout"), ("vss", "inout")])
+    labelled_mos(s, "pmos", "Mpa", 200, -300, wp, "vdd", "a", "px")
+    labelled_mos(s, "pmos", "Mpb", 400, -300, wp, "vdd", "b", "px")
+    labelled_mos(s, "pmos", "Mpc", 600, -300, wp, "vdd", "c", "px")
+    labelled_mos(s, "pmos", "Mpk", 300, -180, wp, "px", "pc", "y")
+    labelled_mos(s, "nmos", "Mna", 300, -40, wn, "y", "a", "n1")
+    labelled_mos(s, "nmos", "Mnb", 300, 80, wn, "n1", "b", "n2")
+    labelled_mos(s, "nmos", "Mnc", 300, 200, wn, "n2", "c", "n3")
+    labelled_mos(s, "nmos", "Mnk", 300, 320, wn, "n3", "nc", "vss")
+    s.write(path)
+
+
+# flip-flop
+def dff_schematic(path, inputs):
+    s = Sch()
+    s.pins([(name, "in") for name in inputs] + [("ck", "in"), ("q", "out"), ("qb", "out"),
             ("vdd", "inout"), ("vss", "inout")], x=-300)
+    master = dict(zip("abc", inputs))
+    master.update({"pc": "ck", "nc": "cb", "y": "m"})
+    kind, cell = ("cnand", "np_ck_cnand") if len(inputs) == 2 else ("cnand3", "np_ck_cnand3")
     s.text(0, -380, "master, open while ck is low")
-    place(s, "inv", "np_ck_inv_ff", "xc", 0, -250, {"a": "ck", "y": "cb"})
-    place(s, "cnand", "np_ck_cnand", "xm", 250, -250, {"a": "d", "b": "e", "pc": "ck", "nc": "cb", "y": "m"})
+    place(s, kind, cell, "xm", 250, -250, master)
+    place(s, kind, cell, "xmb", 250, 250, master)
+    place(s, "inv", "np_ck_inv_ph", "xc", 0, -250, {"a": "ck", "y": "cb"})
     place(s, "cinv", "np_ck_cinv_k", "xk", 250, 0, {"a": "mb", "pc": "cb", "nc": "ck", "y": "m"})
-    place(s, "inv", "np_ck_inv_ff", "xi", 500, -250, {"a": "m", "y": "mb"})
+    place(s, "inv", "np_ck_inv_m", "xi", 500, -250, {"a": "m", "y": "mb"})
     s.text(700, -380, "slaves, open while ck is high")
     place(s, "cinv", "np_ck_cinv_s", "xs", 750, -250, {"a": "m", "pc": "cb", "nc": "ck", "y": "s"})
     place(s, "cinv", "np_ck_cinv_k", "xl", 750, 0, {"a": "qb", "pc": "ck", "nc": "cb", "y": "s"})
-    place(s, "inv", "np_ck_inv_ff", "xr", 1000, -250, {"a": "s", "y": "qb"})
+    place(s, "inv", "np_ck_inv_ph", "xr", 1000, -250, {"a": "s", "y": "qb"})
     place(s, "cinv", "np_ck_cinv_s", "xn", 750, 250, {"a": "mb", "pc": "cb", "nc": "ck", "y": "sn"})
     place(s, "cinv", "np_ck_cinv_k", "xo", 750, 500, {"a": "q", "pc": "ck", "nc": "cb", "y": "sn"})
-    place(s, "inv", "np_ck_inv_ff", "xq", 1000, 250, {"a": "sn", "y": "q"})
+    place(s, "inv", "np_ck_inv_ph", "xq", 1000, 250, {"a": "sn", "y": "q"})
     s.write(path)
 
 
@@ -250,26 +275,29 @@ def clkgen_schematic(path):
     place(s, "inv", "np_ck_inv_ckb", "xb3", 300, -500, {"a": "clk", "y": "ckc"})
     place(s, "inv", "np_ck_inv_ck", "xb3b", 550, -500, {"a": "ckc", "y": "ckt"})
 
-    s.text(-400, -340, "ring")
-    place(s, "nand3", "np_ck_nand3", "xs", -300, -200,
-          {"a": "s0", "b": "qb1", "c": "qb2", "y": "d0"})
-    ring = [("d0", "s0", "x0"), ("x0", "x1", "qb1"), ("x1", "x2", "qb2"), ("x2", "x3", "qb3")]
-    for stage, (d, q, qb) in enumerate(ring):
+    s.text(-400, -340, "ring and start-up register")
+    place(s, "dff3", "np_ck_dff3", "xp", -300, -200,
+          {"d": "qb0", "e": "qb1", "f": "rst_n", "ck": "ck", "q": "xp", "qb": "xpn"})
+    ring = [("qb0", "xp"), ("x0", "rst_n"), ("x1", "rst_n"), ("x2", "rst_n")]
+    for stage, (d, e) in enumerate(ring):
         place(s, "dff", "np_ck_dff", f"xr{stage}", 450 * stage, -200,
-              {"d": d, "e": "rst_n", "ck": "ck", "q": q, "qb": qb})
+              {"d": d, "e": e, "ck": "ck", "q": f"x{stage}", "qb": f"qb{stage}"})
+        place(s, "inv", "np_ck_inv_ph", f"xu{stage}", 450 * stage + 250, -60,
+              {"a": f"x{stage}", "y": f"dn{stage}"})
 
     s.text(-400, 20, "retiming")
     for path_index in range(4):
         place(s, "dff", "np_ck_dff", f"xt{path_index}", 450 * path_index, 150,
-              {"d": "s0" if path_index == 0 else f"qb{path_index}", "e": "vdd", "ck": "ckt", "q": f"pn{path_index}",
+              {"d": f"dn{path_index}", "e": "vdd", "ck": "ckt", "q": f"pn{path_index}",
                "qb": f"p{path_index}"})
 
     s.text(-400, 360, "phase drivers")
     for path_index in range(4):
         x = 450 * path_index
-        place(s, "nand3", "np_ck_nand3_ph", f"xg{path_index}", x - 100, 480,
-              {"a": f"p{path_index}", "b": f"y{(path_index - 1) % 4}", "c": "rst_n",
-               "y": f"y{path_index}"})
+        for row, part in enumerate(["", "b", "c"]):
+            place(s, "nand3", "np_ck_nand3_ph", f"xg{path_index}{part}", x - 100, 480 + 160 * row,
+                  {"a": f"y{(path_index - 1) % 4}", "b": f"p{path_index}", "c": "rst_n",
+                   "y": f"y{path_index}"})
         place(s, "inv", "np_ck_inv_ph", f"xo{path_index}", x + 110, 480,
               {"a": f"y{path_index}", "y": f"ph{path_index}"})
     s.write(path)
@@ -277,6 +305,7 @@ def clkgen_schematic(path):
 
 os.makedirs(OUT, exist_ok=True)
 inv_symbol(f"{OUT}/np_ck_inv_ff.sym")
+inv_symbol(f"{OUT}/np_ck_inv_m.sym")
 inv_symbol(f"{OUT}/np_ck_inv_ckb.sym")
 inv_symbol(f"{OUT}/np_ck_inv_ck.sym")
 inv_symbol(f"{OUT}/np_ck_inv_ph.sym")
@@ -284,17 +313,20 @@ nand_symbol(f"{OUT}/np_ck_cinv_s.sym", ["a", "pc", "nc"])
 nand_symbol(f"{OUT}/np_ck_cinv_k.sym", ["a", "pc", "nc"])
 nand_symbol(f"{OUT}/np_ck_cnand.sym", ["a", "b", "pc", "nc"])
 nand_symbol(f"{OUT}/np_ck_nand3_ph.sym", "abc")
-nand_symbol(f"{OUT}/np_ck_nand3.sym", "abc")
-dff_symbol(f"{OUT}/np_ck_dff.sym")
+dff_symbol(f"{OUT}/np_ck_dff.sym", ["d", "e"])
+dff_symbol(f"{OUT}/np_ck_dff3.sym", ["d", "e", "f"])
+nand_symbol(f"{OUT}/np_ck_cnand3.sym", ["a", "b", "c", "pc", "nc"])
 
 inv_schematic(f"{OUT}/np_ck_inv_ff.sch", 1, 2, 1)
+inv_schematic(f"{OUT}/np_ck_inv_m.sch", 0.5, 1, 1)
 inv_schematic(f"{OUT}/np_ck_inv_ckb.sch", 1, 2, 1)
 inv_schematic(f"{OUT}/np_ck_inv_ck.sch", 3, 6, 3)
 inv_schematic(f"{OUT}/np_ck_inv_ph.sch", 2, 4, 2)
-cinv_schematic(f"{OUT}/np_ck_cinv_s.sch", 1, 1)
+cinv_schematic(f"{OUT}/np_ck_cinv_s.sch", 1, 2)
 cinv_schematic(f"{OUT}/np_ck_cinv_k.sch", 0.5, 0.5)
-cnand_schematic(f"{OUT}/np_ck_cnand.sch", 1, 1)
+cnand_schematic(f"{OUT}/np_ck_cnand.sch", 1, 2)
 nand_schematic(f"{OUT}/np_ck_nand3_ph.sch", "abc", 1, 1)
-nand_schematic(f"{OUT}/np_ck_nand3.sch", "abc", 1, 1)
-dff_schematic(f"{OUT}/np_ck_dff.sch")
+dff_schematic(f"{OUT}/np_ck_dff.sch", ["d", "e"])
+dff_schematic(f"{OUT}/np_ck_dff3.sch", ["d", "e", "f"])
+cnand3_schematic(f"{OUT}/np_ck_cnand3.sch", 1, 2)
 clkgen_schematic(f"{OUT}/np_clkgen.sch")

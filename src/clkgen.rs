@@ -184,28 +184,35 @@ fn clocked_inverter(
     )
 }
 
-/// A two-input NAND that drives only while its PMOS clock is low and its NMOS clock high.
+/// A NAND that drives only while its PMOS clock is low and its NMOS clock high. The PMOS of the
+/// inputs lie in parallel between vdd and a middle node, which the clocked PMOS joins to the output.
 fn clocked_nand(
     name: &str,
-    inputs: [&str; 2],
+    inputs: &[&str],
     output: &str,
     pmos_clock: &str,
     nmos_clock: &str,
 ) -> Gate {
     let middle = format!("{name}_x");
-    let columns = vec![
+    let mut columns = Vec::new();
+    for (index, input) in inputs.iter().enumerate() {
+        let pmos = if index % 2 == 0 {
+            net("vdd")
+        } else {
+            net(&middle)
+        };
+        let nmos = if index == 0 { net(output) } else { Side::Bare };
+        columns.push(Column::Diffusion { pmos, nmos });
+        columns.push(both(input));
+    }
+    let last = if inputs.len() % 2 == 0 {
+        net("vdd")
+    } else {
+        net(&middle)
+    };
+    columns.extend([
         Column::Diffusion {
-            pmos: net("vdd"),
-            nmos: net(output),
-        },
-        both(inputs[0]),
-        Column::Diffusion {
-            pmos: net(&middle),
-            nmos: Side::Bare,
-        },
-        both(inputs[1]),
-        Column::Diffusion {
-            pmos: net("vdd"),
+            pmos: last,
             nmos: Side::Bare,
         },
         Column::Gate {
@@ -232,15 +239,10 @@ fn clocked_nand(
             pmos: net(output),
             nmos: Side::Absent,
         },
-    ];
-    stick(
-        name,
-        1000,
-        1000,
-        &[inputs[0], inputs[1], pmos_clock, nmos_clock],
-        output,
-        columns,
-    )
+    ]);
+    let mut pins = inputs.to_vec();
+    pins.extend([pmos_clock, nmos_clock]);
+    stick(name, 1000, 2000, &pins, output, columns)
 }
 
 fn stick(
@@ -264,9 +266,10 @@ struct Block {
     gates: Vec<Gate>,
 }
 
-/// A static master-slave flip-flop of clocked gates that takes d and e on the rising edge of ck.
+/// A static master-slave flip-flop of clocked gates that takes the AND of its inputs on the rising
+/// edge of ck.
 /// Two slaves of opposite sense make q and qb equally fast.
-fn flip_flop(name: &str, d: &str, e: &str, ck: &str, q: &str, qb: &str) -> Block {
+fn flip_flop(name: &str, inputs: &[&str], ck: &str, q: &str, qb: &str) -> Block {
     let inner = |part: &str| format!("{name}_{part}");
     let (cb, m, mb, s, sn) = (
         inner("cb"),
@@ -277,18 +280,42 @@ fn flip_flop(name: &str, d: &str, e: &str, ck: &str, q: &str, qb: &str) -> Block
     );
     Block {
         gates: vec![
-            gate(&inner("xc"), INVERTER, 1000, 2000, &[ck], &cb),
-            // master, open while ck is low, and its keeper, which holds m while ck is high
-            clocked_nand(&inner("xm"), [d, e], &m, ck, &cb),
+            // master, open while ck is low, two in parallel for setup time, and its keeper, which
+            // holds m while ck is high
+            clocked_nand(&inner("xm"), inputs, &m, ck, &cb),
+            clocked_nand(&inner("xmb"), inputs, &m, ck, &cb),
+            gate(
+                &inner("xc"),
+                Kind::Inverter { fingers: 2 },
+                2000,
+                4000,
+                &[ck],
+                &cb,
+            ),
             clocked_inverter(&inner("xk"), 500, 500, &mb, &m, &cb, ck),
-            gate(&inner("xi"), INVERTER, 1000, 2000, &[&m], &mb),
-            // slaves, open while ck is high, each held by a keeper from its output
-            clocked_inverter(&inner("xs"), 1000, 1000, &m, &s, &cb, ck),
-            clocked_inverter(&inner("xl"), 500, 500, qb, &s, ck, &cb),
-            gate(&inner("xr"), INVERTER, 1000, 2000, &[&s], qb),
-            clocked_inverter(&inner("xn"), 1000, 1000, &mb, &sn, &cb, ck),
+            gate(&inner("xi"), INVERTER, 500, 1000, &[&m], &mb),
+            // slaves, open while ck is high, each held by a keeper from its output; qb comes last,
+            // next to the start-up gate for the second stage
+            clocked_inverter(&inner("xn"), 1000, 2000, &mb, &sn, &cb, ck),
             clocked_inverter(&inner("xo"), 500, 500, q, &sn, ck, &cb),
-            gate(&inner("xq"), INVERTER, 1000, 2000, &[&sn], q),
+            gate(
+                &inner("xq"),
+                Kind::Inverter { fingers: 2 },
+                2000,
+                4000,
+                &[&sn],
+                q,
+            ),
+            clocked_inverter(&inner("xs"), 1000, 2000, &m, &s, &cb, ck),
+            clocked_inverter(&inner("xl"), 500, 500, qb, &s, ck, &cb),
+            gate(
+                &inner("xr"),
+                Kind::Inverter { fingers: 2 },
+                2000,
+                4000,
+                &[&s],
+                qb,
+            ),
         ],
     }
 }
@@ -314,23 +341,40 @@ fn clock_buffer(first: &str, middle: &str, output: &str) -> Block {
 fn blocks() -> Vec<Block> {
     let mut blocks = vec![clock_buffer("xb1", "ckb", "ck")];
 
-    // ring; the first stage stores the complement of its bit, so the start-up gate is one nand3,
-    // and every stage sends the complement of its bit to the retiming
-    let stages = [
-        ("d0", "s0", "x0"),
-        ("x0", "x1", "qb1"),
-        ("x1", "x2", "qb2"),
-        ("x2", "x3", "qb3"),
-    ];
-    for (index, (d, q, qb)) in stages.iter().enumerate() {
-        // the start-up gate sits right before the data input of the first stage
-        if index == 0 {
-            blocks.push(Block {
-                gates: vec![gate("xs", NAND3, 1000, 1000, &["s0", "qb1", "qb2"], "d0")],
-            });
-        }
-        blocks.push(flip_flop(&format!("xr{index}"), d, "rst_n", "ck", q, qb));
-    }
+    // ring; the start-up gate is a register of its own that holds NOR(x0, x1) of the period before,
+    // which is NOR(x1, x2) now, so stage 0 takes NOR(x0, x1, x2) with no gate between registers.
+    // rst_n clears the ring and the start-up register, and the ring holds 1000 from the second
+    // rising edge after rst_n rises.
+    let stage = |index: usize, inputs: &[&str]| {
+        let mut block = flip_flop(
+            &format!("xr{index}"),
+            inputs,
+            "ck",
+            &format!("x{index}"),
+            &format!("qb{index}"),
+        );
+        // the retiming takes the complement through an inverter of its own, so the long wire to
+        // the slices stays off the ring
+        let last = block.gates.len() - 1;
+        let bit = format!("x{index}");
+        block.gates.insert(
+            last,
+            gate(
+                &format!("xu{index}"),
+                Kind::Inverter { fingers: 2 },
+                2000,
+                4000,
+                &[&bit],
+                &format!("dn{index}"),
+            ),
+        );
+        block
+    };
+    blocks.push(stage(0, &["qb0", "xp"]));
+    blocks.push(flip_flop("xp", &["qb0", "qb1", "rst_n"], "ck", "xp", "xpn"));
+    blocks.push(stage(1, &["x0", "rst_n"]));
+    blocks.push(stage(2, &["x1", "rst_n"]));
+    blocks.push(stage(3, &["x2", "rst_n"]));
 
     // the retiming has a clock buffer of its own, so the ring does not bend its edges
     blocks.push(clock_buffer("xb3", "ckc", "ckt"));
@@ -339,27 +383,24 @@ fn blocks() -> Vec<Block> {
     // gradient along the row (the clock's own delay among them) does not reach H-2
     for path in SLICE_ORDER {
         let before = (path + 3) % 4;
-        let complement = if path == 0 {
-            "s0".to_string()
-        } else {
-            format!("qb{path}")
-        };
         let mut slice = flip_flop(
             &format!("xt{path}"),
-            &complement,
-            "vdd",
+            &[&format!("dn{path}"), "vdd"],
             "ckt",
             &format!("pn{path}"),
             &format!("p{path}"),
         );
-        slice.gates.push(gate(
-            &format!("xg{path}"),
-            NAND3,
-            1000,
-            1000,
-            &[&format!("p{path}"), &format!("y{before}"), "rst_n"],
-            &format!("y{path}"),
-        ));
+        // three nand3 in parallel, because y drives the feedback track over all four slices
+        for part in ["", "b", "c"] {
+            slice.gates.push(gate(
+                &format!("xg{path}{part}"),
+                NAND3,
+                1000,
+                1000,
+                &[&format!("y{before}"), &format!("p{path}"), "rst_n"],
+                &format!("y{path}"),
+            ));
+        }
         slice.gates.push(gate(
             &format!("xo{path}"),
             Kind::Inverter { fingers: 2 },
@@ -912,11 +953,6 @@ pub fn np_clkgen() -> Result<Master, String> {
         .max()
         .unwrap_or(0);
     let bus_track = |index: usize| local_tracks + index;
-    let global_tracks = assign_tracks(&mut global);
-    for span in &mut global {
-        span.track += local_tracks + BUS_TRACKS;
-    }
-    let tracks = local_tracks + BUS_TRACKS + global_tracks;
 
     // the feedback nets run over all four slices on tracks of one length between vdd shields
     let first_slice = blocks.len() - SLICE_ORDER.len();
@@ -928,11 +964,8 @@ pub fn np_clkgen() -> Result<Master, String> {
     let bus_x0 = slice_x.iter().min().unwrap() - VIA_REACH;
     let bus_x1 = slice_x.iter().max().unwrap() + VIA_REACH;
     let mut spans: Vec<Span> = local.into_iter().flatten().collect();
-    for span in global {
-        if !BUS.contains(&span.net.as_str()) {
-            spans.push(span);
-        }
-    }
+    let mut busy: Vec<Vec<(Nm, Nm)>> = vec![Vec::new(); local_tracks];
+    busy.extend((0..BUS_TRACKS).map(|_| vec![(bus_x0, bus_x1)]));
     for (index, net) in BUS.iter().enumerate() {
         spans.push(Span {
             net: net.to_string(),
@@ -941,6 +974,30 @@ pub fn np_clkgen() -> Result<Master, String> {
             track: bus_track(2 * index + 1),
         });
     }
+
+    // long nets take every other track above the local ones, beside the bus where they can
+    global.retain(|span| !BUS.contains(&span.net.as_str()));
+    global.sort_by_key(|span| span.x0);
+    for mut span in global {
+        let mut track = local_tracks;
+        loop {
+            if busy.len() <= track {
+                busy.resize(track + 1, Vec::new());
+            }
+            let free = busy[track]
+                .iter()
+                .all(|&(x0, x1)| span.x0 >= x1 + M3_B || span.x1 + M3_B <= x0);
+            if free {
+                break;
+            }
+            track += 2;
+        }
+        busy[track].push((span.x0, span.x1));
+        span.track = track;
+        spans.push(span);
+    }
+    let tracks = busy.len();
+
     let shields: Vec<Nm> = (0..=BUS.len())
         .map(|index| track_y(bus_track(2 * index)))
         .collect();
@@ -1099,6 +1156,9 @@ mod tests {
                 }
             }
         }
-        assert_eq!(master.devices.len(), 8 + 8 * 34 + 6 + 4 * 8);
+        assert_eq!(
+            master.devices.len(),
+            8 + 8 * 40 + (40 + 4) + 4 * 2 + 4 * (3 * 6 + 2)
+        );
     }
 }

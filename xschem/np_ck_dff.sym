@@ -11,8 +11,8 @@ L 4 -40 -40 40 -40 {}
 L 4 -40 40 40 40 {}
 L 4 -40 -40 -40 40 {}
 L 4 40 -40 40 40 {}
-L 4 -40 14 -32 20 {}
-L 4 -40 26 -32 20 {}
+L 4 -40 24 -32 30 {}
+L 4 -40 36 -32 30 {}
 L 4 -60 -20 -40 -20 {}
 B 5 -62.5 -22.5 -57.5 -17.5 {name=d dir=in}
 L 4 -60 0 -40 0 {}
@@ -29,10 +29,10 @@ L 4 0 60 0 40 {}
 B 5 -2.5 57.5 2.5 62.5 {name=vss dir=inout}
 T {@symname} -6 42 0 1 0.2 0.2 {}
 T {@name} -6 -56 0 1 0.2 0.2 {}
-T {d} -36 -26 0 0 0.2 0.2 {}
-T {e} -36 -6 0 0 0.2 0.2 {}
 T {ck} -28 14 0 0 0.2 0.2 {}
 T {q} 36 -26 0 1 0.2 0.2 {}
 T {qb} 36 14 0 1 0.2 0.2 {}
+T {d} -36 -26 0 0 0.2 0.2 {}
+T {e} -36 -6 0 0 0.2 0.2 {}
 T {vdd} 4 -36 0 0 0.15 0.15 {}
 T {vss} 4 24 0 0 0.15 0.15 {}
