@@ -44,6 +44,8 @@ const TRACK_FIRST: Nm = 200;
 // twice the least pitch, because neighbours in one flip-flop switch one after the other
 const TRACK_PITCH: Nm = 840;
 const PORT_TRACK: Nm = 2000;
+const SUPPLY_STRAP: Nm = 1800;
+const SUPPLY_SPACE: Nm = 600;
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 enum Kind {
@@ -889,10 +891,12 @@ pub fn np_clkgen() -> Result<Master, String> {
     let mut pins = Vec::new();
     let mut column = 0;
     let mut taps = Vec::new();
+    let mut ground_taps = Vec::new();
     for (index, block) in blocks.iter().enumerate() {
-        // an empty column before every block carries a tap of the vdd rail
+        // two empty columns before every block carry the taps of the vdd rail and of the ring
         taps.push((column_x(column), index));
-        column += 2;
+        ground_taps.push(column_x(column + 2));
+        column += 4;
         for gate in &block.gates {
             add_devices(&mut master, gate);
             let (gate_pins, next) = draw_gate(&mut canvas, gate, column, index)?;
@@ -1087,13 +1091,45 @@ pub fn np_clkgen() -> Result<Master, String> {
         ),
     );
 
+    // wide Metal3 straps carry the supplies along the row: vdd above every track, vss below the ring,
+    // each fed by Metal2 from every tap, because the rails alone dropped the supply by tens of mV
     let highest = (0..tracks).map(track_y).max().unwrap_or(0);
-    let top = NWELL_TOP.max(highest + 400) + NW_F;
+    let vdd_strap = (
+        highest + SUPPLY_SPACE,
+        highest + SUPPLY_SPACE + SUPPLY_STRAP,
+    );
+    let top = NWELL_TOP.max(vdd_strap.1 + 400) + NW_F;
     let inner = Rect::new(0, 0, row_right + FIRST_COLUMN, top);
     let ring = ptap_ring(inner);
+    let edge = ring.edge;
+    let vss_strap = (
+        edge.y0 - SUPPLY_SPACE - SUPPLY_STRAP,
+        edge.y0 - SUPPLY_SPACE,
+    );
+    let rail_y = (RAIL.y0 + RAIL.y1) / 2;
+    let ring_y = (ring.outer.y0 + ring.inner.y0) / 2;
+    for (strap, feeds, from) in [
+        (
+            vdd_strap,
+            taps.iter().map(|&(x, _)| x).collect::<Vec<_>>(),
+            rail_y,
+        ),
+        (vss_strap, ground_taps.clone(), ring_y),
+    ] {
+        canvas.rect(METAL3, Rect::new(edge.x0, strap.0, edge.x1, strap.1));
+        let cuts = [strap.0 + 500, strap.1 - 500];
+        for &x in &feeds {
+            let low = from.min(cuts[0]) - VIA_REACH;
+            let high = from.max(cuts[1]) + VIA_REACH;
+            canvas.rect(METAL2, Rect::new(x - M2_A / 2, low, x + M2_A / 2, high));
+            via1(&mut canvas, x, from);
+            for y in cuts {
+                canvas.rect(VIA2, Rect::centred(x, y, V2_A, V2_A));
+            }
+        }
+    }
     master.shapes(canvas.shapes);
     master.shapes(ring.canvas.shapes.clone());
-    let edge = ring.edge;
 
     // ports: left ports reach the edge, the phases are their own tracks
     for (net, rect) in port_rects {
@@ -1114,7 +1150,17 @@ pub fn np_clkgen() -> Result<Master, String> {
         M1,
         Rect::new(ring.outer.x0, ring.outer.y0, ring.outer.x1, ring.inner.y0),
     );
-    master.boundary = edge;
+    master.port_shape(
+        "vss",
+        M3,
+        Rect::new(edge.x0, vss_strap.0, edge.x1, vss_strap.1),
+    );
+    master.port_shape(
+        "vdd",
+        M3,
+        Rect::new(edge.x0, vdd_strap.0, edge.x1, vdd_strap.1),
+    );
+    master.boundary = Rect::new(edge.x0, vss_strap.0, edge.x1, edge.y1);
     master.move_to_origin();
     Ok(master)
 }
