@@ -1,8 +1,8 @@
 PYTHON ?= python3
 CELL ?= np4
 OUT := build/np4
-LEAVES := np_swpair np_capunit np_rser
-SCHEMATICS := $(LEAVES) np_clkgen
+LEAVES := np_swpair np_capunit np_rser np_clkgen
+SCHEMATICS := $(LEAVES)
 NOVTILE := target/release/novtile
 NPATH := --paths 4 --fs 500e6 --rser 1k --trim-bits 3
 

@@ -27,8 +27,8 @@ Figures quoted as measured here come from the run named in the same cell. The ot
      - A Johnson counter with a Gray decoder (two flip-flops and AND gates) handed over with gaps of 52, 32, -7 and 8 ps at tt, giving \|H\_-2(fs)\| = -32 dB before any mismatch.
      - fatal, the leakage row fails with no mismatch
      - A one-hot ring of four identical flip-flops on one clock edge, so all four handovers are made by the same circuit.
-     - The handover measurement of np_clkgen at every corner, which does not exist yet.
-     - open: novtile:npath:clock_generator
+     - ``benches/clkgen/timing/run.sh corners`` measures all eight edges at every corner, and ``benches/clkgen/leakage/windows.py`` turns them into \|H\_-2(fs)\| (doc/feasibility.md).
+     - open: novtile:npath:clock_generator, for the extracted cell at ss_hot
    * - R3
      - The codes bench at about 8 us of simulated time per corner, 20 mismatch samples and the fault copy came to 17 CPU-hours.
      - fatal, CI cannot finish
@@ -99,8 +99,8 @@ Figures quoted as measured here come from the run named in the same cell. The ot
      - D0 = NOR(Q0, Q1, Q2) loads Q0 to Q2 with a D input and a NOR input and Q3 with neither. A kit-cell ring handed over with gaps of 32, 32, 15 and 57 ps at tt, giving \|H\_-2(fs)\| = -33.7 dB before mismatch (-29.4 dB at ss_hot).
      - fatal, the leakage row fails with no mismatch
      - Every flip-flop output carries the same load and the same neighbours, with a dummy input on Q3 or four identical retiming stages. All eight edges are measured at every corner and put through the model.
-     - None yet.
-     - open: novtile:npath:clock_generator
+     - Four identical retiming slices with a clock of their own. Before layout the four handovers agree within 0.01 ps at every corner and \|H\_-2(fs)\| from the edges is below -87 dB (doc/feasibility.md).
+     - open: novtile:npath:clock_generator, for the extracted cell at ss_hot
    * - T3
      - The phases reach the switches 223 to 351 ps after the clk edge, 40 to 63 degrees of fs. An .ic start from the ideal model is then wrong by 0.85 of the signal, and settling to 0.01 dB takes 6.6 time constants against 6.8 from zero.
      - serious, the start saves almost nothing
@@ -117,8 +117,8 @@ Figures quoted as measured here come from the run named in the same cell. The ot
      - The handover gaps of a kit-cell ring spread by about 20 ps from ff_cold to ss_hot. A skew that leaves 3 ps at ss_hot overlaps by 13 ps at ff_cold, which costs about 0.8 dB in the model, four times the gain margin.
      - serious, the gain row fails at one corner
      - The clock generator never overlaps at any corner, and the allowed gap comes from a rule measured with the real driver edges.
-     - None yet.
-     - open: novtile:npath:clock_generator
+     - A driver's phase waits for the previous driver's command, so the gap is positive by construction. The handover study gives the rule of 20 to 300 ps at 0.6 V, and the gaps measured before layout (53 to 80 ps) and extracted at tt and ff_cold lie inside it (doc/feasibility.md).
+     - open: novtile:npath:clock_generator, for the extracted cell at ss_hot
    * - C1
      - At the operating point every phase sat near 1.0 V and stayed there for about 1 ns, because a synchronous reset forces no latch and the four driver nand2 gates formed a loop that settled mid-rail. All path capacitors were joined through ``com`` and ``out``.
      - serious, a start that ignores it measures unsettled figures
@@ -129,18 +129,18 @@ Figures quoted as measured here come from the run named in the same cell. The ot
      - The ring bent the shared clock edge differently on each of the four edges, so the windows at 0.35 V differed by up to 2.4 ps at tt and 3.8 ps at ss before layout (model \|H\_-2(fs)\| of 0.00064 and 0.00094).
      - serious, small before layout
      - The retiming flip-flops have a clock buffer of their own from ``clk``.
-     - The windows before layout agree within 0.02 ps at tt (doc/clkgen.md). The extracted figures are in doc/feasibility.md.
-     - fixed in np_clkgen
+     - ``benches/clkgen/timing/run.sh corners`` before layout: the four handovers agree within 0.01 ps at every corner (doc/feasibility.md).
+     - fixed before layout
    * - C3
      - Slices in a row in path order give y3 a wire three slices long and the phase outputs wires of 3, 2, 1 and 0 slices. 9 fF more on y3 alone gave \|H\_-2(fs)\| = 0.0130 (73 % of the limit) in the reviewer's probe, about 4.6 ps per fF on a y node.
      - fatal as first drawn
      - The slices are placed in the order 0 1 3 2, so a gradient along the row cancels at H\_-2. The feedback nets run on tracks of one length over all four slices between vdd shields, in the order y0 y1 y3 y2, so the stub lengths of paths 0 and 2 add up to those of 1 and 3. Each phase port is a track of its own slice.
-     - The extracted edges and \|H\_-2(fs)\| from them in doc/feasibility.md.
-     - see doc/feasibility.md
+     - The extracted edges and \|H\_-2(fs)\| from them in doc/feasibility.md. At tt the extracted gaps form the pattern a, b, b, a over the four handovers, which falls on H\_-1 and H\_1 and not on H\_-2.
+     - held at tt and ff_cold; ss_hot open under novtile:npath:clock_generator
    * - C4
      - The plan's gap figure (8 %, -22 dB) does not hold for this circuit, where ``out`` holds during a gap. The reviewer's probe with the real edges gave better gain and rejection than ideal 30 ps edges with no gap.
      - serious, a stale rule could shrink the gap and cost gain
-     - The handover study (benches/clkgen/handover) measured the rule with the real edge rates: gaps between 20 and 200 ps at 0.6 V keep both rows with margin at every corner, and overlap costs about 0.03 dB per ps.
+     - The handover study (benches/clkgen/handover) measured the rule with the real edge rates: gaps between 20 and 300 ps at 0.6 V keep the gain row with 0.3 dB and the rejection row with more than 3 dB to spare at every corner, and overlap costs about 0.03 dB per ps.
      - benches/clkgen/handover/results.md, tests/test_handover.py.
      - held; the rule is in doc/feasibility.md
    * - C5
@@ -158,12 +158,12 @@ Figures quoted as measured here come from the run named in the same cell. The ot
    * - C7
      - The ring's margin of 20 % at ss before layout would be eaten by wiring, the extra buffer and mismatch.
      - minor as found; it proved fatal in the first extraction
-     - The first layout with the six-NAND flip-flop did not count at tt once extracted, because its clock-to-output and the start-up path grew with the wiring. The flip-flop was replaced by a master-slave flip-flop of clocked gates with two slaves, and the start-up path was shortened by placement.
+     - The first layout with the six-NAND flip-flop did not count at tt once extracted, because its clock-to-output and the start-up path grew with the wiring. The flip-flop was replaced by a master-slave flip-flop of clocked gates with two slaves, the start-up gate became a register so that no gate lies between ring registers, the drivers and the supplies were strengthened, and the retiming clock was delayed. The extracted cell now counts at tt and ff_cold, and at ss_hot it still loses its 1 once wire resistance is extracted.
      - The extracted timing runs of doc/feasibility.md.
-     - see doc/feasibility.md
+     - open: novtile:npath:clock_generator
    * - C8
      - ``rst_n`` released near a rising edge of ``clk`` can be taken differently by the ring stages, and a state such as 1010 turns on ph0 and ph2 together, because a driver waits only for the phase before it.
      - minor
-     - Benches release ``rst_n`` away from the rising edges, and doc/clkgen.md says that the release must be synchronous to the falling edge of ``clk``.
-     - The timing bench releases ``rst_n`` 0.12 ns after a falling edge.
+     - Benches release ``rst_n`` away from the rising edges, and doc/clkgen.md says that ``rst_n`` must change away from the rising edges of ``clk``.
+     - The timing bench releases ``rst_n`` 0.1 ns after a falling edge.
      - held

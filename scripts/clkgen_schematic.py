@@ -273,7 +273,9 @@ def clkgen_schematic(path):
     place(s, "inv", "np_ck_inv_ckb", "xb1", -400, -500, {"a": "clk", "y": "ckb"})
     place(s, "inv", "np_ck_inv_ck", "xb1b", -150, -500, {"a": "ckb", "y": "ck"})
     place(s, "inv", "np_ck_inv_ckb", "xb3", 300, -500, {"a": "clk", "y": "ckc"})
-    place(s, "inv", "np_ck_inv_ck", "xb3b", 550, -500, {"a": "ckc", "y": "ckt"})
+    place(s, "inv", "np_ck_inv_ck", "xb3b", 550, -500, {"a": "ckc", "y": "ckd"})
+    place(s, "inv", "np_ck_inv_ckb", "xb5", 800, -500, {"a": "ckd", "y": "cke"})
+    place(s, "inv", "np_ck_inv_ck", "xb5b", 1050, -500, {"a": "cke", "y": "ckt"})
 
     s.text(-400, -340, "ring and start-up register")
     place(s, "dff3", "np_ck_dff3", "xp", -300, -200,
@@ -282,7 +284,7 @@ def clkgen_schematic(path):
     for stage, (d, e) in enumerate(ring):
         place(s, "dff", "np_ck_dff", f"xr{stage}", 450 * stage, -200,
               {"d": d, "e": e, "ck": "ck", "q": f"x{stage}", "qb": f"qb{stage}"})
-        place(s, "inv", "np_ck_inv_ph", f"xu{stage}", 450 * stage + 250, -60,
+        place(s, "inv", "np_ck_inv_ff", f"xu{stage}", 450 * stage + 250, -60,
               {"a": f"x{stage}", "y": f"dn{stage}"})
 
     s.text(-400, 20, "retiming")

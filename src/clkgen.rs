@@ -363,9 +363,9 @@ fn blocks() -> Vec<Block> {
             last,
             gate(
                 &format!("xu{index}"),
-                Kind::Inverter { fingers: 2 },
+                INVERTER,
+                1000,
                 2000,
-                4000,
                 &[&bit],
                 &format!("dn{index}"),
             ),
@@ -379,7 +379,21 @@ fn blocks() -> Vec<Block> {
     blocks.push(stage(3, &["x2", "rst_n"]));
 
     // the retiming has a clock buffer of its own, so the ring does not bend its edges
-    blocks.push(clock_buffer("xb3", "ckc", "ckt"));
+    // the retiming's clock comes two inverters later than the ring's, which gives the complement of
+    // each bit more time to reach the slices; it delays every phase alike
+    let mut retiming = clock_buffer("xb3", "ckc", "ckd");
+    retiming
+        .gates
+        .push(gate("xb5", INVERTER, 1000, 2000, &["ckd"], "cke"));
+    retiming.gates.push(gate(
+        "xb5b",
+        Kind::Inverter { fingers: 3 },
+        3000,
+        6000,
+        &["cke"],
+        "ckt",
+    ));
+    blocks.push(retiming);
 
     // retiming and driver slices, all alike; paths 0 and 2 share their centre with 1 and 3, so a
     // gradient along the row (the clock's own delay among them) does not reach H-2
@@ -1204,7 +1218,7 @@ mod tests {
         }
         assert_eq!(
             master.devices.len(),
-            8 + 8 * 40 + (40 + 4) + 4 * 2 + 4 * (3 * 6 + 2)
+            8 + 4 + 8 * 40 + (40 + 4) + 4 * 2 + 4 * (3 * 6 + 2)
         );
     }
 }

@@ -1,0 +1,56 @@
+* np4 leakage check: kit switch pairs driven by ideal four-phase pulses placed at given edges
+
+* corner.inc holds the .lib sections and .temp of the corner, params.inc the parameters of the run
+* and paths.inc the subcircuit np_pathcap, one path capacitor written as repeated cap_cmim units
+.include corner.inc
+.include params.inc
+.include paths.inc
+
+.param period={1/fs} quarter={period/4}
+.csparam tstep={tstep}
+.csparam tstart={settle*period}
+.csparam tstop={(settle + window)*period}
+.csparam clockcheck={clockcheck}
+
+* input and series resistor, rppd of 2 um by 7.465 um (1000 Ohm at res_typ), bulk at 0 V
+vin in 0 dc 0 sin(0 {amplitude} {fin} 0 0 {phase})
+xrser in com 0 rppd w=2u l=7.465u
+
+
+* four-phase clock, 0 to 1.2 V, phase k starting its rise at delay_k and staying high for width_k
+vp0 p0 0 pulse(0 {vdd} {delay0} {trise} {tfall} {width0} {period})
+vp1 p1 0 pulse(0 {vdd} {delay1} {trise} {tfall} {width1} {period})
+vp2 p2 0 pulse(0 {vdd} {delay2} {trise} {tfall} {width2} {period})
+vp3 p3 0 pulse(0 {vdd} {delay3} {trise} {tfall} {width3} {period})
+
+* switch pairs: series switch from com to the path node, read switch from the path node to out, bulk at 0 V
+xs0 com p0 ck0 0 sg13_lv_nmos w=3u l=0.13u ng=1
+xr0 ck0 p0 out 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xc0 ck0 np_pathcap
+xs1 com p1 ck1 0 sg13_lv_nmos w=3u l=0.13u ng=1
+xr1 ck1 p1 out 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xc1 ck1 np_pathcap
+xs2 com p2 ck2 0 sg13_lv_nmos w=3u l=0.13u ng=1
+xr2 ck2 p2 out 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xc2 ck2 np_pathcap
+xs3 com p3 ck3 0 sg13_lv_nmos w=3u l=0.13u ng=1
+xr3 ck3 p3 out 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xc3 ck3 np_pathcap
+
+* load
+cload out 0 {load}
+
+.control
+tran $&tstep $&tstop $&tstart $&tstep
+set wr_singlescale
+set wr_vecnames
+* a clock check writes the four phases at the simulator's own time points, a study run the output on the step grid
+if $&clockcheck
+  wrdata clocks.dat v(p0) v(p1) v(p2) v(p3)
+else
+  linearize v(out)
+  wrdata out.dat v(out)
+end
+.endc
+
+.end

@@ -1,0 +1,122 @@
+#!/usr/bin/env python3
+import argparse
+import math
+import os
+import subprocess
+import sys
+
+here = os.path.dirname(os.path.abspath(__file__))
+root = os.path.abspath(os.path.join(here, "..", "..", ".."))
+sys.path.insert(0, os.path.join(here, "..", "handover"))
+
+import handover  # noqa: E402
+import run as study  # noqa: E402
+
+BUILD = os.path.join(root, "build", "clkgen", "leakage")
+NOVTILE = os.path.join(root, "target", "release", "novtile")
+PERIOD = study.PERIOD
+CODE = 4
+DRIVES = (("cos", 90), ("negcos", -90), ("sin", 0))
+
+# element values of tt from benches/clkgen/handover/results.md
+RSER_OHM = 999.7
+SERIES_SWITCH_OHM = 214.2
+UNIT_F = 1.0026e-12
+
+
+class LeakageError(Exception):
+    pass
+
+
+def parse_edges(text):
+    """Eight times in ps: rise and fall through 0.6 V of phases 0 to 3, in that order."""
+    try:
+        values = [float(item) * 1e-12 for item in text.split(",")]
+    except ValueError:
+        raise LeakageError(f"--edges '{text}' is not a list of numbers")
+    if len(values) != 8 or not all(math.isfinite(value) for value in values):
+        raise LeakageError(f"--edges needs eight finite times, got {len(values)}")
+    edges = [(values[2 * path], values[2 * path + 1]) for path in range(4)]
+    for path, (rise, fall) in enumerate(edges):
+        if not 0 < fall - rise < PERIOD:
+            raise LeakageError(f"phase {path} falls {(fall - rise) * 1e12:g} ps after it rises")
+    return edges
+
+
+def gamma():
+    """Gamma = (Ts/4) / ((R + Ron) C) of code 4 at tt."""
+    capacitance = (study.UNITS_C0 + CODE) * UNIT_F
+    return (PERIOD / 4) / ((RSER_OHM + SERIES_SWITCH_OHM) * capacitance)
+
+
+def model_h_minus2(edges):
+    """|H_-2(fs)| of the ideal model with the windows between the 0.6 V crossings."""
+    windows = ",".join(f"{rise / PERIOD:.9f}:{fall / PERIOD:.9f}" for rise, fall in edges)
+    command = [NOVTILE, "model", "--paths", "4", "--gamma", f"{gamma():.9f}", "--k", "-2", "--fin", "1fs",
+               "--windows", windows, "--format", "csv"]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise LeakageError(f"novtile model failed: {result.stderr.strip()}")
+    for line in result.stdout.splitlines()[1:]:
+        fields = line.split(",")
+        if len(fields) == 6 and fields[0] == "htf" and int(fields[2]) == -2:
+            return abs(complex(float(fields[3]), float(fields[4])))
+    raise LeakageError("novtile model printed no H_-2 row")
+
+
+def kit_h_minus2(edges, rise1090, fall1090, name, jobs):
+    """|H_-2(fs)| and |H0(fs)| of the kit switch pairs on ideal pulses through the same 0.6 V crossings."""
+    trise, tfall = handover.full_ramp(rise1090), handover.full_ramp(fall1090)
+    delays = [rise - trise / 2 for rise, _ in edges]
+    widths = [fall - rise - trise / 2 - tfall / 2 for rise, fall in edges]
+    if min(delays) < 0 or min(widths) < 0:
+        raise LeakageError("the edges leave no room for the ramps of the pulses")
+    shortest = min(fall - rise for rise, fall in edges)
+    settle = study.settle_periods(CODE, (PERIOD / 4 - shortest) * 1e12)
+    folders = []
+    tasks = []
+    for drive, phase in DRIVES:
+        folder = os.path.join(BUILD, name, drive)
+        folders.append(folder)
+
+        def one(folder=folder, phase=phase):
+            study.write_run(folder, "tt", CODE, study.FS, 0.0, trise, tfall, settle, study.WINDOW, "1p", phase, 0)
+            with open(os.path.join(folder, "params.inc"), "a") as handle:
+                for path in range(4):
+                    handle.write(f".param delay{path}={delays[path]:.6g} width{path}={widths[path]:.6g}\n")
+            return study.ngspice(folder, os.path.join(here, "leakage.cir"))
+
+        tasks.append(one)
+    study.parallel(jobs, tasks)
+    paths = [os.path.join(folder, "out.dat") for folder in folders]
+    h0, _, h_minus2 = handover.transfer(*paths, study.FS, study.AMPLITUDE, study.RESULT_PERIODS)
+    return abs(h_minus2), abs(h0)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="|H_-2(fs)| of given phase edges, kit switches against the model")
+    parser.add_argument("--edges", required=True, help="rise,fall of ph0 to ph3 through 0.6 V, in ps")
+    parser.add_argument("--rise", type=float, required=True, help="10-90 %% rise time in ps")
+    parser.add_argument("--fall", type=float, required=True, help="10-90 %% fall time in ps")
+    parser.add_argument("--name", required=True, help="folder under build/clkgen/leakage")
+    arguments = parser.parse_args(argv)
+    try:
+        edges = parse_edges(arguments.edges)
+        model = model_h_minus2(edges)
+        kit, h0 = kit_h_minus2(edges, arguments.rise * 1e-12, arguments.fall * 1e-12, arguments.name,
+                               study.jobs_from_environment())
+    except (LeakageError, handover.HandoverError, RuntimeError, OSError) as error:
+        print(f"leakage: {error}", file=sys.stderr)
+        return 1
+    print(f"gamma = {gamma():.6f}")
+    print(f"model_h_minus2 = {model:.6g}")
+    print(f"model_h_minus2_db = {20 * math.log10(model):.3f}")
+    print(f"kit_h_minus2 = {kit:.6g}")
+    print(f"kit_h_minus2_db = {20 * math.log10(kit):.3f}")
+    print(f"kit_h0_db = {20 * math.log10(h0):.3f}")
+    print(f"ratio = {kit / model:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

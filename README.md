@@ -1,6 +1,6 @@
 # novtile
 
-novtile draws, netlists and characterises trimmable N-path band-pass filters on IHP SG13G2. It is one Rust program and a library of leaf cells drawn by its own device generators (sg13_lv_nmos, cap_cmim, rppd and a p-tap ring). The first block is np4, a four-path filter clocked at fs = 500 MHz from 1.2 V; its specification is signoff/np4.limits.toml.
+novtile draws, netlists and characterises trimmable N-path band-pass filters on IHP SG13G2. It is one Rust program and a library of leaf cells drawn by its own device generators (sg13_lv_nmos, sg13_lv_pmos, cap_cmim, rppd, n-taps and a p-tap ring). The first block is np4, a four-path filter clocked at fs = 500 MHz from 1.2 V; its specification is signoff/np4.limits.toml.
 
 ## Fresh machine
 
@@ -19,7 +19,7 @@ make check    # everything CI runs: the tests and the whole sign-off run
 | `signoff` | the sign-off of the project: DRC, LVS, extraction, LEF and the specification rows |
 | xschem | the schematics in xschem/, netlisted apart from novtile |
 | netgen | the comparison of novtile's netlists with the schematics |
-| ngspice with the kit's models | the resistance of np_rser |
+| ngspice with the kit's models | the resistance of np_rser, and the studies of np_clkgen under benches/clkgen |
 | KLayout | the merged GDS of the leaf cells |
 | docutils | the rendering check of doc/design_review.rst |
 
@@ -49,7 +49,7 @@ novtile npath --paths 4 --fs 500e6 --rser 1k --trim-bits 3 --out build/np4
 | `--trim-bits` | 3 | bits of the capacitance trim, 1 to 6 |
 | `--out` | build/np4 | output folder |
 
-Numbers take SPICE suffixes (`1k`, `500meg`); a bare `M` is refused because it is ambiguous. For each leaf cell the command writes a `.spice`, a `.gds` and a `.lef` file. Every file is written beside its final name first and renamed only when all of them are complete, so a bad argument or an unwritable folder ends with a one-line error, a non-zero exit and no new file. `make` then merges the cells into build/np4/np4_cells.gds, .spice and .lef. The tiler, the clock generator and the np4 top level are not built yet.
+Numbers take SPICE suffixes (`1k`, `500meg`); a bare `M` is refused because it is ambiguous. For each leaf cell the command writes a `.spice`, a `.gds` and a `.lef` file. Every file is written beside its final name first and renamed only when all of them are complete, so a bad argument or an unwritable folder ends with a one-line error, a non-zero exit and no new file. `make` then merges the cells into build/np4/np4_cells.gds, .spice and .lef. The tiler and the np4 top level are not built yet.
 
 ## Leaf cells
 
@@ -58,9 +58,10 @@ Numbers take SPICE suffixes (`1k`, `500meg`); a bare `M` is refused because it i
 | np_swpair | com cap out ph vss | series switch (W = 3 um) and read switch (W = 1 um), L = 0.13 um, on one diffusion, a dummy gate at each end tied to vss, inside a p-tap ring |
 | np_capunit | top bot | one cap_cmim of 25.8 by 25.8 um (about 1.0 pF), TopMetal1 plate on top, Metal5 rim below |
 | np_rser | a b vss | straight rppd bars of 2 um width, sized from `--rser`, inside a p-tap ring |
+| np_clkgen | clk rst_n ph0 ph1 ph2 ph3 vdd vss | the four-phase clock generator: a ring of four flip-flops, a start-up register, four retiming flip-flops and four drivers whose phases never overlap, in one row inside a p-tap ring |
 
 Signal ports of the ringed cells leave on Metal2 across the ring; vss is the ring's Metal1.
 
 ## Documents
 
-doc/model.md describes the ideal model and reproduces the review's tables; `make model-doc` writes it from runs of `novtile model`, and `make test` fails when its tables are out of date. doc/cells.md describes the leaf cells and their extracted figures. doc/design_review.rst lists every finding of the design reviews with its failing case, severity, fix and the test or run that covers it; `make test` renders it with docutils and fails on any warning.
+doc/model.md describes the ideal model and reproduces the review's tables; `make model-doc` writes it from runs of `novtile model`, and `make test` fails when its tables are out of date. doc/cells.md describes the leaf cells and their extracted figures, doc/clkgen.md the clock generator, and doc/feasibility.md its measured handover rule, edge timing, leakage and current with the commands that made them. doc/design_review.rst lists every finding of the design reviews with its failing case, severity, fix and the test or run that covers it; `make test` renders it with docutils and fails on any warning.

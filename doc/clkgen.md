@@ -42,16 +42,16 @@ In a clocked gate the clock transistors sit at the supply ends of the stacks, an
 | instance | cell | connections |
 |---|---|---|
 | xb1, xb1b | inverter (1 / 2), inverter (3 / 6, three fingers) | clk to ckb to ck, the ring's clock |
-| xb3, xb3b | inverter (1 / 2), inverter (3 / 6, three fingers) | clk to ckc to ckt, the retiming's clock |
+| xb3, xb3b, xb5, xb5b | inverter (1 / 2), inverter (3 / 6, three fingers), twice | clk to ckc to ckd to cke to ckt, the retiming's clock, two inverters later than the ring's |
 | xr0 | flip-flop | inputs qb0 and xp, q = x0, qb = qb0 |
 | xp | flip-flop with a three-input master | inputs qb0, qb1 and rst_n, q = xp |
 | xr1 to xr3 | flip-flop | inputs x(i-1) and rst_n, q = x(i), qb = qb(i) |
-| xu0 to xu3 | inverter (2 / 4, two fingers) | x(i) to dn(i) |
+| xu0 to xu3 | inverter (1 / 2) | x(i) to dn(i) |
 | xt0 to xt3 | flip-flop | inputs dn(i) and vdd, clock ckt, qb = p(i) |
 | xg(i), xg(i)b, xg(i)c | three nand3 (1 / 1) in parallel | y of the driver before (y3 for path 0), p(i), rst_n, output y(i) |
 | xo0 to xo3 | inverter (2 / 4, two fingers) | y(i) to ph(i) |
 
-The start-up register holds NOR(x0, x1) of the period before, which equals NOR(x1, x2) now, so stage 0 takes NOR(x0, x1, x2) as the AND of qb0 and xp, with no gate between two registers. The retiming takes the complement of each bit through its own inverter, so the long wires to the slices load neither the ring nor the start-up register, and its qb output is therefore the bit itself.
+The start-up register holds NOR(x0, x1) of the period before, which equals NOR(x1, x2) now, so stage 0 takes NOR(x0, x1, x2) as the AND of qb0 and xp, with no gate between two registers. The retiming takes the complement of each bit through its own inverter, so the long wires to the slices load neither the ring nor the start-up register, and its qb output is therefore the bit itself. Its clock comes two inverters after the ring's, which leaves the complement more time to cross the row and delays every phase alike.
 
 The driver nand3 of path i takes y of the driver before it, which is high while the previous phase is commanded off. The phase therefore rises one nand3 fall delay and one inverter rise delay after y of the previous driver rises, while the previous phase falls one inverter fall delay after it. The gap is positive at every corner by construction. Its size is set by the feedback track, which runs over all four slices.
 
@@ -59,4 +59,4 @@ The driver nand3 of path i takes y of the driver before it, which is high while 
 
 The cell is one row of CMOS gates inside a p-tap ring. The PMOS devices sit in an n-well under the vdd rail, which lies on an n-tap strip, and the NMOS devices sit above the bottom side of the ring, which is the vss rail. Gates, diffusion contacts and gate contacts lie on a column grid of 0.42 um, and each column holds at most one signal pin. Clocked gates use columns whose gate serves the PMOS or the NMOS row alone. Each pin rises or falls in Metal2 to a horizontal Metal3 track of its net. Tracks lie 0.84 um apart and fill the rows nearest the gate contacts first, nets within one block share tracks where their spans leave room, and nets that span blocks take every other track.
 
-The blocks from left to right are the ring's clock buffer, xr0, xp, xr1 to xr3, the retiming's clock buffer and the four slices of retiming flip-flop and driver. The slices are placed in the order 0, 1, 3, 2, so a gradient along the row, such as the delay of ckt among them, cancels at H-2. The feedback nets run on four tracks of one length over all four slices, between five vdd shields, in the order y0, y1, y3, y2 from the bottom, so the stub lengths of paths 0 and 2 add up to those of paths 1 and 3. `clk`, `rst_n` and vdd leave on Metal3 at the left side, each phase port is a Metal3 track of its own slice, and vss is the ring's Metal1.
+The blocks from left to right are the ring's clock buffer, xr0, xp, xr1 to xr3, the retiming's clock buffer and the four slices of retiming flip-flop and driver. The slices are placed in the order 0, 1, 3, 2, so a gradient along the row, such as the delay of ckt among them, cancels at H-2. The feedback nets run on four tracks of one length over all four slices, between five vdd shields, in the order y0, y1, y3, y2 from the bottom, so the stub lengths of paths 0 and 2 add up to those of paths 1 and 3. Two empty columns before every block carry Metal2 feeds from the vdd rail and from the bottom side of the ring to two Metal3 straps 1.8 um wide, one above every track and one below the ring, which carry the supplies along the row. `clk`, `rst_n` and vdd also leave on Metal3 at the left side, each phase port is a Metal3 track of its own slice, and vss is the ring's Metal1 and the lower strap.
