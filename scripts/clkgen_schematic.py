@@ -270,17 +270,17 @@ def clkgen_schematic(path):
     s.pins([("clk", "in"), ("rst_n", "in"), ("ph0", "out"), ("ph1", "out"), ("ph2", "out"),
             ("ph3", "out"), ("vdd", "inout"), ("vss", "inout")], x=-700, y=-500)
     s.text(-400, -620, "clock buffers")
-    place(s, "inv", "np_ck_inv_ckb", "xb1", -400, -500, {"a": "clk", "y": "ckb"})
-    place(s, "inv", "np_ck_inv_ck", "xb1b", -150, -500, {"a": "ckb", "y": "ck"})
+    place(s, "inv", "np_ck_inv_ckp", "xb1", -400, -500, {"a": "clk", "y": "ckb"})
+    place(s, "inv", "np_ck_inv_ckd", "xb1b", -150, -500, {"a": "ckb", "y": "ck"})
     place(s, "inv", "np_ck_inv_ckb", "xb3", 300, -500, {"a": "clk", "y": "ckc"})
     place(s, "inv", "np_ck_inv_ck", "xb3b", 550, -500, {"a": "ckc", "y": "ckd"})
-    place(s, "inv", "np_ck_inv_ckb", "xb5", 800, -500, {"a": "ckd", "y": "cke"})
-    place(s, "inv", "np_ck_inv_ck", "xb5b", 1050, -500, {"a": "cke", "y": "ckt"})
+    place(s, "inv", "np_ck_inv_ckp", "xb5", 800, -500, {"a": "ckd", "y": "cke"})
+    place(s, "inv", "np_ck_inv_ckd", "xb5b", 1050, -500, {"a": "cke", "y": "ckt"})
 
     s.text(-400, -340, "ring and start-up register")
     place(s, "dff3", "np_ck_dff3", "xp", -300, -200,
-          {"d": "qb0", "e": "qb1", "f": "rst_n", "ck": "ck", "q": "xp", "qb": "xpn"})
-    ring = [("qb0", "xp"), ("x0", "rst_n"), ("x1", "rst_n"), ("x2", "rst_n")]
+          {"d": "qb1", "e": "qb0", "f": "rst_n", "ck": "ck", "q": "xp", "qb": "xpn"})
+    ring = [("xp", "qb0"), ("x0", "rst_n"), ("x1", "rst_n"), ("x2", "rst_n")]
     for stage, (d, e) in enumerate(ring):
         place(s, "dff", "np_ck_dff", f"xr{stage}", 450 * stage, -200,
               {"d": d, "e": e, "ck": "ck", "q": f"x{stage}", "qb": f"qb{stage}"})
@@ -310,6 +310,8 @@ inv_symbol(f"{OUT}/np_ck_inv_ff.sym")
 inv_symbol(f"{OUT}/np_ck_inv_m.sym")
 inv_symbol(f"{OUT}/np_ck_inv_ckb.sym")
 inv_symbol(f"{OUT}/np_ck_inv_ck.sym")
+inv_symbol(f"{OUT}/np_ck_inv_ckp.sym")
+inv_symbol(f"{OUT}/np_ck_inv_ckd.sym")
 inv_symbol(f"{OUT}/np_ck_inv_ph.sym")
 nand_symbol(f"{OUT}/np_ck_cinv_s.sym", ["a", "pc", "nc"])
 nand_symbol(f"{OUT}/np_ck_cinv_k.sym", ["a", "pc", "nc"])
@@ -323,6 +325,8 @@ inv_schematic(f"{OUT}/np_ck_inv_ff.sch", 1, 2, 1)
 inv_schematic(f"{OUT}/np_ck_inv_m.sch", 0.5, 1, 1)
 inv_schematic(f"{OUT}/np_ck_inv_ckb.sch", 1, 2, 1)
 inv_schematic(f"{OUT}/np_ck_inv_ck.sch", 3, 6, 3)
+inv_schematic(f"{OUT}/np_ck_inv_ckp.sch", 2, 4, 2)
+inv_schematic(f"{OUT}/np_ck_inv_ckd.sch", 6, 12, 6)
 inv_schematic(f"{OUT}/np_ck_inv_ph.sch", 2, 4, 2)
 cinv_schematic(f"{OUT}/np_ck_cinv_s.sch", 1, 2)
 cinv_schematic(f"{OUT}/np_ck_cinv_k.sch", 0.5, 0.5)

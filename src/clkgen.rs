@@ -1,6 +1,6 @@
 use std::collections::BTreeMap;
 
-use crate::devices::{Canvas, ptap_ring};
+use crate::devices::{Canvas, RING_WIDTH, ptap_ring};
 use crate::geometry::{Rect, Shape, cut_positions};
 use crate::place::{Direction, Master, Model, PortUse};
 use crate::tech::*;
@@ -43,9 +43,6 @@ const VIA_REACH: Nm = V1_A / 2 + M2_C1;
 const TRACK_FIRST: Nm = 200;
 // twice the least pitch, because neighbours in one flip-flop switch one after the other
 const TRACK_PITCH: Nm = 840;
-const PORT_TRACK: Nm = 2000;
-const SUPPLY_STRAP: Nm = 1800;
-const SUPPLY_SPACE: Nm = 600;
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 enum Kind {
@@ -322,16 +319,26 @@ fn flip_flop(name: &str, inputs: &[&str], ck: &str, q: &str, qb: &str) -> Block 
     }
 }
 
-/// The two-inverter clock buffer from clk.
-fn clock_buffer(first: &str, middle: &str, output: &str) -> Block {
+/// A two-inverter clock buffer, its second inverter three times the first.
+fn clock_buffer(first: &str, input: &str, middle: &str, output: &str, fingers: u32) -> Block {
+    let scale = fingers as Nm;
     Block {
         gates: vec![
-            gate(first, INVERTER, 1000, 2000, &["clk"], middle),
+            gate(
+                first,
+                Kind::Inverter { fingers },
+                1000 * scale,
+                2000 * scale,
+                &[input],
+                middle,
+            ),
             gate(
                 &format!("{first}b"),
-                Kind::Inverter { fingers: 3 },
-                3000,
-                6000,
+                Kind::Inverter {
+                    fingers: 3 * fingers,
+                },
+                3000 * scale,
+                6000 * scale,
                 &[middle],
                 output,
             ),
@@ -339,111 +346,158 @@ fn clock_buffer(first: &str, middle: &str, output: &str) -> Block {
     }
 }
 
-/// The blocks of np_clkgen from left to right.
-fn blocks() -> Vec<Block> {
-    let mut blocks = vec![clock_buffer("xb1", "ckb", "ck")];
-
-    // ring; the start-up gate is a register of its own that holds NOR(x0, x1) of the period before,
-    // which is NOR(x1, x2) now, so stage 0 takes NOR(x0, x1, x2) with no gate between registers.
-    // rst_n clears the ring and the start-up register, and the ring holds 1000 from the second
-    // rising edge after rst_n rises.
-    let stage = |index: usize, inputs: &[&str]| {
-        let mut block = flip_flop(
-            &format!("xr{index}"),
-            inputs,
-            "ck",
-            &format!("x{index}"),
-            &format!("qb{index}"),
-        );
-        // the retiming takes the complement through an inverter of its own, so the long wire to
-        // the slices stays off the ring
-        let last = block.gates.len() - 1;
-        let bit = format!("x{index}");
-        block.gates.insert(
-            last,
-            gate(
-                &format!("xu{index}"),
-                INVERTER,
-                1000,
-                2000,
-                &[&bit],
-                &format!("dn{index}"),
-            ),
-        );
-        block
-    };
-    blocks.push(stage(0, &["qb0", "xp"]));
-    blocks.push(flip_flop("xp", &["qb0", "qb1", "rst_n"], "ck", "xp", "xpn"));
-    blocks.push(stage(1, &["x0", "rst_n"]));
-    blocks.push(stage(2, &["x1", "rst_n"]));
-    blocks.push(stage(3, &["x2", "rst_n"]));
-
-    // the retiming has a clock buffer of its own, so the ring does not bend its edges
-    // the retiming's clock comes two inverters later than the ring's, which gives the complement of
-    // each bit more time to reach the slices; it delays every phase alike
-    let mut retiming = clock_buffer("xb3", "ckc", "ckd");
-    retiming
+/// The ring stage of one path with the inverter that feeds its retiming; '@' stands for the path and
+/// names that begin with it are the roles that `role_net` resolves.
+fn ring_stage() -> Block {
+    let mut block = flip_flop("xr@", &["@a", "@b"], "ck", "@q", "@qb");
+    // the retiming takes the complement through an inverter of its own, so the wire to the retiming
+    // flip-flop stays off the ring
+    let last = block.gates.len() - 1;
+    block
         .gates
-        .push(gate("xb5", INVERTER, 1000, 2000, &["ckd"], "cke"));
-    retiming.gates.push(gate(
-        "xb5b",
-        Kind::Inverter { fingers: 3 },
-        3000,
-        6000,
-        &["cke"],
-        "ckt",
-    ));
-    blocks.push(retiming);
+        .insert(last, gate("xu@", INVERTER, 1000, 2000, &["@q"], "@dn"));
+    block
+}
 
-    // retiming and driver slices, all alike; paths 0 and 2 share their centre with 1 and 3, so a
-    // gradient along the row (the clock's own delay among them) does not reach H-2
-    for path in SLICE_ORDER {
-        let before = (path + 3) % 4;
-        let mut slice = flip_flop(
-            &format!("xt{path}"),
-            &[&format!("dn{path}"), "vdd"],
-            "ckt",
-            &format!("pn{path}"),
-            &format!("p{path}"),
-        );
-        // three nand3 in parallel, because y drives the feedback track over all four slices
-        for part in ["", "b", "c"] {
-            slice.gates.push(gate(
-                &format!("xg{path}{part}"),
+fn retiming() -> Block {
+    flip_flop("xt@", &["@dn", "vdd"], "ckt", "@pn", "@p")
+}
+
+/// The driver of one path: three nand3 in parallel and the output inverter.
+fn driver() -> Block {
+    let mut gates: Vec<Gate> = ["", "b", "c"]
+        .iter()
+        .map(|part| {
+            gate(
+                &format!("xg@{part}"),
                 NAND3,
                 1000,
                 1000,
-                &[&format!("y{before}"), &format!("p{path}"), "rst_n"],
-                &format!("y{path}"),
-            ));
-        }
-        slice.gates.push(gate(
-            &format!("xo{path}"),
-            Kind::Inverter { fingers: 2 },
-            2000,
-            4000,
-            &[&format!("y{path}")],
-            &format!("ph{path}"),
-        ));
+                &["@yin", "@p", "@rst"],
+                "@yout",
+            )
+        })
+        .collect();
+    gates.push(gate(
+        "xo@",
+        Kind::Inverter { fingers: 2 },
+        2000,
+        4000,
+        &["@yout"],
+        "@ph",
+    ));
+    Block { gates }
+}
+
+/// The net that a role takes in the row of a path.
+fn role_net(role: &str, path: usize) -> String {
+    let before = (path + 3) % 4;
+    match role {
+        // the start-up register holds NOR(x0, x1) of the period before, which is NOR(x1, x2) now,
+        // so stage 0 takes NOR(x0, x1, x2) with no gate between registers
+        "@a" if path == 0 => "xp".to_string(),
+        "@b" if path == 0 => "qb0".to_string(),
+        "@a" => format!("x{before}"),
+        "@b" | "@rst" => "rst_n".to_string(),
+        "@q" => format!("x{path}"),
+        "@yin" => format!("y{before}"),
+        "@yout" => format!("y{path}"),
+        _ => match role.strip_prefix('@') {
+            Some(stem) => format!("{stem}{path}"),
+            None => role.replace('@', &path.to_string()),
+        },
+    }
+}
+
+fn for_path(block: &Block, path: usize) -> Block {
+    let name = |net: &str| role_net(net, path);
+    let side = |side: &Side| match side {
+        Side::Net(net) => Side::Net(name(net)),
+        other => other.clone(),
+    };
+    let gates = block
+        .gates
+        .iter()
+        .map(|gate| Gate {
+            name: name(&gate.name),
+            kind: gate.kind,
+            nmos: gate.nmos,
+            pmos: gate.pmos,
+            inputs: gate.inputs.iter().map(|input| name(input)).collect(),
+            output: name(&gate.output),
+            columns: gate
+                .columns
+                .iter()
+                .map(|column| match column {
+                    Column::Diffusion { pmos, nmos } => Column::Diffusion {
+                        pmos: side(pmos),
+                        nmos: side(nmos),
+                    },
+                    Column::Gate { pmos, nmos } => Column::Gate {
+                        pmos: pmos.as_deref().map(name),
+                        nmos: nmos.as_deref().map(name),
+                    },
+                })
+                .collect(),
+        })
+        .collect();
+    Block { gates }
+}
+
+/// The start-up register; rst_n clears it with the ring, which holds 1000 from the second rising
+/// edge after rst_n rises.
+fn startup() -> Block {
+    flip_flop("xp", &["qb1", "qb0", "rst_n"], "ck", "xp", "xpn")
+}
+
+/// The retiming has a clock buffer of its own, so the ring does not bend its edges, and its clock
+/// comes two inverters later than the ring's, which gives the complement of each bit more time to
+/// reach the retiming; it delays every phase alike.
+fn retiming_clock() -> Block {
+    let mut block = clock_buffer("xb3", "clk", "ckc", "ckd", 1);
+    block
+        .gates
+        .extend(clock_buffer("xb5", "ckd", "cke", "ckt", 2).gates);
+    block
+}
+
+/// Every gate of np_clkgen in the order of its netlist.
+fn blocks() -> Vec<Block> {
+    let mut blocks = vec![
+        clock_buffer("xb1", "clk", "ckb", "ck", 2),
+        for_path(&ring_stage(), 0),
+        startup(),
+    ];
+    blocks.extend((1..4).map(|path| for_path(&ring_stage(), path)));
+    blocks.push(retiming_clock());
+    for path in ROW_PATHS {
+        let mut slice = for_path(&retiming(), path);
+        slice.gates.extend(for_path(&driver(), path).gates);
         blocks.push(slice);
     }
     blocks
 }
 
-const SLICE_ORDER: [usize; 4] = [0, 1, 3, 2];
+// the path of each slice row from the bottom, above the head row; paths 0 and 2 share their centre
+// with 1 and 3, so a gradient across the rows, such as the delay of ckt among them, does not reach H-2
+const ROW_PATHS: [usize; 4] = [0, 1, 3, 2];
+const ROWS: usize = 1 + ROW_PATHS.len();
 
-// the feedback nets from bottom to top, so that the stub lengths of paths 0 and 2 add up to those of
-// 1 and 3; a vdd shield runs below, between and above them
+// the feedback lines from left to right in the bus gap, so that the via positions of paths 0 and 2
+// add up to those of 1 and 3; a vdd shield runs beside each
 const BUS: [&str; 4] = ["y0", "y1", "y3", "y2"];
-const BUS_TRACKS: usize = 2 * BUS.len() + 1;
+const BUS_LINES: i64 = 2 * BUS.len() as i64 + 1;
+// the columns between the retiming flip-flop and the driver that hold the feedback lines
+const BUS_GAP: i64 = 2 * BUS_LINES + 1;
+// the columns before a block; a supply gap carries the vdd riser in its first and vss in its third
+const GAP: i64 = 4;
 
-/// A place where a net reaches Metal2 through Via1.
+/// A place where a net reaches Metal2 through Via1, in the coordinates of its row.
 #[derive(Clone, Debug)]
 struct Pin {
     net: String,
     x: Nm,
     y: Nm,
-    block: usize,
 }
 
 fn column_x(column: i64) -> Nm {
@@ -552,12 +606,7 @@ fn inverter_columns(gate: &Gate, fingers: u32) -> Vec<Column> {
 }
 
 /// Draws one gate from a column on and returns its pins and the column after it.
-fn draw_gate(
-    canvas: &mut Canvas,
-    gate: &Gate,
-    first: i64,
-    block: usize,
-) -> Result<(Vec<Pin>, i64), String> {
+fn draw_gate(canvas: &mut Canvas, gate: &Gate, first: i64) -> Result<(Vec<Pin>, i64), String> {
     let (columns, nmos_height, pmos_height, fingers) = match gate.kind {
         Kind::Inverter { fingers } => {
             let fingers_nm = fingers as Nm;
@@ -664,7 +713,6 @@ fn draw_gate(
             net: input.clone(),
             x,
             y: BAND_CENTRE,
-            block,
         });
     }
     if fingers > 1
@@ -708,7 +756,6 @@ fn draw_gate(
                     net: upper.to_string(),
                     x,
                     y: BAND_CENTRE,
-                    block,
                 });
             }
             (Some(upper), Some(lower)) => {
@@ -723,7 +770,6 @@ fn draw_gate(
                     net: upper.to_string(),
                     x,
                     y: PMOS_PIN,
-                    block,
                 });
             }
             (None, Some(lower)) => {
@@ -732,7 +778,6 @@ fn draw_gate(
                     net: lower.to_string(),
                     x,
                     y: NMOS_PIN,
-                    block,
                 });
             }
             (None, None) => {}
@@ -819,56 +864,108 @@ fn contacts(canvas: &mut Canvas, x: Nm, y0: Nm, y1: Nm) -> (Nm, Nm) {
     (ys[0] - M1_C1, ys[ys.len() - 1] + CNT_A + M1_C1)
 }
 
-/// A net's horizontal Metal3 between two x, with its track.
+/// A net's horizontal Metal3 in one row, with the pins it joins and the places where it meets a
+/// riser (Via3) or a feedback line (Via2).
 #[derive(Clone, Debug)]
 struct Span {
     net: String,
+    pins: Vec<Pin>,
     x0: Nm,
     x1: Nm,
     track: usize,
+    risers: Vec<Nm>,
+    lines: Vec<Nm>,
 }
 
-/// Left-edge assignment: spans sorted by their start share a track while they keep M3.b apart.
+/// A vertical Metal4 wire that joins a net across rows, inclusive.
+#[derive(Clone, Debug)]
+struct Riser {
+    net: String,
+    x: Nm,
+    width: Nm,
+    rows: (usize, usize),
+}
+
+/// Left-edge assignment on first fit: spans that stay within their row (no riser, feedback line or
+/// port) take the tracks nearest the band first, so that the inner nets of the flip-flops keep short
+/// stubs; on a track, spans keep M3.b apart.
 fn assign_tracks(spans: &mut [Span]) -> usize {
+    let reaches = |span: &Span| {
+        !span.risers.is_empty()
+            || !span.lines.is_empty()
+            || LEFT_PORTS.contains(&span.net.as_str())
+            || span.net.starts_with("ph")
+    };
     let mut order: Vec<usize> = (0..spans.len()).collect();
-    order.sort_by_key(|&index| spans[index].x0);
-    let mut ends: Vec<Nm> = Vec::new();
+    order.sort_by_key(|&index| {
+        let span = &spans[index];
+        (reaches(span), span.x0, span.x1)
+    });
+    let mut busy: Vec<Vec<(Nm, Nm)>> = Vec::new();
     for index in order {
         let span = &mut spans[index];
-        match ends.iter().position(|&end| span.x0 >= end + M3_B) {
-            Some(track) => {
-                span.track = track;
-                ends[track] = span.x1;
-            }
+        let free = |taken: &Vec<(Nm, Nm)>| {
+            taken
+                .iter()
+                .all(|&(x0, x1)| span.x0 >= x1 + M3_B || span.x1 + M3_B <= x0)
+        };
+        let track = match busy.iter().position(free) {
+            Some(track) => track,
             None => {
-                span.track = ends.len();
-                ends.push(span.x1);
+                busy.push(Vec::new());
+                busy.len() - 1
             }
-        }
+        };
+        busy[track].push((span.x0, span.x1));
+        span.track = track;
     }
-    ends.len()
+    busy.len()
 }
 
-/// Tracks fill the rows nearest the band first, so that the stubs of the gates' own nets stay short.
+// the centres of the vdd rail and of the vss strip below a row, where the supply stacks land
+const RAIL_Y: Nm = (RAIL.y0 + RAIL.y1) / 2;
+const STRIP_Y: Nm = -RING_WIDTH / 2;
+const SUPPLY_PAD: Nm = 400;
+const SUPPLY_RISER: Nm = 580;
+// pins further apart than this along a row get risers of their own
+const CLUSTER_GAP: Nm = 30_000;
+
+fn above_band() -> impl Iterator<Item = Nm> {
+    let clear = SUPPLY_PAD / 2 + M3_B + M3_A / 2;
+    (0..)
+        .map(|index| BAND_CENTRE + TRACK_PITCH / 2 + index * TRACK_PITCH)
+        .filter(move |y| (y - RAIL_Y).abs() >= clear)
+}
+
+/// Tracks fill the rows nearest the band first, so that the stubs of the gates' own nets stay short;
+/// none passes over a supply stack on the rail.
 fn track_y(track: usize) -> Nm {
     let below: Vec<Nm> = (0..)
         .map(|index| BAND_CENTRE - TRACK_PITCH / 2 - index * TRACK_PITCH)
         .take_while(|&y| y >= TRACK_FIRST)
         .collect();
-    let above = |index: usize| BAND_CENTRE + TRACK_PITCH / 2 + index as Nm * TRACK_PITCH;
     let pairs = 2 * below.len();
-    if track < pairs {
-        if track % 2 == 0 {
-            below[track / 2]
-        } else {
-            above(track / 2)
-        }
-    } else {
-        above(track - below.len())
+    if track < pairs && track % 2 == 0 {
+        return below[track / 2];
     }
+    let index = if track < pairs {
+        track / 2
+    } else {
+        track - below.len()
+    };
+    above_band().nth(index).expect("an endless list of tracks")
 }
 
-/// Metal3 at least as long as M3.d needs.
+/// The height of a row whose tracks keep clear of the next row's vss stack and whose n-well keeps
+/// NW.f from the next row's p-tap strip.
+fn row_pitch(tracks: usize) -> Nm {
+    let highest = (0..tracks).map(track_y).max().unwrap_or(0);
+    let clear_of_stack = highest + M3_A / 2 + M3_B + SUPPLY_PAD / 2 - STRIP_Y;
+    let clear_of_well = NWELL_TOP + NW_F + RING_WIDTH;
+    snap_up(clear_of_stack.max(clear_of_well))
+}
+
+/// Metal at least as long as Mn.d needs, for a width of the least.
 fn stretched(x0: Nm, x1: Nm) -> (Nm, Nm) {
     let least = snap_up((MN_D / M3_A as i128) as Nm + GRID);
     let length = x1 - x0;
@@ -890,206 +987,268 @@ const PORTS: [(&str, Direction, PortUse); 8] = [
     ("vss", Direction::Inout, PortUse::Ground),
 ];
 
-// ports that leave on Metal3 at the left side
-const LEFT_PORTS: [&str; 3] = ["clk", "rst_n", "vdd"];
+// inputs leave on Metal3 at the left side, the phases at the right side, which faces the switches
+const LEFT_PORTS: [&str; 2] = ["clk", "rst_n"];
 
-/// The four-phase clock generator with its drivers, inside a p-tap ring.
-pub fn np_clkgen() -> Result<Master, String> {
-    let mut master = Master::new("np_clkgen");
-    for (name, direction, use_) in PORTS {
-        master.port(name, direction, use_);
-    }
+fn is_supply(net: &str) -> bool {
+    net == "vdd" || net == "vss"
+}
 
-    let blocks = blocks();
-    let mut canvas = Canvas::default();
+/// Draws blocks from their first gate columns on; returns the pins and the column after the row.
+fn draw_row(canvas: &mut Canvas, blocks: &[(i64, &Block)]) -> Result<(Vec<Pin>, i64), String> {
     let mut pins = Vec::new();
     let mut column = 0;
-    let mut taps = Vec::new();
-    let mut ground_taps = Vec::new();
-    for (index, block) in blocks.iter().enumerate() {
-        // two empty columns before every block carry the taps of the vdd rail and of the ring
-        taps.push((column_x(column), index));
-        ground_taps.push(column_x(column + 2));
-        column += 4;
+    for &(first, block) in blocks {
+        if first < column {
+            return Err(format!(
+                "np_clkgen: a block at column {first} overlaps column {column}"
+            ));
+        }
+        column = first;
         for gate in &block.gates {
-            add_devices(&mut master, gate);
-            let (gate_pins, next) = draw_gate(&mut canvas, gate, column, index)?;
+            let (gate_pins, next) = draw_gate(canvas, gate, column)?;
             pins.extend(gate_pins);
             column = next + 1;
         }
     }
-    let row_right = column_x(column);
-    for &(x, block) in &taps {
-        pins.push(Pin {
-            net: "vdd".to_string(),
-            x,
-            y: (RAIL.y0 + RAIL.y1) / 2,
-            block,
-        });
+    Ok((pins, column))
+}
+
+/// The column grid of the folded cell.
+#[derive(Clone, Debug)]
+struct Floorplan {
+    /// first columns of the supply gaps, each with a vdd and a vss riser
+    supply: [i64; 3],
+    /// first column of the bus gap
+    bus: i64,
+    width: Nm,
+}
+
+impl Floorplan {
+    fn line_x(&self, index: i64) -> Nm {
+        column_x(self.bus + 1 + 2 * index)
     }
 
-    // pins of each net; one pin alone needs no wire unless the net is a port
-    let mut nets: BTreeMap<String, Vec<Pin>> = BTreeMap::new();
-    for pin in &pins {
-        nets.entry(pin.net.clone()).or_default().push(pin.clone());
+    /// The x of a feedback line, and of the outermost two.
+    fn bus_x(&self, net: &str) -> Option<Nm> {
+        BUS.iter()
+            .position(|name| *name == net)
+            .map(|index| self.line_x(2 * index as i64 + 1))
     }
-    let is_port = |net: &str| PORTS.iter().any(|(name, _, _)| *name == net);
+}
 
-    // slice-local nets get tracks per block, so that alike blocks are routed alike
-    let mut local: Vec<Vec<Span>> = vec![Vec::new(); blocks.len()];
-    let mut global = Vec::new();
-    for (net, net_pins) in &nets {
-        let x0 = net_pins.iter().map(|pin| pin.x).min().unwrap();
-        let x1 = net_pins.iter().map(|pin| pin.x).max().unwrap();
-        let one_block = net_pins.iter().all(|pin| pin.block == net_pins[0].block);
-        if net_pins.len() == 1 && !is_port(net) {
+/// Risers for the nets that more than one row uses: one per cluster of pins along the rows, each at
+/// the free column nearest the middle pin of its cluster. A net with several risers joins them in the
+/// head row.
+fn place_risers(rows: &[Vec<Pin>], plan: &Floorplan) -> Result<Vec<Riser>, String> {
+    let mut risers = Vec::new();
+    for &start in &plan.supply {
+        for (net, column) in [("vdd", start), ("vss", start + 2)] {
+            risers.push(Riser {
+                net: net.to_string(),
+                x: column_x(column),
+                width: SUPPLY_RISER,
+                rows: (0, ROWS),
+            });
+        }
+    }
+
+    let mut places: BTreeMap<&str, Vec<(Nm, usize)>> = BTreeMap::new();
+    for (row, pins) in rows.iter().enumerate() {
+        for pin in pins {
+            places.entry(&pin.net).or_default().push((pin.x, row));
+        }
+    }
+    let last_column = (plan.width - FIRST_COLUMN - FIRST_COLUMN) / COLUMN;
+    for (net, mut net_places) in places {
+        let first_row = net_places[0].1;
+        if is_supply(net)
+            || BUS.contains(&net)
+            || net_places.iter().all(|&(_, row)| row == first_row)
+        {
             continue;
         }
-        let span = |x0: Nm, x1: Nm| {
-            let (x0, x1) = stretched(x0 - VIA_REACH, x1 + VIA_REACH);
+        net_places.sort();
+        let mut clusters: Vec<Vec<(Nm, usize)>> = vec![Vec::new()];
+        for place in net_places {
+            let cluster = clusters.last_mut().unwrap();
+            if let Some(&(x, _)) = cluster.last()
+                && place.0 - x > CLUSTER_GAP
+            {
+                clusters.push(vec![place]);
+            } else {
+                cluster.push(place);
+            }
+        }
+        let several = clusters.len() > 1;
+        for cluster in clusters {
+            let low = if several {
+                0
+            } else {
+                cluster.iter().map(|&(_, row)| row).min().unwrap()
+            };
+            let high = cluster.iter().map(|&(_, row)| row).max().unwrap();
+            let middle = cluster[cluster.len() / 2].0;
+            let wanted = (middle - FIRST_COLUMN + COLUMN / 2).div_euclid(COLUMN);
+            let free = |column: i64| {
+                let x = column_x(column);
+                column >= 0
+                    && column <= last_column
+                    && risers.iter().all(|other: &Riser| {
+                        let space = if other.width > M4_A { M4_E } else { M4_B };
+                        other.rows.1 < low
+                            || other.rows.0 > high
+                            || (x - other.x).abs() >= (M4_A + other.width) / 2 + space
+                    })
+            };
+            let column = (0..2 * last_column)
+                .map(|step| {
+                    wanted
+                        + if step % 2 == 0 {
+                            step / 2
+                        } else {
+                            -(step + 1) / 2
+                        }
+                })
+                .find(|&column| free(column))
+                .ok_or_else(|| format!("np_clkgen: no free Metal4 column for {net}"))?;
+            risers.push(Riser {
+                net: net.to_string(),
+                x: column_x(column),
+                width: M4_A,
+                rows: (low, high),
+            });
+        }
+    }
+    Ok(risers)
+}
+
+/// Spans of one row from its pins grouped by key; `net` names the net of a key in this row. The
+/// head row joins every riser of a net, and the other rows reach the nearest riser that covers them.
+fn row_spans(
+    groups: &BTreeMap<String, Vec<Pin>>,
+    net: impl Fn(&str) -> String,
+    row: usize,
+    risers: &[Riser],
+    plan: &Floorplan,
+) -> Vec<(String, Span)> {
+    let edge = RING_WIDTH + PSD_C1;
+    let mut spans = Vec::new();
+    for (key, pins) in groups {
+        let net = net(key);
+        let mut xs: Vec<Nm> = pins.iter().map(|pin| pin.x).collect();
+        let middle = xs.iter().sum::<Nm>() / xs.len() as Nm;
+        let covering = risers
+            .iter()
+            .filter(|riser| riser.net == net && riser.rows.0 <= row && riser.rows.1 >= row);
+        let reached: Vec<Nm> = if row == 0 {
+            covering.map(|riser| riser.x).collect()
+        } else {
+            covering
+                .map(|riser| riser.x)
+                .min_by_key(|x| (x - middle).abs())
+                .into_iter()
+                .collect()
+        };
+        xs.extend(&reached);
+        let mut lines = Vec::new();
+        if let Some(x) = plan.bus_x(&net) {
+            lines.push(x);
+            xs.extend([plan.line_x(1), plan.line_x(BUS_LINES - 2)]);
+        }
+        let left = LEFT_PORTS.contains(&net.as_str());
+        let right = net.starts_with("ph");
+        if pins.len() == 1 && reached.is_empty() && lines.is_empty() && !left && !right {
+            continue;
+        }
+        let x0 = xs.iter().min().unwrap() - VIA_REACH;
+        let x1 = xs.iter().max().unwrap() + VIA_REACH;
+        let (x0, x1) = stretched(
+            if left { -edge } else { x0 },
+            if right { plan.width + edge } else { x1 },
+        );
+        spans.push((
+            key.clone(),
             Span {
-                net: net.clone(),
+                net,
+                pins: pins.clone(),
                 x0,
                 x1,
                 track: 0,
-            }
-        };
-        if LEFT_PORTS.contains(&net.as_str()) {
-            global.push(span(VIA_REACH, x1));
-        } else if is_port(net) {
-            local[net_pins[0].block].push(span(x0 - PORT_TRACK / 2, x1 + PORT_TRACK / 2));
-        } else if one_block {
-            local[net_pins[0].block].push(span(x0, x1));
-        } else {
-            global.push(span(x0, x1));
-        }
+                risers: reached,
+                lines,
+            },
+        ));
     }
+    spans
+}
 
-    let local_tracks = local
-        .iter_mut()
-        .map(|spans| assign_tracks(spans))
-        .max()
-        .unwrap_or(0);
-    let bus_track = |index: usize| local_tracks + index;
-
-    // the feedback nets run over all four slices on tracks of one length between vdd shields
-    let first_slice = blocks.len() - SLICE_ORDER.len();
-    let slice_x: Vec<Nm> = pins
+fn group(pins: &[Pin]) -> BTreeMap<String, Vec<Pin>> {
+    let mut groups: BTreeMap<String, Vec<Pin>> = BTreeMap::new();
+    for pin in pins
         .iter()
-        .filter(|pin| pin.block >= first_slice)
-        .map(|pin| pin.x)
-        .collect();
-    let bus_x0 = slice_x.iter().min().unwrap() - VIA_REACH;
-    let bus_x1 = slice_x.iter().max().unwrap() + VIA_REACH;
-    let mut spans: Vec<Span> = local.into_iter().flatten().collect();
-    let mut busy: Vec<Vec<(Nm, Nm)>> = vec![Vec::new(); local_tracks];
-    busy.extend((0..BUS_TRACKS).map(|_| vec![(bus_x0, bus_x1)]));
-    for (index, net) in BUS.iter().enumerate() {
-        spans.push(Span {
-            net: net.to_string(),
-            x0: bus_x0,
-            x1: bus_x1,
-            track: bus_track(2 * index + 1),
-        });
+        .filter(|pin| !is_supply(&pin.net) || pin.net == "vdd")
+    {
+        groups.entry(pin.net.clone()).or_default().push(pin.clone());
     }
+    groups
+}
 
-    // long nets take every other track above the local ones, beside the bus where they can
-    global.retain(|span| !BUS.contains(&span.net.as_str()));
-    global.sort_by_key(|span| span.x0);
-    for mut span in global {
-        let mut track = local_tracks;
-        loop {
-            if busy.len() <= track {
-                busy.resize(track + 1, Vec::new());
-            }
-            let free = busy[track]
-                .iter()
-                .all(|&(x0, x1)| span.x0 >= x1 + M3_B || span.x1 + M3_B <= x0);
-            if free {
-                break;
-            }
-            track += 2;
-        }
-        busy[track].push((span.x0, span.x1));
-        span.track = track;
-        spans.push(span);
-    }
-    let tracks = busy.len();
-
-    let shields: Vec<Nm> = (0..=BUS.len())
-        .map(|index| track_y(bus_track(2 * index)))
-        .collect();
-    for &y in &shields {
-        canvas.rect(
-            METAL3,
-            Rect::new(bus_x0, y - M3_A / 2, bus_x1, y + M3_A / 2),
-        );
-    }
-
-    // Metal3 tracks, Metal2 stubs down to the pins and Via2 where they meet
-    let mut port_rects: Vec<(String, Rect)> = Vec::new();
-    for span in &spans {
-        let y = track_y(span.track);
-        let rect = Rect::new(span.x0, y - M3_A / 2, span.x1, y + M3_A / 2);
-        canvas.rect(METAL3, rect);
-        if is_port(&span.net) {
-            port_rects.push((span.net.clone(), rect));
-        }
-        for pin in &nets[&span.net] {
-            // a vdd pin under the bus also feeds every shield
-            let shielding = span.net == "vdd" && pin.x > bus_x0 && pin.x < bus_x1;
-            let mut low = pin.y.min(y);
-            let mut high = pin.y.max(y);
-            if shielding {
-                low = low.min(shields[0]);
-                high = high.max(shields[BUS.len()]);
-                for &shield in &shields {
-                    canvas.rect(VIA2, Rect::centred(pin.x, shield, V2_A, V2_A));
-                }
-            }
-            let (low, high) = (low - VIA_REACH, high + VIA_REACH);
-            let least = snap_up((MN_D / M2_A as i128) as Nm + GRID);
-            let (low, high) = if high - low < least {
-                let extra = snap_up((least - (high - low) + 1) / 2);
-                (low - extra, high + extra)
-            } else {
-                (low, high)
-            };
-            canvas.rect(
-                METAL2,
-                Rect::new(pin.x - M2_A / 2, low, pin.x + M2_A / 2, high),
-            );
-            canvas.rect(VIA2, Rect::centred(pin.x, y, V2_A, V2_A));
-            via1(&mut canvas, pin.x, pin.y);
-        }
-    }
-
-    // rail, n-tap and wells
-    let nwell = Rect::new(
-        NW_F,
-        NWELL_BOTTOM,
-        row_right + FIRST_COLUMN - NW_F,
-        NWELL_TOP,
+/// Metal2 from a pin to its track, with Via1 on the pin and Via2 on the track.
+fn stub(canvas: &mut Canvas, pin: &Pin, base: Nm, track: Nm) {
+    let y = base + pin.y;
+    let (low, high) = (y.min(track) - VIA_REACH, y.max(track) + VIA_REACH);
+    let least = snap_up((MN_D / M2_A as i128) as Nm + GRID);
+    let (low, high) = if high - low < least {
+        let extra = snap_up((least - (high - low) + 1) / 2);
+        (low - extra, high + extra)
+    } else {
+        (low, high)
+    };
+    canvas.rect(
+        METAL2,
+        Rect::new(pin.x - M2_A / 2, low, pin.x + M2_A / 2, high),
     );
+    canvas.rect(VIA2, Rect::centred(pin.x, track, V2_A, V2_A));
+    via1(canvas, pin.x, y);
+}
+
+/// Via1 to Via3 stacked on a supply rail, with square pads of Metal2 and Metal3 kept inside `limit`.
+fn supply_stack(canvas: &mut Canvas, x: Nm, y: Nm, limit: &Rect) {
+    via1(canvas, x, y);
+
+    // the pads are wider than the ring, so on its top and bottom they move inwards, off the boundary
+    let pad_y = y
+        .max(limit.y0 + SUPPLY_PAD / 2)
+        .min(limit.y1 - SUPPLY_PAD / 2);
+    canvas.rect(METAL2, Rect::centred(x, pad_y, SUPPLY_PAD, SUPPLY_PAD));
+    canvas.rect(VIA2, Rect::centred(x, pad_y, V2_A, V2_A));
+    canvas.rect(METAL3, Rect::centred(x, pad_y, SUPPLY_PAD, SUPPLY_PAD));
+    canvas.rect(VIA3, Rect::centred(x, pad_y, V3_A, V3_A));
+}
+
+/// The n-well, n-tap and vdd rail of a row, the pSD over its PMOS, and the p-tap strip below it.
+fn row_wells(canvas: &mut Canvas, devices: &Canvas, base: Nm, width: Nm) {
+    let nwell = Rect::new(NW_F, NWELL_BOTTOM, width - NW_F, NWELL_TOP).translate(0, base);
     canvas.rect(NWELL, nwell);
-    let ntap = Rect::new(nwell.x0 + NW_E, NTAP_BOTTOM, nwell.x1 - NW_E, NTAP_TOP);
+    let ntap = Rect::new(
+        nwell.x0 + NW_E,
+        base + NTAP_BOTTOM,
+        nwell.x1 - NW_E,
+        base + NTAP_TOP,
+    );
     canvas.rect(ACTIV, ntap);
     for x in cut_positions(ntap.x0, ntap.x1, CNT_C, CNT_A, CNT_B) {
         canvas.rect(
             CONT,
-            Rect::new(
-                x,
-                NTAP_BOTTOM + CNT_C,
-                x + CNT_A,
-                NTAP_BOTTOM + CNT_C + CNT_A,
-            ),
+            Rect::new(x, ntap.y0 + CNT_C, x + CNT_A, ntap.y0 + CNT_C + CNT_A),
         );
     }
     canvas.rect(
         METAL1,
-        Rect::new(ntap.x0 - 50, RAIL.y0, ntap.x1 + 50, RAIL.y1),
+        Rect::new(ntap.x0 - 50, base + RAIL.y0, ntap.x1 + 50, base + RAIL.y1),
     );
-    let pmos_x: Vec<Nm> = canvas
+    let pmos_x: Vec<Nm> = devices
         .shapes
         .iter()
         .filter(|shape| shape.layer == ACTIV && shape.rect.y1 == PMOS_TOP)
@@ -1099,84 +1258,317 @@ pub fn np_clkgen() -> Result<Master, String> {
         PSD,
         Rect::new(
             pmos_x.iter().min().unwrap() - PSD_C,
-            PMOS_BOTTOM - PSD_I,
+            base + PMOS_BOTTOM - PSD_I,
             pmos_x.iter().max().unwrap() + PSD_C,
-            PMOS_TOP + PSD_I,
+            base + PMOS_TOP + PSD_I,
         ),
     );
+    if base > 0 {
+        let strip = Rect::new(0, base - RING_WIDTH, width, base);
+        canvas.rect(ACTIV, strip);
+        canvas.rect(METAL1, strip);
+        for x in cut_positions(strip.x0, strip.x1, CNT_C, CNT_A, CNT_B) {
+            canvas.rect(
+                CONT,
+                Rect::new(x, strip.y0 + CNT_C, x + CNT_A, strip.y0 + CNT_C + CNT_A),
+            );
+        }
+        let edge = RING_WIDTH + PSD_C1;
+        canvas.rect(
+            PSD,
+            Rect::new(-edge, strip.y0 - PSD_C1, width + edge, base + PSD_C1),
+        );
+    }
+}
 
-    // wide Metal3 straps carry the supplies along the row: vdd above every track, vss below the ring,
-    // each fed by Metal2 from every tap, because the rails alone dropped the supply by tens of mV
-    let highest = (0..tracks).map(track_y).max().unwrap_or(0);
-    let vdd_strap = (
-        highest + SUPPLY_SPACE,
-        highest + SUPPLY_SPACE + SUPPLY_STRAP,
-    );
-    let top = NWELL_TOP.max(vdd_strap.1 + 400) + NW_F;
-    let inner = Rect::new(0, 0, row_right + FIRST_COLUMN, top);
-    let ring = ptap_ring(inner);
-    let edge = ring.edge;
-    let vss_strap = (
-        edge.y0 - SUPPLY_SPACE - SUPPLY_STRAP,
-        edge.y0 - SUPPLY_SPACE,
-    );
-    let rail_y = (RAIL.y0 + RAIL.y1) / 2;
-    let ring_y = (ring.outer.y0 + ring.inner.y0) / 2;
-    for (strap, feeds, from) in [
-        (
-            vdd_strap,
-            taps.iter().map(|&(x, _)| x).collect::<Vec<_>>(),
-            rail_y,
-        ),
-        (vss_strap, ground_taps.clone(), ring_y),
-    ] {
-        canvas.rect(METAL3, Rect::new(edge.x0, strap.0, edge.x1, strap.1));
-        let cuts = [strap.0 + 500, strap.1 - 500];
-        for &x in &feeds {
-            let low = from.min(cuts[0]) - VIA_REACH;
-            let high = from.max(cuts[1]) + VIA_REACH;
-            canvas.rect(METAL2, Rect::new(x - M2_A / 2, low, x + M2_A / 2, high));
-            via1(&mut canvas, x, from);
-            for y in cuts {
+/// The placed and routed cell with the figures that its tests read.
+#[cfg_attr(not(test), allow(dead_code))]
+struct Layout {
+    master: Master,
+    plan: Floorplan,
+    pitch: Nm,
+    /// what the move to the origin added to every coordinate of the plan
+    offset: (Nm, Nm),
+    /// the Metal3 tracks of the roles of a slice row
+    roles: BTreeMap<String, usize>,
+}
+
+// the clock generator's share of the np4 floorplan, beside a capacitor array of about 190 um
+pub const MOST_WIDTH: Nm = 190_000;
+pub const MOST_HEIGHT: Nm = 90_000;
+pub const MOST_AREA_UM2: i128 = 11_400;
+
+/// Holds a bounding box to the clock generator's share of the floorplan.
+pub fn fits_floorplan(boundary: &Rect) -> Result<(), String> {
+    let um = |nm: Nm| nm as f64 / 1000.0;
+    let area_um2 = boundary.area() as f64 / 1e6;
+    if boundary.width() > MOST_WIDTH || boundary.height() > MOST_HEIGHT {
+        return Err(format!(
+            "np_clkgen: {:.3} by {:.3} um exceeds the floorplan's {} by {} um",
+            um(boundary.width()),
+            um(boundary.height()),
+            um(MOST_WIDTH),
+            um(MOST_HEIGHT)
+        ));
+    }
+    if boundary.area() > MOST_AREA_UM2 * 1_000_000 {
+        return Err(format!(
+            "np_clkgen: {area_um2:.1} um2 exceeds the floorplan's {MOST_AREA_UM2} um2"
+        ));
+    }
+    Ok(())
+}
+
+/// The four-phase clock generator with its drivers, folded into a head row and one row per path
+/// inside a p-tap ring.
+pub fn np_clkgen() -> Result<Master, String> {
+    let master = layout()?.master;
+    fits_floorplan(&master.boundary)?;
+    Ok(master)
+}
+
+fn layout() -> Result<Layout, String> {
+    let mut master = Master::new("np_clkgen");
+    for (name, direction, use_) in PORTS {
+        master.port(name, direction, use_);
+    }
+    for block in blocks() {
+        for gate in &block.gates {
+            add_devices(&mut master, gate);
+        }
+    }
+
+    // a slice row, drawn once with the roles of its nets
+    let (ring, retiming, driver) = (ring_stage(), retiming(), driver());
+    let mut slice = Canvas::default();
+    let (mut slice_pins, supply_middle) = draw_row(&mut slice, &[(GAP, &ring)])?;
+    let (pins, bus) = draw_row(&mut slice, &[(supply_middle + GAP, &retiming)])?;
+    slice_pins.extend(pins);
+    let (pins, supply_end) = draw_row(&mut slice, &[(bus + BUS_GAP, &driver)])?;
+    slice_pins.extend(pins);
+    let plan = Floorplan {
+        supply: [0, supply_middle, supply_end],
+        bus,
+        width: column_x(supply_end + 2) + FIRST_COLUMN,
+    };
+
+    // the head row: start-up register below the ring stages, clock buffers below the retiming
+    let mut clocks = clock_buffer("xb1", "clk", "ckb", "ck", 2);
+    clocks.gates.extend(retiming_clock().gates);
+    let mut head = Canvas::default();
+    let (head_pins, after) = draw_row(
+        &mut head,
+        &[(GAP, &startup()), (supply_middle + GAP, &clocks)],
+    )?;
+    if after > supply_end {
+        return Err("np_clkgen: the head row is longer than a slice row".to_string());
+    }
+
+    let mut rows = vec![head_pins.clone()];
+    for path in ROW_PATHS {
+        rows.push(
+            slice_pins
+                .iter()
+                .map(|pin| Pin {
+                    net: role_net(&pin.net, path),
+                    ..pin.clone()
+                })
+                .collect(),
+        );
+    }
+    let risers = place_risers(&rows, &plan)?;
+
+    // every slice row puts a role on the same track, wide enough for that role in each row
+    let roles = group(&slice_pins);
+    let slice_spans: Vec<Vec<(String, Span)>> = ROW_PATHS
+        .iter()
+        .enumerate()
+        .map(|(index, &path)| {
+            row_spans(
+                &roles,
+                |role| role_net(role, path),
+                index + 1,
+                &risers,
+                &plan,
+            )
+        })
+        .collect();
+    let mut union: BTreeMap<String, Span> = BTreeMap::new();
+    for (role, span) in slice_spans.iter().flatten() {
+        union
+            .entry(role.clone())
+            .and_modify(|wide| {
+                wide.x0 = wide.x0.min(span.x0);
+                wide.x1 = wide.x1.max(span.x1);
+            })
+            .or_insert_with(|| span.clone());
+    }
+    let mut template: Vec<Span> = union.values().cloned().collect();
+    let slice_tracks = assign_tracks(&mut template);
+    let role_tracks: BTreeMap<String, usize> = union
+        .keys()
+        .cloned()
+        .zip(template.iter().map(|span| span.track))
+        .collect();
+
+    let mut head_spans: Vec<Span> =
+        row_spans(&group(&head_pins), |net| net.to_string(), 0, &risers, &plan)
+            .into_iter()
+            .map(|(_, span)| span)
+            .collect();
+    let head_tracks = assign_tracks(&mut head_spans);
+    let pitch = row_pitch(slice_tracks.max(head_tracks));
+
+    let mut routed: Vec<(usize, Vec<Span>)> = vec![(0, head_spans)];
+    for (index, spans) in slice_spans.into_iter().enumerate() {
+        let spans = spans
+            .into_iter()
+            .map(|(role, mut span)| {
+                span.track = role_tracks[&role];
+                span
+            })
+            .collect();
+        routed.push((index + 1, spans));
+    }
+
+    // devices and wells of every row
+    let mut canvas = Canvas::default();
+    canvas.shapes.extend(head.shapes.iter().cloned());
+    row_wells(&mut canvas, &head, 0, plan.width);
+    for row in 1..ROWS {
+        let base = row as Nm * pitch;
+        canvas.shapes.extend(slice.shapes.iter().map(|shape| Shape {
+            layer: shape.layer,
+            rect: shape.rect.translate(0, base),
+        }));
+        row_wells(&mut canvas, &slice, base, plan.width);
+    }
+
+    // Metal3 tracks with their stubs, Via3 onto risers and Via2 onto feedback lines
+    let mut riser_ys: Vec<Vec<Nm>> = vec![Vec::new(); risers.len()];
+    let mut port_rects: Vec<(String, Rect)> = Vec::new();
+    let mut bus_ys: Vec<Nm> = Vec::new();
+    for (row, spans) in &routed {
+        let base = *row as Nm * pitch;
+        for span in spans {
+            let y = base + track_y(span.track);
+            let rect = Rect::new(span.x0, y - M3_A / 2, span.x1, y + M3_A / 2);
+            canvas.rect(METAL3, rect);
+            if LEFT_PORTS.contains(&span.net.as_str()) || span.net.starts_with("ph") {
+                port_rects.push((span.net.clone(), rect));
+            }
+            for pin in &span.pins {
+                stub(&mut canvas, pin, base, y);
+            }
+            for &x in &span.risers {
+                canvas.rect(VIA3, Rect::centred(x, y, V3_A, V3_A));
+                let index = risers
+                    .iter()
+                    .position(|riser| riser.net == span.net && riser.x == x)
+                    .expect("a riser that row_spans chose");
+                riser_ys[index].push(y);
+            }
+            for &x in &span.lines {
                 canvas.rect(VIA2, Rect::centred(x, y, V2_A, V2_A));
+                bus_ys.push(y);
             }
         }
     }
+
+    // the ring, whose bottom side is the head row's vss strip
+    let top = ROWS as Nm * pitch - RING_WIDTH;
+    let ring = ptap_ring(Rect::new(0, 0, plan.width, top));
+    let edge = ring.edge;
+
+    // risers, the supply ones from the bottom to the top of the ring with a stack on every rail
+    for (riser, ys) in risers.iter().zip(&riser_ys) {
+        let (y0, y1) = if is_supply(&riser.net) {
+            let stacks: Vec<Nm> = if riser.net == "vdd" {
+                (0..ROWS).map(|row| row as Nm * pitch + RAIL_Y).collect()
+            } else {
+                (0..=ROWS).map(|row| row as Nm * pitch + STRIP_Y).collect()
+            };
+            for &y in &stacks {
+                supply_stack(&mut canvas, riser.x, y, &ring.outer);
+            }
+            (ring.outer.y0, ring.outer.y1)
+        } else if ys.is_empty() {
+            return Err(format!(
+                "np_clkgen: the riser of {} at {} reaches no track",
+                riser.net, riser.x
+            ));
+        } else {
+            stretched(
+                ys.iter().min().unwrap() - VIA_REACH,
+                ys.iter().max().unwrap() + VIA_REACH,
+            )
+        };
+        let rect = Rect::new(riser.x - riser.width / 2, y0, riser.x + riser.width / 2, y1);
+        canvas.rect(METAL4, rect);
+        if is_supply(&riser.net) {
+            port_rects.push((riser.net.clone(), rect));
+        }
+    }
+
+    // feedback lines of one length between vdd shields, each shield tied to the rail of every slice row
+    let low = bus_ys
+        .iter()
+        .min()
+        .copied()
+        .ok_or("np_clkgen: no feedback track")?
+        - VIA_REACH;
+    let high = bus_ys
+        .iter()
+        .max()
+        .copied()
+        .ok_or("np_clkgen: no feedback track")?
+        + VIA_REACH;
+    let rails: Vec<Nm> = (1..ROWS).map(|row| row as Nm * pitch + RAIL_Y).collect();
+    for index in 0..BUS_LINES {
+        let x = plan.line_x(index);
+        let (y0, y1) = if index % 2 == 0 {
+            for &y in &rails {
+                via1(&mut canvas, x, y);
+            }
+            (
+                low.min(rails[0] - VIA_REACH),
+                high.max(rails[rails.len() - 1] + VIA_REACH),
+            )
+        } else {
+            (low, high)
+        };
+        canvas.rect(METAL2, Rect::new(x - M2_A / 2, y0, x + M2_A / 2, y1));
+    }
+
     master.shapes(canvas.shapes);
     master.shapes(ring.canvas.shapes.clone());
 
-    // ports: left ports reach the edge, the phases are their own tracks
+    // ports: inputs at the left edge, phases at the right, supplies on their risers
     for (net, rect) in port_rects {
-        let metal_rect = if LEFT_PORTS.contains(&net.as_str()) {
-            let rect = Rect::new(edge.x0, rect.y0, rect.x1, rect.y1);
-            master.shape(Shape {
-                layer: METAL3,
-                rect,
-            });
-            Rect::new(edge.x0, rect.y0, edge.x0 + 300, rect.y1)
+        let pin = if LEFT_PORTS.contains(&net.as_str()) {
+            Rect::new(rect.x0, rect.y0, rect.x0 + RING_WIDTH, rect.y1)
+        } else if net.starts_with("ph") {
+            Rect::new(rect.x1 - RING_WIDTH, rect.y0, rect.x1, rect.y1)
         } else {
-            rect
+            master.port_shape(&net, M4, rect);
+            continue;
         };
-        master.port_shape(&net, M3, metal_rect);
+        master.port_shape(&net, M3, pin);
     }
     master.port_shape(
         "vss",
         M1,
         Rect::new(ring.outer.x0, ring.outer.y0, ring.outer.x1, ring.inner.y0),
     );
-    master.port_shape(
-        "vss",
-        M3,
-        Rect::new(edge.x0, vss_strap.0, edge.x1, vss_strap.1),
-    );
-    master.port_shape(
-        "vdd",
-        M3,
-        Rect::new(edge.x0, vdd_strap.0, edge.x1, vdd_strap.1),
-    );
-    master.boundary = Rect::new(edge.x0, vss_strap.0, edge.x1, edge.y1);
+    master.boundary = edge;
     master.move_to_origin();
-    Ok(master)
+    Ok(Layout {
+        master,
+        plan,
+        pitch,
+        offset: (-edge.x0, -edge.y0),
+        roles: role_tracks,
+    })
 }
 
 #[cfg(test)]
@@ -1187,9 +1579,12 @@ mod tests {
     fn left_edge_shares_tracks_only_with_room() {
         let span = |net: &str, x0, x1| Span {
             net: net.into(),
+            pins: Vec::new(),
             x0,
             x1,
             track: 0,
+            risers: Vec::new(),
+            lines: Vec::new(),
         };
         let mut spans = vec![
             span("a", 0, 1000),
@@ -1220,5 +1615,166 @@ mod tests {
             master.devices.len(),
             8 + 4 + 8 * 40 + (40 + 4) + 4 * 2 + 4 * (3 * 6 + 2)
         );
+    }
+
+    #[test]
+    fn the_cell_fits_its_floorplan() {
+        let master = np_clkgen().unwrap();
+        assert!(fits_floorplan(&master.boundary).is_ok());
+        assert!(master.boundary.width() <= MOST_WIDTH);
+        assert!(master.boundary.height() <= MOST_HEIGHT);
+        assert!(master.boundary.area() <= MOST_AREA_UM2 * 1_000_000);
+    }
+
+    #[test]
+    fn every_shape_lies_inside_the_boundary() {
+        let master = np_clkgen().unwrap();
+        let outside: Vec<_> = master
+            .shapes
+            .iter()
+            .filter(|shape| !master.boundary.contains(&shape.rect))
+            .collect();
+        assert!(outside.is_empty(), "{outside:?}");
+    }
+
+    #[test]
+    fn a_box_just_past_each_limit_fails() {
+        let box_of = |width, height| Rect::new(0, 0, width, height);
+        assert!(fits_floorplan(&box_of(MOST_WIDTH, 60_000)).is_ok());
+        assert!(fits_floorplan(&box_of(126_000, MOST_HEIGHT)).is_ok());
+        let wide = fits_floorplan(&box_of(MOST_WIDTH + GRID, 10_000)).unwrap_err();
+        assert!(wide.contains("190.005 by 10.000 um"), "{wide}");
+        let tall = fits_floorplan(&box_of(10_000, MOST_HEIGHT + GRID)).unwrap_err();
+        assert!(tall.contains("90.005 um exceeds"), "{tall}");
+        // 190 by 60.005 um is 11,400.95 um2, inside both sides
+        let large = fits_floorplan(&box_of(MOST_WIDTH, 60_005)).unwrap_err();
+        assert!(large.contains("11401.0 um2 exceeds"), "{large}");
+    }
+
+    /// The shapes of a slice row within a window, moved down to the head row.
+    fn slice_shapes(layout: &Layout, row: usize, window: Rect) -> Vec<(Layer, Rect)> {
+        let (dx, dy) = layout.offset;
+        let base = row as Nm * layout.pitch;
+        let band = Rect::new(window.x0, base - 350, window.x1, base + layout.pitch - 350)
+            .translate(dx, dy);
+        let bus = Rect::new(
+            layout.plan.line_x(0) - COLUMN,
+            Nm::MIN / 4,
+            layout.plan.line_x(BUS_LINES - 1) + COLUMN,
+            Nm::MAX / 4,
+        )
+        .translate(dx, 0);
+        // the supply stacks on the ring's top side sit lower, off the boundary
+        let pads: Vec<(Nm, Nm)> = layout
+            .master
+            .shapes
+            .iter()
+            .filter(|shape| {
+                shape.layer == METAL2
+                    && shape.rect.width() == SUPPLY_PAD
+                    && shape.rect.height() == SUPPLY_PAD
+            })
+            .map(|shape| shape.rect.centre())
+            .collect();
+        let stacked = [METAL2, METAL3, VIA2, VIA3];
+        let mut shapes: Vec<(Layer, Rect)> = layout
+            .master
+            .shapes
+            .iter()
+            .filter(|shape| {
+                !(stacked.contains(&shape.layer) && pads.contains(&shape.rect.centre()))
+            })
+            // the feedback lines, their Via2 and the risers run across rows
+            .filter(|shape| shape.layer != METAL4)
+            .filter(|shape| {
+                !((shape.layer == METAL2 || shape.layer == VIA2) && bus.contains(&shape.rect))
+            })
+            .filter_map(|shape| {
+                shape
+                    .rect
+                    .intersection(&band)
+                    .filter(|rect| rect.width() > 0 && rect.height() > 0)
+                    .map(|rect| (shape.layer, rect.translate(0, -base)))
+            })
+            .collect();
+        shapes.sort_by_key(|(layer, rect)| {
+            (
+                layer.layer,
+                layer.datatype,
+                rect.x0,
+                rect.y0,
+                rect.x1,
+                rect.y1,
+            )
+        });
+        shapes
+    }
+
+    #[test]
+    fn the_four_slices_are_drawn_alike() {
+        let layout = layout().unwrap();
+        let retiming = column_x(layout.plan.supply[1]) - COLUMN;
+        let window = Rect::new(retiming, 0, layout.plan.width, 0);
+        let first = slice_shapes(&layout, 1, window);
+        assert!(first.len() > 1000);
+        for row in 2..ROWS {
+            let other = slice_shapes(&layout, row, window);
+            let only_first: Vec<_> = first
+                .iter()
+                .filter(|shape| !other.contains(shape))
+                .collect();
+            let only_other: Vec<_> = other
+                .iter()
+                .filter(|shape| !first.contains(shape))
+                .collect();
+            assert!(
+                only_first.is_empty() && only_other.is_empty(),
+                "slice row {row} differs: {only_first:?} against {only_other:?}"
+            );
+        }
+    }
+
+    #[test]
+    fn feedback_lines_are_of_one_length_between_shields() {
+        let layout = layout().unwrap();
+        let line = |index: i64| {
+            let x = layout.plan.line_x(index) + layout.offset.0;
+            layout
+                .master
+                .shapes
+                .iter()
+                .filter(|shape| shape.layer == METAL2 && shape.rect.centre().0 == x)
+                .map(|shape| shape.rect)
+                .collect::<Vec<_>>()
+        };
+        let lines: Vec<Rect> = (0..BUS_LINES)
+            .map(|index| {
+                let shapes = line(index);
+                assert_eq!(shapes.len(), 1, "line {index}");
+                shapes[0]
+            })
+            .collect();
+        for index in [3, 5, 7] {
+            assert_eq!(lines[index].y0, lines[1].y0);
+            assert_eq!(lines[index].y1, lines[1].y1);
+        }
+        for index in [0, 2, 4, 6, 8] {
+            assert!(lines[index].y0 <= lines[1].y0 && lines[index].y1 >= lines[1].y1);
+        }
+        assert_eq!(layout.plan.bus_x("y3"), Some(layout.plan.line_x(5)));
+        assert!(layout.roles.contains_key("@yin") && layout.roles.contains_key("@yout"));
+    }
+
+    #[test]
+    fn roles_take_the_nets_of_their_path() {
+        assert_eq!(role_net("@a", 0), "xp");
+        assert_eq!(role_net("@a", 2), "x1");
+        assert_eq!(role_net("@b", 0), "qb0");
+        assert_eq!(role_net("@b", 3), "rst_n");
+        assert_eq!(role_net("@yin", 0), "y3");
+        assert_eq!(role_net("@yout", 3), "y3");
+        assert_eq!(role_net("@ph", 2), "ph2");
+        assert_eq!(role_net("xt@_cb", 1), "xt1_cb");
+        assert_eq!(role_net("ckt", 1), "ckt");
     }
 }

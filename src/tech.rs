@@ -151,6 +151,10 @@ pub const V2_C1: Nm = 50; // V2.c1 min Metal2 endcap enclosure of Via2
 pub const M3_A: Nm = 200; // M3.a min width
 pub const M3_B: Nm = 210; // M3.b min space
 pub const M3_C1: Nm = 50; // M3.c1 min endcap enclosure of Via2
+pub const V3_A: Nm = 190; // V3.a width
+pub const M4_A: Nm = 200; // M4.a min width
+pub const M4_B: Nm = 210; // M4.b min space
+pub const M4_E: Nm = 240; // M4.e min space beside a line wider than 0.39 um
 
 // salblock, extblock and rppd
 pub const SAL_C: Nm = 200; // Sal.c min extension over Activ or GatPoly

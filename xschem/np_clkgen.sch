@@ -13,7 +13,7 @@ C {opin.sym} -700 -350 0 0 {name=p6 lab=ph3}
 C {iopin.sym} -700 -320 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -700 -290 0 0 {name=p8 lab=vss}
 T {clock buffers} -400 -620 0 0 0.4 0.4 {}
-C {np_ck_inv_ckb.sym} -400 -500 0 0 {name=xb1}
+C {np_ck_inv_ckp.sym} -400 -500 0 0 {name=xb1}
 N -440 -500 -460 -500 {lab=clk}
 C {lab_pin.sym} -460 -500 0 0 {name=l1 sig_type=std_logic lab=clk}
 N -360 -500 -340 -500 {lab=ckb}
@@ -22,7 +22,7 @@ N -400 -540 -400 -560 {lab=vdd}
 C {lab_pin.sym} -400 -560 0 1 {name=l3 sig_type=std_logic lab=vdd}
 N -400 -460 -400 -440 {lab=vss}
 C {lab_pin.sym} -400 -440 0 1 {name=l4 sig_type=std_logic lab=vss}
-C {np_ck_inv_ck.sym} -150 -500 0 0 {name=xb1b}
+C {np_ck_inv_ckd.sym} -150 -500 0 0 {name=xb1b}
 N -190 -500 -210 -500 {lab=ckb}
 C {lab_pin.sym} -210 -500 0 0 {name=l5 sig_type=std_logic lab=ckb}
 N -110 -500 -90 -500 {lab=ck}
@@ -49,7 +49,7 @@ N 550 -540 550 -560 {lab=vdd}
 C {lab_pin.sym} 550 -560 0 1 {name=l15 sig_type=std_logic lab=vdd}
 N 550 -460 550 -440 {lab=vss}
 C {lab_pin.sym} 550 -440 0 1 {name=l16 sig_type=std_logic lab=vss}
-C {np_ck_inv_ckb.sym} 800 -500 0 0 {name=xb5}
+C {np_ck_inv_ckp.sym} 800 -500 0 0 {name=xb5}
 N 760 -500 740 -500 {lab=ckd}
 C {lab_pin.sym} 740 -500 0 0 {name=l17 sig_type=std_logic lab=ckd}
 N 840 -500 860 -500 {lab=cke}
@@ -58,7 +58,7 @@ N 800 -540 800 -560 {lab=vdd}
 C {lab_pin.sym} 800 -560 0 1 {name=l19 sig_type=std_logic lab=vdd}
 N 800 -460 800 -440 {lab=vss}
 C {lab_pin.sym} 800 -440 0 1 {name=l20 sig_type=std_logic lab=vss}
-C {np_ck_inv_ck.sym} 1050 -500 0 0 {name=xb5b}
+C {np_ck_inv_ckd.sym} 1050 -500 0 0 {name=xb5b}
 N 1010 -500 990 -500 {lab=cke}
 C {lab_pin.sym} 990 -500 0 0 {name=l21 sig_type=std_logic lab=cke}
 N 1090 -500 1110 -500 {lab=ckt}
@@ -69,10 +69,10 @@ N 1050 -460 1050 -440 {lab=vss}
 C {lab_pin.sym} 1050 -440 0 1 {name=l24 sig_type=std_logic lab=vss}
 T {ring and start-up register} -400 -340 0 0 0.4 0.4 {}
 C {np_ck_dff3.sym} -300 -200 0 0 {name=xp}
-N -360 -230 -380 -230 {lab=qb0}
-C {lab_pin.sym} -380 -230 0 0 {name=l25 sig_type=std_logic lab=qb0}
-N -360 -210 -380 -210 {lab=qb1}
-C {lab_pin.sym} -380 -210 0 0 {name=l26 sig_type=std_logic lab=qb1}
+N -360 -230 -380 -230 {lab=qb1}
+C {lab_pin.sym} -380 -230 0 0 {name=l25 sig_type=std_logic lab=qb1}
+N -360 -210 -380 -210 {lab=qb0}
+C {lab_pin.sym} -380 -210 0 0 {name=l26 sig_type=std_logic lab=qb0}
 N -360 -190 -380 -190 {lab=rst_n}
 C {lab_pin.sym} -380 -190 0 0 {name=l27 sig_type=std_logic lab=rst_n}
 N -360 -170 -380 -170 {lab=ck}
@@ -86,10 +86,10 @@ C {lab_pin.sym} -300 -280 0 1 {name=l31 sig_type=std_logic lab=vdd}
 N -300 -140 -300 -120 {lab=vss}
 C {lab_pin.sym} -300 -120 0 1 {name=l32 sig_type=std_logic lab=vss}
 C {np_ck_dff.sym} 0 -200 0 0 {name=xr0}
-N -60 -220 -80 -220 {lab=qb0}
-C {lab_pin.sym} -80 -220 0 0 {name=l33 sig_type=std_logic lab=qb0}
-N -60 -200 -80 -200 {lab=xp}
-C {lab_pin.sym} -80 -200 0 0 {name=l34 sig_type=std_logic lab=xp}
+N -60 -220 -80 -220 {lab=xp}
+C {lab_pin.sym} -80 -220 0 0 {name=l33 sig_type=std_logic lab=xp}
+N -60 -200 -80 -200 {lab=qb0}
+C {lab_pin.sym} -80 -200 0 0 {name=l34 sig_type=std_logic lab=qb0}
 N -60 -180 -80 -180 {lab=ck}
 C {lab_pin.sym} -80 -180 0 0 {name=l35 sig_type=std_logic lab=ck}
 N 60 -220 80 -220 {lab=x0}

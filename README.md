@@ -58,10 +58,10 @@ Numbers take SPICE suffixes (`1k`, `500meg`); a bare `M` is refused because it i
 | np_swpair | com cap out ph vss | series switch (W = 3 um) and read switch (W = 1 um), L = 0.13 um, on one diffusion, a dummy gate at each end tied to vss, inside a p-tap ring |
 | np_capunit | top bot | one cap_cmim of 25.8 by 25.8 um (about 1.0 pF), TopMetal1 plate on top, Metal5 rim below |
 | np_rser | a b vss | straight rppd bars of 2 um width, sized from `--rser`, inside a p-tap ring |
-| np_clkgen | clk rst_n ph0 ph1 ph2 ph3 vdd vss | the four-phase clock generator: a ring of four flip-flops, a start-up register, four retiming flip-flops and four drivers whose phases never overlap, in one row inside a p-tap ring |
+| np_clkgen | clk rst_n ph0 ph1 ph2 ph3 vdd vss | the four-phase clock generator: a ring of four flip-flops, a start-up register, four retiming flip-flops and four drivers whose phases never overlap, folded into five rows of 101.36 by 44.06 um inside a p-tap ring |
 
-Signal ports of the ringed cells leave on Metal2 across the ring; vss is the ring's Metal1.
+Signal ports of np_swpair and np_rser leave on Metal2 across the ring, and vss is the ring's Metal1. np_clkgen's signal ports leave on Metal3 (clk and rst_n on the left, the phases on the right), and its supplies are Metal4 risers.
 
 ## Documents
 
-doc/model.md describes the ideal model and reproduces the review's tables; `make model-doc` writes it from runs of `novtile model`, and `make test` fails when its tables are out of date. doc/cells.md describes the leaf cells and their extracted figures, doc/clkgen.md the clock generator, and doc/feasibility.md its measured handover rule, edge timing, leakage and current with the commands that made them. doc/design_review.rst lists every finding of the design reviews with its failing case, severity, fix and the test or run that covers it; `make test` renders it with docutils and fails on any warning.
+doc/model.md describes the ideal model and reproduces the review's tables; `make model-doc` writes it from runs of `novtile model`, and `make test` fails when its tables are out of date. doc/cells.md describes the leaf cells and their extracted figures, doc/clkgen.md the clock generator, and doc/feasibility.md its measured handover rule, edge timing, timing margins, leakage, current and simulation cost with the commands that made them. doc/design_review.rst lists every finding of the design reviews with its failing case, severity, fix and the test or run that covers it; `make test` renders it with docutils and fails on any warning.
