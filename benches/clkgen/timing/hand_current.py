@@ -27,6 +27,8 @@ FINGERED = {
     ("drain_p", 6e-6, 3): 8.64403e-15,
     ("drain_n", 2e-6, 2): 3.31497e-15,
     ("drain_p", 4e-6, 2): 5.69564e-15,
+    ("drain_n", 6e-6, 6): 8.99455e-15,
+    ("drain_p", 12e-6, 6): 1.61198e-14,
 }
 
 MODELS = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}

@@ -9,6 +9,16 @@ export PDK=ihp-sg13g2
 
 jobs=${JOBS:-2}
 periods=4
+
+# KLU with a 10 ps print step, which also bounds the time step, keeps the edges of the extracted cell
+# within 0.1 ps of a 5 ps step (doc/feasibility.md); SOLVER=default STEP=1p runs the slow reference
+solver=${SOLVER:-klu}
+step=${STEP:-10p}
+case $solver in
+    klu | default) ;;
+    *) echo "SOLVER must be klu or default, not $solver" >&2; exit 1 ;;
+esac
+[[ $step =~ ^[0-9]+(\.[0-9]+)?[pf]$ ]] || { echo "STEP must be a time such as 10p, not $step" >&2; exit 1; }
 second_threshold=0.35
 
 # clk reaches a phase through a clock buffer, a flip-flop and the driver, 370 to 570 ps over the corners, so the
@@ -17,6 +27,8 @@ least_delay=200e-12
 
 # corner, MOS library, resistor library, capacitor library, temperature
 corners="tt:mos_tt:res_typ:cap_typ:27 ss_hot:mos_ss:res_wcs:cap_wcs:85 ff_cold:mos_ff:res_bcs:cap_bcs:-40"
+# the crossings of transistors against passives and temperature, run once outside CI
+crossings="ss_low:mos_ss:res_bcs:cap_bcs:85 ff_high:mos_ff:res_wcs:cap_wcs:-40 ss_cold:mos_ss:res_wcs:cap_wcs:-40 ff_hot:mos_ff:res_bcs:cap_bcs:85"
 monte_carlo="tt_mismatch:mos_tt_mismatch:res_typ:cap_typ:27"
 
 # netlists, relative to the repository root
@@ -87,7 +99,7 @@ snapshot() {
 
 corner_entry() {
     local name=$1 entry
-    for entry in $corners $monte_carlo; do
+    for entry in $corners $crossings $monte_carlo; do
         if [ "${entry%%:*}" = "$name" ]; then
             echo "$entry"
             return 0
@@ -97,9 +109,18 @@ corner_entry() {
     return 1
 }
 
+# folder, corner, netlists and seed, then optional probes, a state of the five registers held from t = 0
+# with rst_n high, and a clk period; '-' leaves one out
 run_one() {
-    local folder=$1 corner=$2 clkgen=$3 swpair=$4 seed=$5 probes=${6:-}
+    local folder=$1 corner=$2 clkgen=$3 swpair=$4 seed=$5 probes=${6:--} state=${7:--} period=${8:-500p}
     local entry mos res cap temp
+    [ "$probes" = - ] && probes=""
+    [ "$state" = - ] && state=""
+    [[ $period =~ ^[0-9]+(\.[0-9]+)?p$ ]] || { echo "$folder: the period must be a time in ps such as 450p, not $period" >&2; return 1; }
+    if [ -n "$state" ]; then
+        python3 "$here/state.py" ic "$state" > /dev/null || return 1
+        probes="$probes $(python3 "$here/state.py" probes)"
+    fi
     entry=$(corner_entry "$corner")
     IFS=: read -r _ mos res cap temp <<< "$entry"
 
@@ -126,13 +147,20 @@ run_one() {
         if [ "$seed" != none ]; then
             echo ".option seed=$seed"
         fi
+        if [ "$solver" = klu ]; then
+            echo ".option klu"
+        fi
+        if [ -n "$state" ]; then
+            python3 "$here/state.py" ic "$state"
+        fi
         echo ".include $root/$clkgen"
         echo ".include $root/$swpair"
         echo "$clkgen_line"
         printf "%s" "$load_lines"
     } > "$folder/params.inc"
     {
-        printf "corner %s\nclkgen %s\nswpair %s\nseed %s\n" "$corner" "$clkgen" "$swpair" "$seed"
+        printf "corner %s\nclkgen %s\nswpair %s\nseed %s\nsolver %s\nstep %s\nperiod %s\nstate %s\n" \
+            "$corner" "$clkgen" "$swpair" "$seed" "$solver" "$step" "$period" "${state:-reset}"
         printf "clkgen_sha256 %s\nswpair_sha256 %s\n" "$(sha256sum < "$root/$clkgen" | cut -c1-16)" \
             "$(sha256sum < "$root/$swpair" | cut -c1-16)"
         if [ -f "$root/$clkgen.source" ]; then
@@ -143,19 +171,25 @@ run_one() {
         fi
     } > "$folder/netlists"
 
-    # node voltages for the toggle count go to a second file
-    local deck=$here/timing.cir
-    if [ -n "$probes" ]; then
-        deck=$folder/timing.cir
-        awk -v probes="$probes" '{print} /^wrdata edges.dat/ {print "wrdata nodes.dat " probes}' "$here/timing.cir" > "$deck"
-    fi
+    # the print step, the clk period, rst_n high from the start for a held state, and the probed nodes
+    # in a second file
+    awk -v step="$step" -v probes="$probes" -v period="$period" -v state="$state" '
+        $1 == "tran" { $2 = step }
+        $1 == ".param" && $2 ~ /^period=/ { $2 = "period=" period }
+        state != "" && $1 == "vrst" { $0 = "vrst rst_n 0 1.2" }
+        { print }
+        probes != "" && /^wrdata edges.dat/ { print "wrdata nodes.dat " probes }' "$here/timing.cir" > "$folder/timing.cir"
 
     local status=0
     TIMEFORMAT='%U %S'
-    { time (cd "$folder" && ngspice -b "$deck" > ngspice.log 2>&1) ; } 2> "$folder/cpu.raw" || status=$?
+    { time (cd "$folder" && ngspice -b timing.cir > ngspice.log 2>&1) ; } 2> "$folder/cpu.raw" || status=$?
     awk '{printf "%.1f\n", $1 + $2}' "$folder/cpu.raw" > "$folder/cpu"
-    if [ "$status" -ne 0 ] || [ ! -s "$folder/edges.dat" ]; then
+    if [ "$status" -ne 0 ] || [ ! -s "$folder/edges.dat" ] || { [ -n "$probes" ] && [ ! -s "$folder/nodes.dat" ]; }; then
         echo "$folder: ngspice failed, see ngspice.log" >&2
+        return 1
+    fi
+    if [ -n "$state" ] && ! python3 "$here/state.py" check "$folder/nodes.dat" "$state" 2> "$folder/state.err"; then
+        echo "$folder: $(cat "$folder/state.err")" >&2
         return 1
     fi
     if ! python3 "$here/../edges.py" "$folder/edges.dat" --periods "$periods" --least-delay "$least_delay" \
@@ -183,9 +217,14 @@ case ${1:-corners} in
         ;;
 
     corners)
+        # CORNERS names corners of either table, the locked three by default
         selected=${CASES:-prelayout loads}
+        names=${CORNERS:-tt ss_hot ff_cold}
         for name in $selected; do
             check_case "$name"
+        done
+        for corner in $names; do
+            corner_entry "$corner" > /dev/null
         done
         for name in $selected; do
             check_netlists "$name"
@@ -194,33 +233,116 @@ case ${1:-corners} in
             rm -rf "$build/snapshot/$name"
             pair=$(snapshot "build/clkgen/timing/snapshot/$name" "$name")
             read -r clkgen swpair <<< "$(echo $pair)"
-            for entry in $corners; do
-                echo "$build/${name}_${entry%%:*} ${entry%%:*} $clkgen $swpair none"
+            for corner in $names; do
+                echo "$build/${name}_$corner $corner $clkgen $swpair none"
             done
         done | xargs -P "$jobs" -L 1 "$0" one
         for name in $selected; do
-            for entry in $corners; do
-                report "$build/${name}_${entry%%:*}"
+            for corner in $names; do
+                report "$build/${name}_$corner"
             done
-        done | tee "$build/summary_$(echo $selected | tr ' ' '_').txt"
+        done | tee "$build/summary_$(echo $selected | tr ' ' '_')$( [ -z "${CORNERS:-}" ] || echo "_$names" | tr ' ' '_').txt"
         ;;
 
     mc)
+        # CASE=extracted samples the extracted cell into mc_extracted
         seeds=${SEEDS:-$(seq 1 30)}
-        check_netlists prelayout
-        rm -rf "$build/mc"
-        pair=$(snapshot build/clkgen/timing/mc prelayout)
+        name=${CASE:-prelayout}
+        check_case "$name"
+        check_netlists "$name"
+        folder=mc
+        [ "$name" = prelayout ] || folder=mc_$name
+        rm -rf "${build:?}/$folder"
+        pair=$(snapshot "build/clkgen/timing/$folder" "$name")
         read -r clkgen swpair <<< "$(echo $pair)"
         {
             for seed in $seeds; do
-                echo "$build/mc/seed_$seed tt_mismatch $clkgen $swpair $seed"
+                echo "$build/$folder/seed_$seed tt_mismatch $clkgen $swpair $seed"
             done
             # the repeat of the first seed shows that a seed fixes the sample
             first=$(echo $seeds | awk '{print $1}')
-            echo "$build/mc/seed_${first}_repeat tt_mismatch $clkgen $swpair $first"
+            echo "$build/$folder/seed_${first}_repeat tt_mismatch $clkgen $swpair $first"
         } | xargs -P "$jobs" -L 1 "$0" one
-        python3 "$here/monte_carlo.py" --out "$build/mc" $(for seed in $seeds; do echo "$build/mc/seed_$seed"; done) \
-            --repeat "$build/mc/seed_$(echo $seeds | awk '{print $1}')_repeat" | tee "$build/mc/summary.txt"
+        python3 "$here/monte_carlo.py" --out "$build/$folder" $(for seed in $seeds; do echo "$build/$folder/seed_$seed"; done) \
+            --repeat "$build/$folder/seed_$(echo $seeds | awk '{print $1}')_repeat" | tee "$build/$folder/summary.txt"
+        ;;
+
+    states)
+        # the cleared state, two ones, all ones and the one-hot state after reset, held from t = 0 with
+        # rst_n high; each must count in fours by the measured periods
+        name=${CASE:-extracted}
+        names=${CORNERS:-tt ss_hot ff_cold}
+        states=${STATES:-00000 10100 11111 10000}
+        check_case "$name"
+        check_netlists "$name"
+        for corner in $names; do
+            corner_entry "$corner" > /dev/null
+        done
+        rm -rf "${build:?}/states_$name"
+        pair=$(snapshot "build/clkgen/timing/states_$name" "$name")
+        read -r clkgen swpair <<< "$(echo $pair)"
+        for corner in $names; do
+            for state in $states; do
+                echo "$build/states_$name/${corner}_$state $corner $clkgen $swpair none - $state"
+            done
+        done | xargs -P "$jobs" -L 1 "$0" one
+        for corner in $names; do
+            for state in $states; do
+                report "$build/states_$name/${corner}_$state"
+            done
+        done | tee "$build/states_$name/summary.txt"
+        ;;
+
+    hold)
+        # the time from the retiming clock to each change of dn at the retiming flip-flops
+        name=${CASE:-extracted}
+        names=${CORNERS:-tt ss_hot ff_cold}
+        check_case "$name"
+        check_netlists "$name"
+        for corner in $names; do
+            corner_entry "$corner" > /dev/null
+        done
+        rm -rf "${build:?}/hold_$name"
+        pair=$(snapshot "build/clkgen/timing/hold_$name" "$name")
+        read -r clkgen swpair <<< "$(echo $pair)"
+        probes=$(python3 "$here/hold.py" probes "$root/$clkgen")
+        for corner in $names; do
+            echo "$build/hold_$name/$corner $corner $clkgen $swpair none '$probes'"
+        done | xargs -P "$jobs" -L 1 "$0" one
+        for corner in $names; do
+            echo "== $corner"
+            python3 "$here/hold.py" measure "$root/$clkgen" "$build/hold_$name/$corner/nodes.dat" || exit 1
+        done | tee "$build/hold_$name/summary.txt"
+        ;;
+
+    margin)
+        # the clk period swept down from 500 ps at one corner; a run counts when edges.py finds four
+        # phases in order in each of the last periods
+        name=${CASE:-extracted}
+        corner=${CORNER:-ss_hot}
+        sweep=${PERIODS:-500 475 450 425 400 375 350 325 300}
+        check_case "$name"
+        check_netlists "$name"
+        corner_entry "$corner" > /dev/null
+        rm -rf "${build:?}/margin_$name"
+        pair=$(snapshot "build/clkgen/timing/margin_$name" "$name")
+        read -r clkgen swpair <<< "$(echo $pair)"
+        for period in $sweep; do
+            echo "$build/margin_$name/${corner}_$period $corner $clkgen $swpair none - - ${period}p"
+        done | xargs -P "$jobs" -L 1 "$0" one || true
+        # a run that edges.py refused did not count; a run that ngspice did not finish stops the sweep
+        for period in $sweep; do
+            run=$build/margin_$name/${corner}_$period
+            if [ -s "$run/edges.txt" ]; then
+                echo "$period pass"
+            elif [ -s "$run/edges.err" ]; then
+                echo "$period fail"
+            else
+                echo "$run: the simulation did not finish, see ngspice.log" >&2
+                exit 1
+            fi
+        done > "$build/margin_$name/results_$corner.txt"
+        python3 "$here/margin.py" "$build/margin_$name/results_$corner.txt" | tee "$build/margin_$name/summary_$corner.txt"
         ;;
 
     toggles)
@@ -246,7 +368,7 @@ case ${1:-corners} in
         ;;
 
     *)
-        echo "usage: run.sh [corners | mc | toggles | unitcap]" >&2
+        echo "usage: run.sh [corners | mc | states | hold | margin | toggles | unitcap]" >&2
         exit 1
         ;;
 esac

@@ -4,9 +4,12 @@
 .include params.inc
 
 .param period=500p edge=30p
+* three rising edges of clk clear the ring and the retiming, and rst_n crosses 0.6 V 0.27 ns after
+* the third, away from the rising edges of the ring clock at every corner
+.param release={520p + 2*period}
 vdd vdd 0 1.2
 vclk clk 0 pulse(0 1.2 250p {edge} {edge} {period/2 - edge} {period})
-vrst rst_n 0 pwl(0 0 1.1n 0 1.13n 1.2)
+vrst rst_n 0 pwl(0 0 {release} 0 {release + 30p} 1.2)
 
 * switch terminals of the loads
 vcom0 com0 0 0

@@ -45,6 +45,10 @@ vdrain_n_2u_ng2 uplate d_drain_n_2u_ng2 0
 xdrain_n_2u_ng2 d_drain_n_2u_ng2 down 0 0 sg13_lv_nmos w=2u l=0.13u ng=2
 vdrain_p_4u_ng2 up d_drain_p_4u_ng2 0
 xdrain_p_4u_ng2 d_drain_p_4u_ng2 downlate vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+vdrain_n_6u_ng6 uplate d_drain_n_6u_ng6 0
+xdrain_n_6u_ng6 d_drain_n_6u_ng6 down 0 0 sg13_lv_nmos w=6u l=0.13u ng=6
+vdrain_p_12u_ng6 up d_drain_p_12u_ng6 0
+xdrain_p_12u_ng6 d_drain_p_12u_ng6 downlate vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6
 
 * the gate of an nmos switch rises, drain and source at 0 V
 vswitch_1u up g_switch_1u 0
@@ -66,6 +70,8 @@ meas tran q_drain_n_3u_ng3 integ i(vdrain_n_3u_ng3) from=0 to=450p
 meas tran q_drain_p_6u_ng3 integ i(vdrain_p_6u_ng3) from=0 to=450p
 meas tran q_drain_n_2u_ng2 integ i(vdrain_n_2u_ng2) from=0 to=450p
 meas tran q_drain_p_4u_ng2 integ i(vdrain_p_4u_ng2) from=0 to=450p
+meas tran q_drain_n_6u_ng6 integ i(vdrain_n_6u_ng6) from=0 to=450p
+meas tran q_drain_p_12u_ng6 integ i(vdrain_p_12u_ng6) from=0 to=450p
 meas tran q_switch_1u integ i(vswitch_1u) from=0 to=450p
 meas tran q_switch_4u integ i(vswitch_4u) from=0 to=450p
 .endc

@@ -38,7 +38,7 @@ The edges come from copies of benches/clkgen/sizing/sizing.cir (np_clkgen_hand.s
 | ss_hot | 58.26 | 56.81 | 116.22 | 89.97 |
 | ff_cold | 38.24 | 35.67 | 76.51 | 59.67 |
 
-The four ph0 edges after 4 ns agree to 0.01 ps, and ph1 to ph3 have edges within 0.25 ps of ph0. The gaps are the mean of the four handovers, which differ by at most 0.45 ps. They agree with the first sizing in doc/clkgen.md (94, 116 and 77 ps at 0.6 V, 73, 90 and 60 ps at 0.35 V).
+The four ph0 edges after 4 ns agree to 0.01 ps, and ph1 to ph3 have edges within 0.25 ps of ph0. The gaps are the mean of the four handovers, which differ by at most 0.45 ps. These are the edges of the hand-sized first netlist (benches/clkgen/sizing/np_clkgen_hand.spice), from which the sweep takes its edge rates. The gaps of np_clkgen as built are in doc/feasibility.md.
 
 The edge times are a parameter of the sweep. `run.py sweep --edges FILE` reads lines of `corner rise_ps fall_ps` (10-90 %), and `--name` puts the runs in a folder of their own, so the study can be rerun with the edges of the extracted clock generator without replacing these figures.
 
@@ -144,11 +144,11 @@ A gap helps both rows at every corner up to 200 ps. As long as the paths match, 
 
 An earlier estimate held that a gap raises the residual at 4 fs (-22 dB for a gap of 8 % of Ts). It is not reproduced here: a gap of 160 ps (8 %) gives -40.2 dB at ff_cold, 4.2 dB better than at zero gap. The conditions of that estimate are not recorded. A resistive load on `out`, or an output taken at `com`, would discharge or move the held value during the gap and could explain it.
 
-The sweep covers only the gain at fs and the residual at 4 fs. A gap also shortens the time each path charges through R, so the bandwidth of every code narrows roughly with the conducting window. That window is about Ts/4 minus the gap at 0.35 V, which at the gaps of np_clkgen (60 to 90 ps at 0.35 V) is 12 to 18 % shorter than Ts/4. This estimate is not measured here and belongs to the bandwidth and trim benches.
+The sweep covers only the gain at fs and the residual at 4 fs. A gap also shortens the time each path charges through R, so the bandwidth of every code narrows roughly with the conducting window. That window is about Ts/4 minus the gap at 0.35 V, which at the gaps of the extracted np_clkgen (64 to 96 ps at 0.35 V, doc/feasibility.md) is 13 to 19 % shorter than Ts/4. This estimate is not measured here and belongs to the bandwidth and trim benches.
 
 ## Rule
 
-Rule: the gap between adjacent phases at their 0.6 V crossings must lie between 20 ps and 200 ps at every corner, for each of the four handovers.
+Rule: the gap between adjacent phases at their 0.6 V crossings must lie between 20 ps and 300 ps at every corner, for each of the four handovers.
 
 **Least gap, 20 ps.** The gain row is crossed at -8.2 ps (ff_cold), so any overlap beyond 8 ps at 0.6 V fails the row even on this ideal bench. The rule keeps a gain margin of 0.3 dB (worst corner at least -2.2 dB) for costs that this bench leaves out:
 
@@ -158,9 +158,9 @@ Rule: the gap between adjacent phases at their 0.6 V crossings must lie between 
 
 With that margin the worst corner allows 15.3 ps (ss_hot, code 4, interpolated between 0 and 20 ps), and the rule takes the next swept point. At 20 ps the worst corner gives -2.162 dB (ss_hot, code 4), a margin of 0.338 dB. Every ps less gap below 20 ps costs about 0.009 dB down to zero gap, and 0.02 to 0.03 dB per ps of overlap after that (0.031 dB/ps at ff_cold). At zero gap the worst margin is 0.176 dB (ss_hot), which the layout costs above would nearly use up. At the switch threshold, 20 ps at 0.6 V is -10.0 ps at ss_hot, -4.2 ps at tt and +0.8 ps at ff_cold for these edges, so the rule is close to "no overlap at the switch threshold".
 
-**Greatest gap, 200 ps.** Neither row fails anywhere in the sweep. At 200 ps the worst gain is -1.956 dB (ss_hot, code 4, margin 0.544 dB) and the worst residual at 4 fs is -40.94 dB (ff_cold, margin 10.94 dB), both well beyond the margins kept (0.3 dB and 3 dB). 200 ps is therefore the largest gap measured, not a limit set by the rows, and ss_hot has already turned there. The narrower bandwidth that a larger gap causes is the more likely limit. At the switch threshold 200 ps at 0.6 V is 170.0, 175.8 and 180.8 ps (ss_hot, tt, ff_cold).
+**Greatest gap, 300 ps.** Neither row fails anywhere in the main sweep, whose largest gap is 200 ps (worst gain -1.956 dB at ss_hot, code 4, and worst residual at 4 fs -40.94 dB at ff_cold). The sweep with the slower edges of the first extracted layout (last section) carried it to 300 ps, where the worst gain is -2.166 dB (ss_hot, code 4), a margin of 0.334 dB, and the worst residual at 4 fs is -41.27 dB (ff_cold). The rule stops at the largest gap measured. The narrower bandwidth that a larger gap causes is the more likely limit.
 
-Against this rule, the pre-layout np_clkgen gaps of 76.5 ps (ff_cold), 93.8 ps (tt) and 116.2 ps (ss_hot) lie 56 ps above the least gap and 84 ps below the greatest. Interpolated in the tables, those gaps give gain margins of about 0.56 dB (ff_cold), 0.54 dB (tt) and 0.51 dB (ss_hot), and rejection margins of at least 7.8 dB (ff_cold). The rule is for linear edges of the np_clkgen's 10-90 % times. With much slower edges the same 0.6 V gap overlaps more at the switch threshold, and the study should be rerun with `--edges`.
+Against this rule, the gaps of the extracted np_clkgen with extracted switch-pair loads, 81.3 to 81.5 ps at ff_cold, 96.5 to 96.9 ps at tt and 120.4 to 120.7 ps at ss_hot (doc/feasibility.md), lie at least 61 ps above the least gap and at least 179 ps below the greatest. Interpolated in the tables, those gaps give gain margins of about 0.57 dB (ff_cold), 0.55 dB (tt) and 0.52 dB (ss_hot), and a rejection margin of about 7.9 dB at ff_cold. The rule is for linear edges of the np_clkgen's 10-90 % times. The extracted cell's gap at 0.35 V is 17.4, 20.2 and 24.7 ps below its gap at 0.6 V (ff_cold, tt, ss_hot), less than the 19.2, 24.2 and 30.0 ps of the linear edges of the sweep, so its edges overlap less at the switch threshold than those for which the rule was measured. With much slower edges the same 0.6 V gap overlaps more at the switch threshold, and the study should be rerun with `--edges`.
 
 ## Commands and CPU time
 
@@ -184,7 +184,7 @@ The post-processing (crossings, 10-90 % times, gaps, the worst corner, the cross
 
 ## Wider gaps with the extracted edges
 
-The extracted np_clkgen has slower edges and wider gaps than the pre-layout circuit, so the sweep was extended with its edges. The 10-90 % times of ph0 to ph3 in the C-only extraction of the final layout (sizing deck, mean over the four phases) were about 65 / 54 ps at tt, 80 / 69 ps at ss_hot and 51 / 42 ps at ff_cold, written to build/clkgen/handover/extracted_edges.txt. `JOBS=5 run.py sweep --edges build/clkgen/handover/extracted_edges.txt --name wide_extracted --cases code4,code0_4fs --gaps=200,250,300` ran 54 runs (code 3 follows code 4 within 0.002 dB in the main sweep and was left out). The clock check of run.py accepted gaps up to 250 ps only, and it now takes up to a quarter period.
+The extracted np_clkgen has slower edges and wider gaps than the pre-layout circuit, so the sweep was extended with its edges. The 10-90 % times of ph0 to ph3 in the C-only extraction of the first, one-row layout (sizing deck, mean over the four phases) were about 65 / 54 ps at tt, 80 / 69 ps at ss_hot and 51 / 42 ps at ff_cold, written to build/clkgen/handover/extracted_edges.txt. `JOBS=5 run.py sweep --edges build/clkgen/handover/extracted_edges.txt --name wide_extracted --cases code4,code0_4fs --gaps=200,250,300` ran 54 runs (code 3 follows code 4 within 0.002 dB in the main sweep and was left out). The clock check of run.py accepted gaps up to 250 ps only, and it now takes up to a quarter period.
 
 | gap at 0.6 V (ps) | worst \|H0(fs)\| (dB) | corner | worst \|H0(4fs)\| (dB) | corner |
 |---|---|---|---|---|
