@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of np4 was read in three rounds before any work was filed: a first review (R1 to R10), a second reading against the specification (S1 and S2) and a review of the next work (T1 to T5). The clock generator of doc/clkgen.md was reviewed against the specification and the plan alone before it was built (C1 to C8). Each finding is listed below with its failing case, its severity, the fix that the plan carries and the test or run that covers it today. A finding whose part is not built yet names the row of signoff/pending that keeps it open.
+The plan of np4 was read in three rounds before any work was filed: a first review (R1 to R10), a second reading against the specification (S1 and S2) and a review of the next work (T1 to T5). The clock generator of doc/clkgen.md was reviewed against the specification and the plan alone before it was built (C1 to C8). A fourth review read the plan against the drawn clock generator (U1 to U5), and the folded clock generator was reviewed twice against the specification, the plan and doc/clkgen.md alone before its circuit changes were adopted: the stronger clock drivers (V1 to V11) and the input order of the start-up masters with the reset rule (W1 to W8). Each finding is listed below with its failing case, its severity, the fix or the reason for none, and the test or run that covers it today. A finding whose part is not built yet names the row of signoff/pending that keeps it open.
 
 Severity is fatal where a binding row or the sign-off itself cannot pass, serious where a wrong circuit or a wrong figure can pass unnoticed, and minor where only the bookkeeping of a run fails.
 
@@ -27,13 +27,13 @@ Figures quoted as measured here come from the run named in the same cell. The ot
      - A Johnson counter with a Gray decoder (two flip-flops and AND gates) handed over with gaps of 52, 32, -7 and 8 ps at tt, giving \|H\_-2(fs)\| = -32 dB before any mismatch.
      - fatal, the leakage row fails with no mismatch
      - A one-hot ring of four identical flip-flops on one clock edge, so all four handovers are made by the same circuit.
-     - ``benches/clkgen/timing/run.sh corners`` measures all eight edges at every corner, and ``benches/clkgen/leakage/windows.py`` turns them into \|H\_-2(fs)\| (doc/feasibility.md).
-     - open: novtile:npath:clock_generator, for the extracted cell at ss_hot
+     - ``benches/clkgen/timing/run.sh corners`` measures all eight edges at every corner, and ``benches/clkgen/leakage/windows.py`` turns them into \|H\_-2(fs)\|. The extracted folded cell gives 0.00047 to 0.00066 at tt, ss_hot and ff_cold (doc/feasibility.md).
+     - held
    * - R3
      - The codes bench at about 8 us of simulated time per corner, 20 mismatch samples and the fault copy came to 17 CPU-hours.
      - fatal, CI cannot finish
      - Benches budgeted in simulated ns, the cost per ns measured on the extracted block, runs started from the periodic steady state and the codes run in parallel, all within 1.5 CPU-hours of simulation on 2 cores. T1 later found the cost far higher.
-     - ``make check`` prints its wall time (68 s in the run of 2026-12-23, with no bench yet). The bench plan and its cost do not exist yet.
+     - ``make check`` prints its wall time (110 s in a run of 2026-12-23, with no bench yet). The bench plan and its cost do not exist yet.
      - open: the bench rows np4:spec:gain to np4:spec:supply
    * - R4
      - ``make check`` built no views, a view written into views/ was compared with itself, and a datasheet made from report.json could not exist before the run that empties it.
@@ -99,8 +99,8 @@ Figures quoted as measured here come from the run named in the same cell. The ot
      - D0 = NOR(Q0, Q1, Q2) loads Q0 to Q2 with a D input and a NOR input and Q3 with neither. A kit-cell ring handed over with gaps of 32, 32, 15 and 57 ps at tt, giving \|H\_-2(fs)\| = -33.7 dB before mismatch (-29.4 dB at ss_hot).
      - fatal, the leakage row fails with no mismatch
      - Every flip-flop output carries the same load and the same neighbours, with a dummy input on Q3 or four identical retiming stages. All eight edges are measured at every corner and put through the model.
-     - Four identical retiming slices with a clock of their own. Before layout the four handovers agree within 0.01 ps at every corner and \|H\_-2(fs)\| from the edges is below -87 dB (doc/feasibility.md).
-     - open: novtile:npath:clock_generator, for the extracted cell at ss_hot
+     - Four identical retiming flip-flops and drivers with a clock of their own. Before layout the four handovers agree within 0.01 ps at every corner. Extracted, they agree within 0.4 ps, and \|H\_-2(fs)\| from the edges is at most 0.00066 (-63.7 dB, ff_cold) (doc/feasibility.md).
+     - held
    * - T3
      - The phases reach the switches 223 to 351 ps after the clk edge, 40 to 63 degrees of fs. An .ic start from the ideal model is then wrong by 0.85 of the signal, and settling to 0.01 dB takes 6.6 time constants against 6.8 from zero.
      - serious, the start saves almost nothing
@@ -117,8 +117,8 @@ Figures quoted as measured here come from the run named in the same cell. The ot
      - The handover gaps of a kit-cell ring spread by about 20 ps from ff_cold to ss_hot. A skew that leaves 3 ps at ss_hot overlaps by 13 ps at ff_cold, which costs about 0.8 dB in the model, four times the gain margin.
      - serious, the gain row fails at one corner
      - The clock generator never overlaps at any corner, and the allowed gap comes from a rule measured with the real driver edges.
-     - A driver's phase waits for the previous driver's command, so the gap is positive by construction. The handover study gives the rule of 20 to 300 ps at 0.6 V, and the gaps measured before layout (53 to 80 ps) and extracted at tt and ff_cold lie inside it (doc/feasibility.md).
-     - open: novtile:npath:clock_generator, for the extracted cell at ss_hot
+     - A driver's phase waits for the previous driver's command, so the gap is positive by construction. The handover study gives the rule of 20 to 300 ps at 0.6 V. The gaps before layout (53 to 81 ps) and of the extracted cell at every corner and crossing (81 to 121 ps, at least 63.9 ps at 0.35 V) lie inside it (doc/feasibility.md).
+     - held
    * - C1
      - At the operating point every phase sat near 1.0 V and stayed there for about 1 ns, because a synchronous reset forces no latch and the four driver nand2 gates formed a loop that settled mid-rail. All path capacitors were joined through ``com`` and ``out``.
      - serious, a start that ignores it measures unsettled figures
@@ -134,9 +134,9 @@ Figures quoted as measured here come from the run named in the same cell. The ot
    * - C3
      - Slices in a row in path order give y3 a wire three slices long and the phase outputs wires of 3, 2, 1 and 0 slices. 9 fF more on y3 alone gave \|H\_-2(fs)\| = 0.0130 (73 % of the limit) in the reviewer's probe, about 4.6 ps per fF on a y node.
      - fatal as first drawn
-     - The slices are placed in the order 0 1 3 2, so a gradient along the row cancels at H\_-2. The feedback nets run on tracks of one length over all four slices between vdd shields, in the order y0 y1 y3 y2, so the stub lengths of paths 0 and 2 add up to those of 1 and 3. Each phase port is a track of its own slice.
-     - The extracted edges and \|H\_-2(fs)\| from them in doc/feasibility.md. At tt the extracted gaps form the pattern a, b, b, a over the four handovers, which falls on H\_-1 and H\_1 and not on H\_-2.
-     - held at tt and ff_cold; ss_hot open under novtile:npath:clock_generator
+     - The folded cell puts each path in a row of its own, drawn from one template, in the order 0 1 3 2 from the bottom, so a linear gradient across the rows cancels at H\_-2. The feedback nets run as four Metal2 lines of one length between vdd shields, and every y track crosses all four. Each phase pin is a track of its own row.
+     - The extracted edges and \|H\_-2(fs)\| from them in doc/feasibility.md: the four gaps agree within 0.4 ps at every corner, and the systematic \|H\_-2(fs)\| is at most 0.00066. The test the_four_slices_are_drawn_alike in src/clkgen.rs compares the drawn rows.
+     - held
    * - C4
      - The plan's gap figure (8 %, -22 dB) does not hold for this circuit, where ``out`` holds during a gap. The reviewer's probe with the real edges gave better gain and rejection than ideal 30 ps edges with no gap.
      - serious, a stale rule could shrink the gap and cost gain
@@ -158,12 +158,156 @@ Figures quoted as measured here come from the run named in the same cell. The ot
    * - C7
      - The ring's margin of 20 % at ss before layout would be eaten by wiring, the extra buffer and mismatch.
      - minor as found; it proved fatal in the first extraction
-     - The first layout with the six-NAND flip-flop did not count at tt once extracted, because its clock-to-output and the start-up path grew with the wiring. The flip-flop was replaced by a master-slave flip-flop of clocked gates with two slaves, the start-up gate became a register so that no gate lies between ring registers, the drivers and the supplies were strengthened, and the retiming clock was delayed. The extracted cell now counts at tt and ff_cold, and at ss_hot it still loses its 1 once wire resistance is extracted.
-     - The extracted timing runs of doc/feasibility.md.
-     - open: novtile:npath:clock_generator
+     - The first layout with the six-NAND flip-flop did not count at tt once extracted, because its clock-to-output and the start-up path grew with the wiring. The flip-flop was replaced by a master-slave flip-flop of clocked gates with two slaves, the start-up gate became a register so that no gate lies between ring registers, the drivers and the supplies were strengthened, and the retiming clock was delayed. The first layout then lost its 1 at ss_hot. The folded cell with the stronger clock drivers (V-rows) and the late input next to the output in the start-up masters (W-rows) counts at every corner and crossing.
+     - ``CASE=extracted CORNER=ss_hot run.sh margin``: the extracted cell counts down to a clk period of 450 ps at ss_hot (11 %), and a probe with all wire R and C scaled by 1.25 counts at 500 ps (doc/feasibility.md).
+     - held
    * - C8
      - ``rst_n`` released near a rising edge of ``clk`` can be taken differently by the ring stages, and a state such as 1010 turns on ph0 and ph2 together, because a driver waits only for the phase before it.
      - minor
      - Benches release ``rst_n`` away from the rising edges, and doc/clkgen.md says that ``rst_n`` must change away from the rising edges of ``clk``.
      - The timing bench releases ``rst_n`` 0.1 ns after a falling edge.
      - held
+   * - U1
+     - The extracted clock generator costs several CPU-s per simulated ns even with KLU, so the tone windows of a codes bench of about 1 us per code cannot fit 1.5 CPU-hours with the mismatch and fault runs.
+     - fatal, CI cannot finish
+     - The bandwidth comes from the settling of a few periods, fitted and extrapolated to the steady state. Benches use KLU and the longest print step that keeps the edges, and the clock generator's element count is kept low.
+     - The cost of the extracted folded cell is measured in doc/feasibility.md ("Cost of the extracted cell"). The benches that use it do not exist yet.
+     - open: the bench rows np4:spec:gain to np4:spec:supply
+   * - U2
+     - The leakage budget gave the whole row to random timing, so with the systematic part and the switch and capacitor mismatch the true mean + 3 sigma would pass the row by chance only.
+     - serious, the leakage row passes or fails by sample luck
+     - The budget is split: the clock timing measured on the extracted cell, systematic and Monte Carlo, and the switches and capacitors held to the rest with the spread of 20 samples kept as margin.
+     - ``CASE=extracted run.sh mc``: 20 samples of the extracted folded cell at tt give 0.00637 from timing alone, and the systematic part is at most 0.00066 (doc/feasibility.md). The switch and capacitor mismatch is not run.
+     - open: np4:spec:leakage
+   * - U3
+     - The wiring weights on ``com`` and ``out`` were measured with no gap, and with gaps of 200 to 300 ps ``out`` costs more per fF.
+     - serious, the gain row can fail after np4 is routed
+     - The weights are measured again with the extracted edges, and the wiring cost is printed with them.
+     - None yet. The extracted gaps are now 81 to 121 ps at 0.6 V (doc/feasibility.md), well below 200 ps.
+     - open: novtile:npath:tiler
+   * - U4
+     - The one-row clock generator of 420.1 by 28.5 um made np4's box about 94,000 um2 against 60,000, and its feedback track over four slices tripled the gaps and lost the ring at ss_hot.
+     - fatal, the area row breaks
+     - np_clkgen folded into five rows of 101.36 by 44.06 um (4,466 um2), with each path in a row of its own and the feedback lines about 35 um long.
+     - ``fits_floorplan`` holds the box to 190 by 90 um and 11,400 um2, tested by the_cell_fits_its_floorplan and a_box_just_past_each_limit_fails in src/clkgen.rs. ``signoff run`` passes drc, lvs, pex and lef for np_clkgen.
+     - fixed in np_clkgen
+   * - U5
+     - The Metal5 plate of np_capunit is 27.0 um wide, so units of different nets at a 27 um pitch touch.
+     - minor
+     - A unit pitch of at least 27.21 um.
+     - None yet; the array is not drawn.
+     - open: novtile:npath:tiler
+   * - V1
+     - The retiming clock comes two inverters after the ring's, which costs hold time at the retiming, and with the stronger drivers ck speeds up more than ckt. dn3 changes first, because x3 drives only xu3. The page gave setup as the reason for the later clock.
+     - serious as found, a hold failure would shift one path's window
+     - No circuit change. The hold and setup times of the retiming are measured on the extracted cell, and doc/clkgen.md names both.
+     - ``CASE=extracted run.sh hold``: at least 103 ps from ckt to a change of dn (ff_cold, path 3) and 252 ps of setup (ss_hot) (doc/feasibility.md).
+     - held
+   * - V2
+     - The stronger drivers rested on one probe of the extracted netlist, with no swing, slack, gap or current of the folded cell.
+     - serious as found, a verification gap
+     - The extracted folded cell was run at every corner and crossing, from four start states, with a margin sweep and a hold measurement.
+     - The extracted runs of doc/feasibility.md.
+     - held
+   * - V3
+     - The stronger drivers add 0.2 to 0.3 mA in the reviewer's pre-layout model, against 3 mA in the supply row for the clock generator, drivers and switches.
+     - serious as found, the supply row has less room
+     - No change. The extracted cell's current is measured at every corner and crossing.
+     - 2.12 to 2.23 mA for the extracted cell with four switch-pair loads (doc/feasibility.md). The wiring of np4 is not in it.
+     - held; the np4 figure stays open under np4:spec:supply
+   * - V4
+     - The row order 0 1 3 2 cancels a linear gradient only. Paths 0 and 2 sit in the outer rows, so a difference between outer and inner rows lands wholly on H\_-2.
+     - serious as found, the systematic part was unknown
+     - The order is kept and the systematic part measured. The extracted alternation is -1.1 to -1.5 ps, which the outer rows explain, and it costs at most 0.00066 of \|H\_-2(fs)\|.
+     - ``run.sh corners`` with ``windows.py`` on the extracted cell at every corner (doc/feasibility.md).
+     - held
+   * - V5
+     - The leakage from the random timing of the folded cell was not measured.
+     - serious as found
+     - A Monte Carlo of the extracted cell.
+     - ``CASE=extracted run.sh mc``, 20 samples at tt: 0.00637 (doc/feasibility.md). The reviewer asked for 30 samples; issue 19 set 20.
+     - held at tt; ss_hot and ff_cold listed as open in doc/feasibility.md
+   * - V6
+     - The reset text said every edge clears the ring, but stage 0 clears one edge after the start-up register and the retiming has no reset, so two edges of reset can leave a phase to rise at the release.
+     - minor
+     - ``rst_n`` low for at least three rising edges of ``clk``, stated in doc/clkgen.md, and the timing bench holds it low for three.
+     - ``python3 benches/clkgen/startup.py`` prints reset_edges = 3; tests/test_clkgen_startup.py.
+     - fixed
+   * - V7
+     - q and qb of a register come from two slaves and can disagree at power-up, and the ring is then one-hot from the fourth edge. Until then two phases that are not adjacent can be high together.
+     - minor
+     - startup.py steps q and qb apart, doc/clkgen.md gives the fourth edge and asks for a reset at start.
+     - ``python3 benches/clkgen/startup.py`` prints worst_edges_any_qb = 4; tests/test_clkgen_startup.py.
+     - fixed
+   * - V8
+     - The page called the gap positive by construction, while the gap at the switch threshold is a difference of gate delays.
+     - minor
+     - The page says that the interlock fixes the order and that the gap is measured.
+     - The gaps at 0.35 V of every run in doc/feasibility.md, at least 63.9 ps extracted.
+     - fixed
+   * - V9
+     - The kit describes typical interconnect only, so every corner uses typical wiring and the margin of the clock swing and the start-up path against heavier wiring is not covered.
+     - minor as found; the probe showed that the margin was thin
+     - A probe with every extracted wire R and C scaled by 1.25 at ss_hot. With the former input order of the start-up masters it lost the ring, which led to W-rows. With the order as built it counts.
+     - build/clkgen/timing/probe_final/rc125_ss_hot, run once outside CI (doc/feasibility.md, "Timing margins").
+     - held
+   * - V10
+     - The page gave no size for the folded cell.
+     - minor
+     - doc/clkgen.md gives 101.36 by 44.06 um.
+     - the_cell_fits_its_floorplan in src/clkgen.rs.
+     - fixed
+   * - V11
+     - The phase pins leave in the row order 0 1 3 2, so a difference in length between the phase lines of paths 0 and 2 and of paths 1 and 3 lands on H\_-2.
+     - minor until np4 is routed
+     - The tiler routes the four phase lines to one length.
+     - None yet.
+     - open: novtile:npath:tiler
+   * - W1
+     - With the late input next to the output, that input rises while the master holds and shares m with the discharged nodes below it.
+     - minor
+     - None needed. The reviewer's pre-layout model kept m above 1.05 V in every run.
+     - The reviewer's model only. The extracted cell counts at every corner and in the margin sweep.
+     - held
+   * - W2
+     - The page said the order helps because the nodes below are discharged, while the reviewer's model showed the inputs arriving before ck falls.
+     - minor
+     - doc/clkgen.md gives the measured effect (450 against 475 ps at ss_hot) and no mechanism.
+     - ``CASE=extracted CORNER=ss_hot run.sh margin``, with both orders.
+     - fixed
+   * - W3
+     - At the release ``rst_n`` is the last input of the start-up register and every node of its master stack is charged. In the extracted cell at ss_hot the master settled 24 ps before the next rising edge of ck with ``rst_n`` released 0.27 ns after a rising edge of ``clk``, and 22 ps with 0.35 ns, so the master's evaluation after ck falls, not the release time, sets the slack.
+     - minor, a start can slip by a period or leave two adjacent ones for up to four edges
+     - No circuit change. doc/clkgen.md gives the slack and what a miss does, and the benches release ``rst_n`` 0.27 ns after a rising edge, inside the window.
+     - build/clkgen/timing/probe_final, release_ss_hot and release_ff_cold, run once outside CI (100 ps at ff_cold).
+     - held
+   * - W4
+     - The reset window was given against the internal ring clock ck, which a user cannot see.
+     - serious as found
+     - doc/clkgen.md gives the window against ``clk`` (0.2 to 0.3 ns after a rising edge), from the delays of ck measured on the extracted cell (77 ps at ff_cold, 115 ps at ss_hot).
+     - build/clkgen/timing/probe_final, release_ss_hot and release_ff_cold.
+     - fixed
+   * - W5
+     - The page said that a release taken on different edges can leave two ones. After three edges of reset only the start-up register takes the release, so a late take only delays the start, and two ones need a register that resolves slowly.
+     - minor
+     - The sentence was rewritten.
+     - None needed.
+     - fixed
+   * - W6
+     - The page gave no slack, lowest period, scaled-wiring run or extracted result for the new order.
+     - serious as found, a verification gap
+     - The extracted runs of doc/feasibility.md were made with the order as built.
+     - doc/feasibility.md, "After extraction" and "Timing margins".
+     - held
+   * - W7
+     - In the race of qb0 rising before qb1 falls, m dips while the master holds.
+     - minor
+     - None needed; the reviewer's model showed a smaller dip with the new order (1.131 against 1.009 V).
+     - The reviewer's model only.
+     - held
+   * - W8
+     - The phases follow the ring one edge later through the retiming, which the start-up text did not say.
+     - minor
+     - doc/clkgen.md says so.
+     - None needed.
+     - fixed

@@ -1,8 +1,8 @@
 # Feasibility of the clock generator
 
-This page holds the measured rule for the handover of np4's phases, the edge timing of np_clkgen (doc/clkgen.md) before and after layout, the leakage |H_-2(fs)| that the timing causes, and the supply current. Every figure names the command that made it. The runs are at the three corners of signoff/np4.limits.toml (tt at 27 C; ss_hot with high-value passives at 85 C; ff_cold with low-value passives at -40 C; all at 1.2 V).
+This page holds the measured rule for the handover of np4's phases, the edge timing of np_clkgen (doc/clkgen.md) before and after layout, its timing margins, the leakage |H_-2(fs)| that the timing causes, the supply current and the cost of simulating the extracted cell. Every figure names the command that made it. The runs are at the three corners of signoff/np4.limits.toml (tt at 27 C; ss_hot with high-value passives at 85 C; ff_cold with low-value passives at -40 C; all at 1.2 V), and the extracted cell was also run once at the crossings.
 
-The clock generator meets the rule at every corner before layout and at tt and ff_cold after extraction. At ss_hot the extracted cell does not count in fours. It does with the capacitance alone, and it fails once Magic's wire resistance is added, so the extracted cell is not yet a working clock generator at ss_hot. That item stays open in signoff/pending.
+The extracted folded cell counts in fours and meets the handover rule at every corner and crossing, and from every tested start state. At ss_hot it still counts with a clk period of 450 ps, 11 % faster than the 2 GHz it needs. Its timing alone takes 36 % of the leakage row (mean + 3 sigma of 20 samples), and it draws 2.12 to 2.23 mA of the supply row's 3 mA.
 
 ## Handover rule
 
@@ -17,36 +17,64 @@ The least gap comes from `run.py sweep` with the edges of the pre-layout drivers
 
 ## Edge timing
 
-benches/clkgen/timing/run.sh simulates np_clkgen with four np_swpair loads (com, cap and out held at 0 V), an ideal 2 GHz clock and `rst_n` released 0.1 ns after a falling edge, and benches/clkgen/edges.py measures the last four periods. Edges are relative to the rising 0.6 V crossing of `clk` that launches ph0. The pre-layout netlist is build/xschem/np_clkgen.spice, netlisted from xschem/np_clkgen.sch (SHA-256 beginning 7c207a8f68325f66).
+benches/clkgen/timing/run.sh simulates np_clkgen with four np_swpair loads (com, cap and out held at 0 V), an ideal 2 GHz clock and `rst_n` released 0.1 ns after the third falling edge, and benches/clkgen/edges.py measures the last four periods. Edges are relative to the rising 0.6 V crossing of `clk` that launches ph0. ngspice runs with `.option klu` and a print step of 10 ps (see "Cost of the extracted cell" below). The pre-layout netlist is build/xschem/np_clkgen.spice, netlisted from xschem/np_clkgen.sch, and the extracted one is build/extracted/np_clkgen.spice, which `signoff extract signoff/np4.toml np_clkgen` writes with wire resistance (parasitics = "rc"). The tables of benches/clkgen/timing/results.md give every edge and the hash of every netlist.
 
 ### Before layout
 
-`JOBS=3 CASES="prelayout loads" benches/clkgen/timing/run.sh corners` (prelayout: np_swpair as drawn; loads: np_swpair extracted):
+`JOBS=3 CASES="prelayout loads extracted" benches/clkgen/timing/run.sh corners` (prelayout: np_swpair as drawn; loads: np_swpair extracted):
 
 | corner, loads | ph0 rise / fall (ps) | ph1 | ph2 | ph3 | gaps at 0.6 V (ps) | gaps at 0.35 V (ps) | VDD current (mA) |
 |---|---|---|---|---|---|---|---|
-| tt, switch pairs as drawn | 482.1 / 917.8 | 982.1 / 1417.8 | 1482.1 / 1917.8 | 1982.1 / 2417.8 | 64.3 to 64.3 | 48.9 to 48.9 | 1.714 |
-| tt, extracted switch pairs | 481.1 / 915.8 | 981.1 / 1415.8 | 1481.1 / 1915.8 | 1981.1 / 2415.8 | 65.3 to 65.3 | 50.6 to 50.6 | 1.711 |
-| ss_hot, switch pairs as drawn | 596.0 / 1017.0 | 1096.0 / 1517.0 | 1596.0 / 2017.0 | 2096.0 / 2517.0 | 79.0 to 79.0 | 60.4 to 60.4 | 1.636 |
-| ss_hot, extracted switch pairs | 594.8 / 1014.6 | 1094.8 / 1514.6 | 1594.8 / 2014.6 | 2094.8 / 2514.6 | 80.3 to 80.3 | 62.4 to 62.5 | 1.634 |
-| ff_cold, switch pairs as drawn | 388.5 / 835.2 | 888.5 / 1335.2 | 1388.5 / 1835.2 | 1888.5 / 2335.2 | 53.3 to 53.3 | 40.5 to 40.5 | 1.787 |
-| ff_cold, extracted switch pairs | 387.5 / 833.5 | 887.6 / 1333.5 | 1387.6 / 1833.5 | 1887.6 / 2333.5 | 54.0 to 54.0 | 42.0 to 42.0 | 1.784 |
+| tt, switch pairs as drawn | 450.3 / 885.7 | 950.3 / 1385.7 | 1450.3 / 1885.7 | 1950.3 / 2385.7 | 64.6 to 64.6 | 48.1 to 48.1 | 1.855 |
+| tt, extracted switch pairs | 449.2 / 883.8 | 949.3 / 1383.8 | 1449.3 / 1883.8 | 1949.3 / 2383.8 | 65.5 to 65.5 | 50.1 to 50.1 | 1.852 |
+| ss_hot, switch pairs as drawn | 556.6 / 977.3 | 1056.6 / 1477.3 | 1556.6 / 1977.3 | 2056.6 / 2477.3 | 79.3 to 79.3 | 60.1 to 60.1 | 1.789 |
+| ss_hot, extracted switch pairs | 555.4 / 974.9 | 1055.4 / 1474.9 | 1555.4 / 1974.9 | 2055.4 / 2474.9 | 80.5 to 80.5 | 62.0 to 62.0 | 1.787 |
+| ff_cold, switch pairs as drawn | 363.9 / 810.6 | 863.9 / 1310.6 | 1363.9 / 1810.6 | 1863.9 / 2310.6 | 53.3 to 53.3 | 39.5 to 39.5 | 1.927 |
+| ff_cold, extracted switch pairs | 363.0 / 808.8 | 863.0 / 1308.8 | 1363.0 / 1808.8 | 1863.0 / 2308.8 | 54.2 to 54.2 | 40.6 to 40.6 | 1.924 |
 
-The four handovers agree within 0.01 ps at every corner, and the alternation (mean of windows 0 and 2 less the mean of windows 1 and 3) is at most 0.007 ps. The extracted switch-pair loads add about 1 ps to every gap. Every gap lies between 53 and 81 ps at 0.6 V, inside the rule, and at the switch threshold (0.35 V) every gap is at least 40 ps, so the phases never overlap.
+The four handovers agree within 0.01 ps at every corner, and the alternation (mean of windows 0 and 2 less the mean of windows 1 and 3) is at most 0.025 ps.
 
 ### After extraction
 
-`JOBS=3 CASES=extracted benches/clkgen/timing/run.sh corners` simulates build/extracted/np_clkgen.spice, the netlist that `signoff extract signoff/np4.toml np_clkgen` writes with wire resistance (parasitics = "rc"), with the extracted switch pairs as loads.
+The same command, case extracted, with the extracted switch pairs as loads:
 
-| corner | ph0 rise / fall (ps) | ph1 | ph2 | ph3 | gaps at 0.6 V (ps) | gaps at 0.35 V (ps) | VDD current (mA) | CPU (s) |
+| corner | ph0 rise / fall (ps) | ph1 | ph2 | ph3 | gaps at 0.6 V (ps) | gaps at 0.35 V (ps) | alternation (ps) | VDD current (mA) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 223.1 / 542.3 | 717.2 / 1050.8 | 1247.8 / 1559.7 | 1759.4 / 2052.1 | 171.0 to 199.7 | 144.1 to 171.2 | 2.140 | 1053 |
-| ff_cold | 583.9 / 932.6 | 1073.7 / 1439.7 | 1598.2 / 1950.3 | 2110.8 / 2446.4 | 137.5 to 160.5 | 116.1 to 137.7 | 2.229 | 1261 |
-| ss_hot | fails: ph0 does not cross 0.6 V in the measured periods | | | | | | | |
+| tt | 545.9 / 947.9 | 1044.8 / 1448.6 | 1545.3 / 1948.5 | 2045.5 / 2449.3 | 96.6 to 96.9 | 76.4 to 76.6 | -1.20 | 2.154 |
+| ss_hot | 684.3 / 1062.5 | 1183.3 / 1563.2 | 1683.8 / 2063.2 | 2183.9 / 2563.8 | 120.5 to 120.7 | 95.9 to 96.0 | -1.13 | 2.124 |
+| ff_cold | 439.1 / 856.2 | 937.6 / 1356.9 | 1438.2 / 1856.9 | 1938.4 / 2357.8 | 81.3 to 81.5 | 63.9 to 64.1 | -1.46 | 2.192 |
 
-At tt and ff_cold every gap lies inside the rule. The gaps are about three times those before layout, because y of each driver drives the feedback track over all four slices, and they form the pattern a, b, b, a over the handovers (0 to 1 and 3 to 0 shorter), which lands on H_-1 and H_1 rather than H_-2.
+Every gap lies between 81 and 121 ps at 0.6 V, inside the rule of 20 to 300 ps, and the phases never overlap at the switch threshold (at least 63.9 ps at 0.35 V). The wiring adds about 30 to 40 ps to every gap, because it loads the y nets of the drivers. The four gaps of a corner agree within 0.4 ps. Path 0 falls about 1.2 ps early, and the outer rows (paths 0 and 2) differ from the inner rows, so the alternation lands on H_-2 (see the leakage below). The drivers, the retiming flip-flops and their wiring are drawn alike in every row, and the remaining difference comes from the rows' surroundings.
 
-At ss_hot the ring loses its 1. A probe of the same netlist at ss_hot (internal nodes written from the sizing deck) shows the ring and the retiming stepping correctly for the first pass, and then the start-up register rising only 196 ps before the edge at which stage 0 must take it, so stage 0 misses that edge and the ring runs empty for a period. The same layout extracted with capacitance alone (parasitics = "c") counts at ss_hot with gaps of 209 to 242 ps at 0.6 V in the sizing deck, so the wire resistance of the long row costs the last tens of ps. The extracted cell is about 12 times slower to simulate than the schematic (about 88 against 6 CPU-s per simulated ns), which the bench plan of T1 must take into account.
+The crossings were run once outside CI, `JOBS=3 CORNERS="ss_low ff_high ss_cold ff_hot" CASES=extracted benches/clkgen/timing/run.sh corners`. The timing deck holds no kit resistor or capacitor, so ss_low gives the ss_hot figures and ff_high the ff_cold figures exactly.
+
+| crossing | gaps at 0.6 V (ps) | gaps at 0.35 V (ps) | alternation (ps) | VDD current (mA) |
+|---|---|---|---|---|
+| ss with low-value passives, 85 C | 120.5 to 120.7 | 95.9 to 96.0 | -1.13 | 2.124 |
+| ff with high-value passives, -40 C | 81.3 to 81.5 | 63.9 to 64.1 | -1.46 | 2.192 |
+| ss, high-value passives, -40 C | 117.0 to 117.2 | 95.3 to 95.4 | -1.50 | 2.126 |
+| ff, low-value passives, 85 C | 83.5 to 83.7 | 64.3 to 64.5 | -1.23 | 2.230 |
+
+### Start states
+
+`JOBS=3 CASE=extracted benches/clkgen/timing/run.sh states` holds the five registers of the extracted cell at a state from t = 0, with both slaves of every register and `rst_n` high, and checks the first sample of every register output against it. The cleared state (00000), two ones (10100), all ones (11111) and the state after a reset (10000) counted in fours at tt, ss_hot and ff_cold, and their last four periods gave the gaps of the table above to 0.001 ps. `python3 benches/clkgen/startup.py` steps the same logic from every state: the ring is one-hot from the third rising edge, or from the fourth where q and qb of a register disagree at power-up, and three rising edges with `rst_n` low clear the ring and the retiming from any state.
+
+### Timing margins
+
+`JOBS=1 CASE=extracted CORNER=ss_hot PERIODS="500 475 450 425" benches/clkgen/timing/run.sh margin` shortens the clk period at ss_hot. The cell counts in fours down to 450 ps (2.22 GHz, 11.1 % above 2 GHz) and at 425 ps its phases no longer come in fours (edges.py finds a period with a single crossing of ph0). A probe of the former order at 450 ps showed the start-up register's master settling after the edge, so the start-up register reaches stage 0 too late. With the inputs of the start-up masters in the former order (qb0 before qb1 in xp, qb0 before xp in xr0) the same sweep counted down to 475 ps only (5.3 %).
+
+A probe that scaled every extracted wire resistance and capacitance by 1.25 (build/clkgen/timing/probe_final/rc125_ss_hot, run once by `run.sh one` at ss_hot outside CI) still counted at 500 ps, with gaps of 135.8 to 136.1 ps at 0.6 V and 109.3 ps or more at 0.35 V. With the former input order of the start-up masters the same probe lost the ring. The kit describes typical interconnect only, so this probe stands in for a wiring corner.
+
+`JOBS=3 CASE=extracted CORNERS="tt ss_hot ff_cold ff_hot" benches/clkgen/timing/run.sh hold` measures at each retiming flip-flop the time from the 0.6 V rise of ckt at its clock inverter to each 0.6 V change of dn at its master (benches/clkgen/timing/hold.py). The least of these is the hold time that the retiming has, and a period less the greatest is its setup time.
+
+| corner | least time from ckt to a change of dn (ps) | path | least time from a change of dn to the next ckt (ps) | path |
+|---|---|---|---|---|
+| tt | 129.4 | 3 | 302.9 | 1 |
+| ss_hot | 169.7 | 3 | 252.5 | 1 |
+| ff_cold | 103.3 | 3 | 344.8 | 1 |
+| ff, 85 C | 104.0 | 3 | 344.2 | 1 |
+
+Path 3 changes first because x3 drives only its inverter xu3. The same bench on the pre-layout netlist (`CASE=loads`) gives 68.6 ps of hold time at ff_cold. A pre-layout model written apart from this bench from the tables of doc/clkgen.md (doc/design_review.rst, V1) gave 90 ps for the same figure. In that model the phases were unchanged with 100 ps of delay added to ckt at ff_cold and lost ph3 at 140 ps, so the flip-flop needs far less hold time than the extracted cell gives it.
 
 ## Leakage from the timing
 
@@ -54,27 +82,28 @@ benches/clkgen/leakage/windows.py takes the four windows between the 0.6 V cross
 
 | source | \|H_-2(fs)\| | dB | command |
 |---|---|---|---|
-| before layout, tt / ss_hot / ff_cold, extracted switch pairs | 4.2e-6 / 1.1e-6 / 9.9e-7 | -107.6 / -119.3 / -120.1 | `windows.py --corner CORNER --edges build/clkgen/timing/loads_CORNER/edges.txt` |
-| extracted, tt | 0.00330 | -49.6 | `windows.py --corner tt --edges build/clkgen/timing/extracted_tt/edges.txt` |
-| extracted, ff_cold | 0.00178 | -55.0 | `windows.py --corner ff_cold --edges build/clkgen/timing/extracted_ff_cold/edges.txt` |
+| before layout, tt / ss_hot / ff_cold, extracted switch pairs | 6.4e-6 / 1.4e-5 / 3.2e-6 | -103.9 / -97.4 / -110.0 | `windows.py --corner CORNER --edges build/clkgen/timing/loads_CORNER/edges.txt` |
+| extracted, tt | 0.000470 | -66.6 | `windows.py --corner tt --edges build/clkgen/timing/extracted_tt/edges.txt` |
+| extracted, ss_hot | 0.000511 | -65.8 | `windows.py --corner ss_hot --edges build/clkgen/timing/extracted_ss_hot/edges.txt` |
+| extracted, ff_cold | 0.000656 | -63.7 | `windows.py --corner ff_cold --edges build/clkgen/timing/extracted_ff_cold/edges.txt` |
 
-The systematic part of the extracted cell (alternation of 2.4 ps at tt) stays well below the -35 dB of the leakage row, but it is about 19 % of its magnitude at tt, so it adds to the random part below.
+The systematic part of the extracted cell is at most 3.7 % of the leakage row's 0.01778, where the first, one-row drawing gave 0.0033 at tt.
 
 ### Random timing
 
-`JOBS=5 benches/clkgen/timing/run.sh mc` ran 30 samples of the pre-layout netlist at tt with the kit's mismatch (`mos_tt_mismatch`, `.option seed=1` to `30`); a repeat of seed 1 gave identical edges, and seeds 1 and 2 differ by up to 9.3 ps in an edge.
+`JOBS=3 CASE=extracted SEEDS="1 2 ... 20" benches/clkgen/timing/run.sh mc` ran 20 samples of the extracted cell at tt with the kit's mismatch (`mos_tt_mismatch`, `.option seed=1` to `20`). A repeat of seed 1 gave identical edges, and seeds 1 and 2 differ by up to 2.2 ps in an edge. The summary is build/clkgen/timing/mc_extracted/summary.txt, and the windows of every sample are copied to benches/clkgen/timing/mc_extracted_windows_0v6.csv and mc_extracted_windows_0v35.csv.
 
 | figure | value |
 |---|---|
-| rms of the eight edges (ps) | 4.4 to 5.4 |
-| rms of the four gaps (ps) | 1.2 to 1.6 |
-| least gap of any sample (ps) | 61.0 (seed 9) |
-| alternation, mean and sigma (ps) | -1.22 and 5.13 |
-| \|H_-2(fs)\| mean and sigma | 0.00259 and 0.00160 |
-| \|H_-2(fs)\| mean + 3 sigma | 0.00738 (-42.6 dB) |
-| greatest sample | 0.00671 (-43.5 dB) |
+| rms of the eight edges (ps) | 2.7 to 4.1 |
+| rms of the four gaps (ps) | 1.6 to 2.1 |
+| least gap of any sample (ps) | 92.5 (seed 3) |
+| alternation, mean and sigma (ps) | -2.53 and 3.68 |
+| \|H_-2(fs)\| mean and sigma | 0.00243 and 0.00131 |
+| \|H_-2(fs)\| mean + 3 sigma | 0.00637 (-43.9 dB) |
+| greatest sample | 0.00496 (-46.1 dB) |
 
-The statistic of the leakage row is mean + 3 sigma of the magnitude, at most 0.01778, and the clock generator alone takes 42 % of it before layout (`python3 benches/clkgen/leakage/windows.py --samples build/clkgen/timing/mc/windows_0v6.csv`, sigma with n - 1, copied to benches/clkgen/timing/mc_windows_0v6.csv). The windows at 0.35 V give 0.00712. The Monte Carlo of the extracted cell was not run. The mismatch of the switches and capacitors is not in this figure.
+`python3 benches/clkgen/leakage/windows.py --samples build/clkgen/timing/mc_extracted/windows_0v6.csv` gives the statistic of the leakage row, mean + 3 sigma of the magnitude with sigma over n - 1, and the windows at 0.35 V give 0.00631. The clock generator's timing alone thus takes 36 % of the row's 0.01778, which leaves the rest for the mismatch of the switches and capacitors, not in this figure. Twenty samples leave the sigma uncertain by about 16 % (one standard error).
 
 ### Model against the kit switches
 
@@ -93,17 +122,26 @@ The two agree within 0.2 %, so the model's figures for measured windows carry ov
 
 ## Supply current
 
-The average VDD current over whole periods with four switch-pair loads is in the tables above. A hand calculation of C V^2 f (benches/clkgen/timing/hand_current.py, which takes every node's gate and diffusion capacitance from the kit's model values and the toggle rate of its name, with the clock nodes at 2 GHz and the ring, retiming and phase nodes at 500 MHz) gives 2.060 mA against 1.714 mA simulated at tt before layout, 20.2 % high (benches/clkgen/timing/current.txt). The hand figure is high because it charges every gate as if its output swung fully. The extracted cell draws 2.14 mA at tt, because its wiring adds about 0.6 pF.
+The average VDD current over whole periods with four switch-pair loads is in the tables above: 2.12 to 2.23 mA over the corners and crossings for the extracted cell, against 3 mA for the clock generator, drivers and switches in the supply row. A hand calculation of C V^2 f (benches/clkgen/timing/hand_current.py, which takes every node's gate and diffusion capacitance from the kit's model values and the toggle rate of its name, with the clock nodes at 2 GHz and the ring, retiming and phase nodes at 500 MHz) gives 2.221 mA against 1.855 mA simulated at tt before layout, 19.7 % high (benches/clkgen/timing/current.txt). The hand figure is high because it charges every gate as if its output swung fully. The wiring of the extracted cell adds about 0.3 mA at tt.
 
-## Start-up
+## Cost of the extracted cell
 
-`python3 benches/clkgen/startup.py` steps the four ring registers and the start-up register from all 32 states with `rst_n` high. Every state holds one 1 from the third edge on, and from the cleared state the ring holds 1000 at the second edge.
+One run of the timing deck simulates 16 ns of the extracted cell with its four loads. With `.option klu` and a print step of 10 ps it took 87 to 92 CPU-s at the three corners, about 5.6 CPU-s per simulated ns on one thread of this machine (the `cpu` file of every run folder). The print step also bounds the internal time step. The same netlist at tt, run by `STEP=5p`, `STEP=20p`, `STEP=50p` and `SOLVER=default STEP=1p benches/clkgen/timing/run.sh one` into build/clkgen/timing/reference2, gave:
+
+| solver, print step | CPU (s) | ph0 rise / fall (ps) | gaps at 0.6 V (ps) | alternation (ps) | VDD current (mA) |
+|---|---|---|---|---|---|
+| KLU, 5 ps | 127.9 | 545.73 / 947.83 | 96.56 to 96.87 | -1.14 | 2.1539 |
+| KLU, 10 ps | 91.1 | 545.77 / 947.80 | 96.54 to 96.93 | -1.17 | 2.1544 |
+| KLU, 20 ps | 51.0 | 546.94 / 948.98 | 96.62 to 96.95 | -1.12 | 2.1561 |
+| KLU, 50 ps | 39.7 | 556.39 / 954.79 | 98.04 to 99.60 | -4.81 | 2.1531 |
+@@DEFAULT@@
+
+A step of 10 ps keeps every edge within 0.1 ps of the 5 ps run, and 20 ps moves all of them by about 1.2 ps, so 10 ps is the longest print step that keeps the edges.
 
 ## Open items
 
 | item | state |
 |---|---|
-| extracted np_clkgen at ss_hot | fails with wire resistance; the ring loses its 1 (see above) |
-| gaps of the extracted cell | 138 to 200 ps at tt and ff_cold, inside the rule, but about three times the pre-layout gaps because the feedback track over the four slices is long |
-| Monte Carlo of the extracted cell | not run |
-| np4 wiring between np_clkgen and the switch pairs | not built; the loads here are the switch pairs alone |
+| np4 wiring between np_clkgen and the switch pairs | not built; the loads here are the switch pairs alone, and the phase lines must be of equal length because the pins leave in the row order 0, 1, 3, 2 |
+| Monte Carlo at ss_hot and ff_cold | not run; the 20 samples are at tt |
+| Monte Carlo of the switches and capacitors | not run; the leakage row needs it with the timing above |
