@@ -93,7 +93,7 @@ Figures quoted as measured here come from the run named in the same cell. The ot
      - The tones around fs must bracket the code 7 edges, so the codes window is about 1 us. A deck with a kit-cell ring cost 1.54 CPU-s per simulated ns, and 72 codes runs, 60 mismatch runs and 60 fault runs came to about 40 CPU-hours against 1.5.
      - fatal, CI cannot finish
      - The cost per ns of np_clkgen with the switch pairs is measured before any bench is written. The tones around fs share one cosine run per code, runs on multiples of fs are kept short, the step and the simulator options are tried, and the bench plan is held to 1.5 CPU-hours with no corner, code, sample or row dropped.
-     - None yet.
+     - The cost per ns of the extracted np_clkgen with four switch pairs is measured (U1, doc/feasibility.md). The bench plan does not exist yet.
      - open: novtile:npath:clock_generator and the bench rows np4:spec:gain to np4:spec:supply
    * - T2
      - D0 = NOR(Q0, Q1, Q2) loads Q0 to Q2 with a D input and a NOR input and Q3 with neither. A kit-cell ring handed over with gaps of 32, 32, 15 and 57 ps at tt, giving \|H\_-2(fs)\| = -33.7 dB before mismatch (-29.4 dB at ss_hot).
@@ -171,7 +171,7 @@ Figures quoted as measured here come from the run named in the same cell. The ot
      - The extracted clock generator costs several CPU-s per simulated ns even with KLU, so the tone windows of a codes bench of about 1 us per code cannot fit 1.5 CPU-hours with the mismatch and fault runs.
      - fatal, CI cannot finish
      - The bandwidth comes from the settling of a few periods, fitted and extrapolated to the steady state. Benches use KLU and the longest print step that keeps the edges, and the clock generator's element count is kept low.
-     - The cost of the extracted folded cell is measured in doc/feasibility.md ("Cost of the extracted cell"). The benches that use it do not exist yet.
+     - The extracted folded cell with four switch-pair loads costs about 5.3 CPU-s per simulated ns with KLU and a 10 ps print step, 46 times less than with the default solver and ``tran 1p`` (doc/feasibility.md, "Cost of the extracted cell"). The benches that use it do not exist yet.
      - open: the bench rows np4:spec:gain to np4:spec:supply
    * - U2
      - The leakage budget gave the whole row to random timing, so with the systematic part and the switch and capacitor mismatch the true mean + 3 sigma would pass the row by chance only.

@@ -10,8 +10,9 @@ export PDK=ihp-sg13g2
 jobs=${JOBS:-2}
 periods=4
 
-# KLU with a 10 ps print step, which also bounds the time step, keeps the edges of the extracted cell
-# within 0.1 ps of a 5 ps step (doc/feasibility.md); SOLVER=default STEP=1p runs the slow reference
+# KLU with a 10 ps print step, which also bounds the time step, kept the edges of the extracted cell
+# within 0.1 ps of the default solver with 1 ps steps at 1/46 of the cost (doc/feasibility.md);
+# SOLVER=default STEP=1p runs that reference
 solver=${SOLVER:-klu}
 step=${STEP:-10p}
 case $solver in
@@ -21,7 +22,7 @@ esac
 [[ $step =~ ^[0-9]+(\.[0-9]+)?[pf]$ ]] || { echo "STEP must be a time such as 10p, not $step" >&2; exit 1; }
 second_threshold=0.35
 
-# clk reaches a phase through a clock buffer, a flip-flop and the driver, 370 to 570 ps over the corners, so the
+# clk reaches a phase through a clock buffer, a flip-flop and the driver, 360 to 690 ps over the corners, so the
 # reference edge is the last one at least 200 ps before ph0 rises, which holds for latencies of 200 to 700 ps
 least_delay=200e-12
 

@@ -126,7 +126,7 @@ The average VDD current over whole periods with four switch-pair loads is in the
 
 ## Cost of the extracted cell
 
-One run of the timing deck simulates 16 ns of the extracted cell with its four loads. With `.option klu` and a print step of 10 ps it took 87 to 92 CPU-s at the three corners, about 5.6 CPU-s per simulated ns on one thread of this machine (the `cpu` file of every run folder). The print step also bounds the internal time step. The same netlist at tt, run by `STEP=5p`, `STEP=20p`, `STEP=50p` and `SOLVER=default STEP=1p benches/clkgen/timing/run.sh one` into build/clkgen/timing/reference2, gave:
+One run of the timing deck simulates 16 ns of the extracted cell with its four loads. With `.option klu` and a print step of 10 ps it took 82 to 86 CPU-s at the three corners, about 5.3 CPU-s per simulated ns on one thread of this machine (the `cpu` file of every run folder). The print step also bounds the internal time step. The same netlist at tt, run by `STEP=5p`, `STEP=20p`, `STEP=50p` and `SOLVER=default STEP=1p benches/clkgen/timing/run.sh one` into build/clkgen/timing/reference2, gave:
 
 | solver, print step | CPU (s) | ph0 rise / fall (ps) | gaps at 0.6 V (ps) | alternation (ps) | VDD current (mA) |
 |---|---|---|---|---|---|
@@ -134,9 +134,9 @@ One run of the timing deck simulates 16 ns of the extracted cell with its four l
 | KLU, 10 ps | 91.1 | 545.77 / 947.80 | 96.54 to 96.93 | -1.17 | 2.1544 |
 | KLU, 20 ps | 51.0 | 546.94 / 948.98 | 96.62 to 96.95 | -1.12 | 2.1561 |
 | KLU, 50 ps | 39.7 | 556.39 / 954.79 | 98.04 to 99.60 | -4.81 | 2.1531 |
-@@DEFAULT@@
+| default solver, 1 ps | 4225.6 | 545.70 / 947.78 | 96.54 to 96.86 | -1.16 | 2.1535 |
 
-A step of 10 ps keeps every edge within 0.1 ps of the 5 ps run, and 20 ps moves all of them by about 1.2 ps, so 10 ps is the longest print step that keeps the edges.
+KLU with a 10 ps print step gives every edge within 0.1 ps, every gap within 0.07 ps and the current within 0.05 % of the default solver with `tran 1p`, at 1/46 of its cost. A step of 10 ps also keeps every edge within 0.1 ps of the 5 ps run, and 20 ps moves all of them by about 1.2 ps, so 10 ps is the longest print step that keeps the edges. These five runs used the extraction before the supply pads on the ring's top and bottom moved inwards and the deck before `rst_n` was released 0.27 ns after the third edge. The final extraction moved the tt edges by at most 0.15 ps, and the release time left the measured periods unchanged to 0.001 ps in the corner runs.
 
 ## Open items
 
