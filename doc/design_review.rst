@@ -279,7 +279,7 @@ Figures quoted as measured here come from the run named in the same cell. The ot
      - At the release ``rst_n`` is the last input of the start-up register and every node of its master stack is charged. In the extracted cell at ss_hot the master settled 24 ps before the next rising edge of ck with ``rst_n`` released 0.27 ns after a rising edge of ``clk``, and 22 ps with 0.35 ns, so the master's evaluation after ck falls, not the release time, sets the slack.
      - minor, a start can slip by a period or leave two adjacent ones for up to four edges
      - No circuit change. doc/clkgen.md gives the slack and what a miss does, and the benches release ``rst_n`` 0.27 ns after a rising edge, inside the window.
-     - build/clkgen/timing/probe_final, release_ss_hot and release_ff_cold, run once outside CI (100 ps at ff_cold).
+     - build/clkgen/timing/probe_final, release_ss_hot and release_ff_cold, run once outside CI (100 ps at ff_cold). The reviewer's pre-layout model, without wire resistance, gave 55 ps at ss_hot and 500 ps.
      - held
    * - W4
      - The reset window was given against the internal ring clock ck, which a user cannot see.

@@ -57,11 +57,11 @@ The crossings were run once outside CI, `JOBS=3 CORNERS="ss_low ff_high ss_cold 
 
 ### Start states
 
-`JOBS=3 CASE=extracted benches/clkgen/timing/run.sh states` holds the five registers of the extracted cell at a state from t = 0, with both slaves of every register and `rst_n` high, and checks the first sample of every register output against it. The cleared state (00000), two ones (10100), all ones (11111) and the state after a reset (10000) counted in fours at tt, ss_hot and ff_cold, and their last four periods gave the gaps of the table above to 0.001 ps. `python3 benches/clkgen/startup.py` steps the same logic from every state: the ring is one-hot from the third rising edge, or from the fourth where q and qb of a register disagree at power-up, and three rising edges with `rst_n` low clear the ring and the retiming from any state.
+`JOBS=6 CASE=extracted CORNERS="tt ss_hot ff_cold ss_cold ff_hot" benches/clkgen/timing/run.sh states` holds the five registers of the extracted cell at a state from t = 0, with both slaves of every register and `rst_n` high, and checks the first sample of every register output against it. The cleared state (00000), two ones (10100), all ones (11111) and the state after a reset (10000) counted in fours at tt, ss_hot and ff_cold and at the crossings ss_cold and ff_hot, and their last four periods gave the gaps of the tables above to 0.001 ps. `python3 benches/clkgen/startup.py` steps the same logic from every state: the ring is one-hot from the third rising edge, or from the fourth where q and qb of a register disagree at power-up, and three rising edges with `rst_n` low clear the ring and the retiming from any state.
 
 ### Timing margins
 
-`JOBS=1 CASE=extracted CORNER=ss_hot PERIODS="500 475 450 425" benches/clkgen/timing/run.sh margin` shortens the clk period at ss_hot. The cell counts in fours down to 450 ps (2.22 GHz, 11.1 % above 2 GHz) and at 425 ps its phases no longer come in fours (edges.py finds a period with a single crossing of ph0). A probe of the former order at 450 ps showed the start-up register's master settling after the edge, so the start-up register reaches stage 0 too late. With the inputs of the start-up masters in the former order (qb0 before qb1 in xp, qb0 before xp in xr0) the same sweep counted down to 475 ps only (5.3 %).
+`JOBS=1 CASE=extracted CORNER=ss_hot PERIODS="500 475 450 425" benches/clkgen/timing/run.sh margin` shortens the clk period at ss_hot. The cell counts in fours down to 450 ps (2.22 GHz, 11.1 % above 2 GHz) and at 425 ps its phases no longer come in fours (edges.py finds a period with a single crossing of ph0). A probe of the former order at 450 ps showed the start-up register's master settling after the edge, so the start-up register reaches stage 0 too late. The reviewer's pre-layout model of the order as built, written apart from this bench (doc/design_review.rst, W-rows), counted at ss_hot down to 400 ps and not at 350 ps, which is consistent with the extracted cell's wiring costing one or two steps of the sweep. With the inputs of the start-up masters in the former order (qb0 before qb1 in xp, qb0 before xp in xr0) the same sweep counted down to 475 ps only (5.3 %).
 
 A probe that scaled every extracted wire resistance and capacitance by 1.25 (build/clkgen/timing/probe_final/rc125_ss_hot, run once by `run.sh one` at ss_hot outside CI) still counted at 500 ps, with gaps of 135.8 to 136.1 ps at 0.6 V and 109.3 ps or more at 0.35 V. With the former input order of the start-up masters the same probe lost the ring. The kit describes typical interconnect only, so this probe stands in for a wiring corner.
 
