@@ -293,8 +293,7 @@ fn flip_flop(name: &str, inputs: &[&str], ck: &str, q: &str, qb: &str) -> Block 
             ),
             clocked_inverter(&inner("xk"), 500, 500, &mb, &m, &cb, ck),
             gate(&inner("xi"), INVERTER, 500, 1000, &[&m], &mb),
-            // slaves, open while ck is high, each held by a keeper from its output; qb comes last,
-            // next to the start-up gate for the second stage
+            // slaves, open while ck is high, each held by a keeper from its output
             clocked_inverter(&inner("xn"), 1000, 2000, &mb, &sn, &cb, ck),
             clocked_inverter(&inner("xo"), 500, 500, q, &sn, ck, &cb),
             gate(
@@ -451,8 +450,8 @@ fn startup() -> Block {
 }
 
 /// The retiming has a clock buffer of its own, so the ring does not bend its edges, and its clock
-/// comes two inverters later than the ring's, which gives the complement of each bit more time to
-/// reach the retiming; it delays every phase alike.
+/// comes two inverters later than the ring's, which delays every phase alike and trades hold time
+/// of the retiming for setup time.
 fn retiming_clock() -> Block {
     let mut block = clock_buffer("xb3", "clk", "ckc", "ckd", 1);
     block
@@ -922,6 +921,8 @@ fn assign_tracks(spans: &mut [Span]) -> usize {
     busy.len()
 }
 
+// how far the ring's pSD, where the cell ends, reaches beyond the ring's inner side
+const RING_EDGE: Nm = RING_WIDTH + PSD_C1;
 // the centres of the vdd rail and of the vss strip below a row, where the supply stacks land
 const RAIL_Y: Nm = (RAIL.y0 + RAIL.y1) / 2;
 const STRIP_Y: Nm = -RING_WIDTH / 2;
@@ -965,7 +966,7 @@ fn row_pitch(tracks: usize) -> Nm {
     snap_up(clear_of_stack.max(clear_of_well))
 }
 
-/// Metal at least as long as Mn.d needs, for a width of the least.
+/// Metal2 to Metal4 at least as long as Mn.d needs, for a width of the least (M2.a = M3.a = M4.a).
 fn stretched(x0: Nm, x1: Nm) -> (Nm, Nm) {
     let least = snap_up((MN_D / M3_A as i128) as Nm + GRID);
     let length = x1 - x0;
@@ -1029,7 +1030,7 @@ impl Floorplan {
         column_x(self.bus + 1 + 2 * index)
     }
 
-    /// The x of a feedback line, and of the outermost two.
+    /// The x of a net's feedback line.
     fn bus_x(&self, net: &str) -> Option<Nm> {
         BUS.iter()
             .position(|name| *name == net)
@@ -1132,7 +1133,6 @@ fn row_spans(
     risers: &[Riser],
     plan: &Floorplan,
 ) -> Vec<(String, Span)> {
-    let edge = RING_WIDTH + PSD_C1;
     let mut spans = Vec::new();
     for (key, pins) in groups {
         let net = net(key);
@@ -1164,8 +1164,8 @@ fn row_spans(
         let x0 = xs.iter().min().unwrap() - VIA_REACH;
         let x1 = xs.iter().max().unwrap() + VIA_REACH;
         let (x0, x1) = stretched(
-            if left { -edge } else { x0 },
-            if right { plan.width + edge } else { x1 },
+            if left { -RING_EDGE } else { x0 },
+            if right { plan.width + RING_EDGE } else { x1 },
         );
         spans.push((
             key.clone(),
@@ -1197,14 +1197,7 @@ fn group(pins: &[Pin]) -> BTreeMap<String, Vec<Pin>> {
 /// Metal2 from a pin to its track, with Via1 on the pin and Via2 on the track.
 fn stub(canvas: &mut Canvas, pin: &Pin, base: Nm, track: Nm) {
     let y = base + pin.y;
-    let (low, high) = (y.min(track) - VIA_REACH, y.max(track) + VIA_REACH);
-    let least = snap_up((MN_D / M2_A as i128) as Nm + GRID);
-    let (low, high) = if high - low < least {
-        let extra = snap_up((least - (high - low) + 1) / 2);
-        (low - extra, high + extra)
-    } else {
-        (low, high)
-    };
+    let (low, high) = stretched(y.min(track) - VIA_REACH, y.max(track) + VIA_REACH);
     canvas.rect(
         METAL2,
         Rect::new(pin.x - M2_A / 2, low, pin.x + M2_A / 2, high),
@@ -1273,10 +1266,14 @@ fn row_wells(canvas: &mut Canvas, devices: &Canvas, base: Nm, width: Nm) {
                 Rect::new(x, strip.y0 + CNT_C, x + CNT_A, strip.y0 + CNT_C + CNT_A),
             );
         }
-        let edge = RING_WIDTH + PSD_C1;
         canvas.rect(
             PSD,
-            Rect::new(-edge, strip.y0 - PSD_C1, width + edge, base + PSD_C1),
+            Rect::new(
+                -RING_EDGE,
+                strip.y0 - PSD_C1,
+                width + RING_EDGE,
+                base + PSD_C1,
+            ),
         );
     }
 }
@@ -1289,8 +1286,6 @@ struct Layout {
     pitch: Nm,
     /// what the move to the origin added to every coordinate of the plan
     offset: (Nm, Nm),
-    /// the Metal3 tracks of the roles of a slice row
-    roles: BTreeMap<String, usize>,
 }
 
 // the clock generator's share of the np4 floorplan, beside a capacitor array of about 190 um
@@ -1567,7 +1562,6 @@ fn layout() -> Result<Layout, String> {
         plan,
         pitch,
         offset: (-edge.x0, -edge.y0),
-        roles: role_tracks,
     })
 }
 
@@ -1762,7 +1756,6 @@ mod tests {
             assert!(lines[index].y0 <= lines[1].y0 && lines[index].y1 >= lines[1].y1);
         }
         assert_eq!(layout.plan.bus_x("y3"), Some(layout.plan.line_x(5)));
-        assert!(layout.roles.contains_key("@yin") && layout.roles.contains_key("@yout"));
     }
 
     #[test]

@@ -40,13 +40,14 @@ class InitialState(unittest.TestCase):
         state.check_start(written(HEADER + "0 1.2 0 1.2 0 0\n1e-12 1.2 0 1.2 0 0\n"), "10100")
 
     def test_a_start_just_past_the_tolerance_fails(self):
-        path = written(HEADER + "0 1.2 0 0.301 0 0\n")
+        # a waveform holds at least two samples; only the first is checked
+        path = written(HEADER + "0 1.2 0 0.301 0 0\n1e-12 1.2 0 0 0 0\n")
         with self.assertRaisesRegex(state.StateError, "x2 starts at 0.301 V"):
             state.check_start(path, "10000")
-        path = written(HEADER + "0 0.899 0 0 0 0\n")
+        path = written(HEADER + "0 0.899 0 0 0 0\n1e-12 1.2 0 0 0 0\n")
         with self.assertRaisesRegex(state.StateError, "x0 starts at 0.899 V"):
             state.check_start(path, "10000")
-        state.check_start(written(HEADER + "0 0.9 0 0.3 0 0\n"), "10000")
+        state.check_start(written(HEADER + "0 0.9 0 0.3 0 0\n1e-12 0.9 0 0.3 0 0\n"), "10000")
 
     def test_missing_or_garbled_waveforms_fail(self):
         cases = {

@@ -98,6 +98,19 @@ snapshot() {
     done
 }
 
+# checks a case and its corners, then copies the case's netlists into a fresh folder and prints them
+fresh_snapshot() {
+    local folder=$1 name=$2 corner
+    shift 2
+    check_case "$name" || return 1
+    check_netlists "$name" || return 1
+    for corner in "$@"; do
+        corner_entry "$corner" > /dev/null || return 1
+    done
+    rm -rf "${root:?}/$folder"
+    snapshot "$folder" "$name"
+}
+
 corner_entry() {
     local name=$1 entry
     for entry in $corners $crossings $monte_carlo; do
@@ -249,12 +262,9 @@ case ${1:-corners} in
         # CASE=extracted samples the extracted cell into mc_extracted
         seeds=${SEEDS:-$(seq 1 30)}
         name=${CASE:-prelayout}
-        check_case "$name"
-        check_netlists "$name"
         folder=mc
         [ "$name" = prelayout ] || folder=mc_$name
-        rm -rf "${build:?}/$folder"
-        pair=$(snapshot "build/clkgen/timing/$folder" "$name")
+        pair=$(fresh_snapshot "build/clkgen/timing/$folder" "$name")
         read -r clkgen swpair <<< "$(echo $pair)"
         {
             for seed in $seeds; do
@@ -274,13 +284,7 @@ case ${1:-corners} in
         name=${CASE:-extracted}
         names=${CORNERS:-tt ss_hot ff_cold}
         states=${STATES:-00000 10100 11111 10000}
-        check_case "$name"
-        check_netlists "$name"
-        for corner in $names; do
-            corner_entry "$corner" > /dev/null
-        done
-        rm -rf "${build:?}/states_$name"
-        pair=$(snapshot "build/clkgen/timing/states_$name" "$name")
+        pair=$(fresh_snapshot "build/clkgen/timing/states_$name" "$name" $names)
         read -r clkgen swpair <<< "$(echo $pair)"
         for corner in $names; do
             for state in $states; do
@@ -298,13 +302,7 @@ case ${1:-corners} in
         # the time from the retiming clock to each change of dn at the retiming flip-flops
         name=${CASE:-extracted}
         names=${CORNERS:-tt ss_hot ff_cold}
-        check_case "$name"
-        check_netlists "$name"
-        for corner in $names; do
-            corner_entry "$corner" > /dev/null
-        done
-        rm -rf "${build:?}/hold_$name"
-        pair=$(snapshot "build/clkgen/timing/hold_$name" "$name")
+        pair=$(fresh_snapshot "build/clkgen/timing/hold_$name" "$name" $names)
         read -r clkgen swpair <<< "$(echo $pair)"
         probes=$(python3 "$here/hold.py" probes "$root/$clkgen")
         for corner in $names; do
@@ -322,11 +320,7 @@ case ${1:-corners} in
         name=${CASE:-extracted}
         corner=${CORNER:-ss_hot}
         sweep=${PERIODS:-500 475 450 425 400 375 350 325 300}
-        check_case "$name"
-        check_netlists "$name"
-        corner_entry "$corner" > /dev/null
-        rm -rf "${build:?}/margin_$name"
-        pair=$(snapshot "build/clkgen/timing/margin_$name" "$name")
+        pair=$(fresh_snapshot "build/clkgen/timing/margin_$name" "$name" "$corner")
         read -r clkgen swpair <<< "$(echo $pair)"
         for period in $sweep; do
             echo "$build/margin_$name/${corner}_$period $corner $clkgen $swpair none - - ${period}p"

@@ -1,7 +1,11 @@
 #!/usr/bin/env python3
 import argparse
-import math
+import os
 import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+
+from edges import EdgeError, read_columns  # noqa: E402
 
 # the registers in the order of a state string: the ring stages and the start-up register
 REGISTERS = ("xr0", "xr1", "xr2", "xr3", "xp")
@@ -40,26 +44,14 @@ def probes(instance="x1"):
 def check_start(path, text, instance="x1"):
     """The first sample of every register output lies at the rail that the state asks for."""
     bits = parse_state(text)
+    names = [f"{instance}.{output}" for output in OUTPUTS]
     try:
-        with open(path) as handle:
-            header = handle.readline().split()
-            first = handle.readline().split()
-    except (OSError, UnicodeDecodeError) as error:
-        raise StateError(f"{path}: cannot read ({getattr(error, 'strerror', None) or error})")
-    if not header or header[0] != "time":
-        raise StateError(f"{path}:1: header does not start with time")
-    if len(first) != len(header):
-        raise StateError(f"{path}:2: expected {len(header)} columns, got {len(first)}")
-    try:
-        values = dict(zip(header, (float(field) for field in first)))
-    except ValueError:
-        raise StateError(f"{path}:2: not a number")
-    for output, bit in zip(OUTPUTS, bits):
-        name = f"v({instance}.{output})"
-        if name not in values:
-            raise StateError(f"{path}:1: no column named {name}")
-        value = values[name]
-        if not math.isfinite(value) or abs(value - bit * VDD) > TOLERANCE:
+        _, columns = read_columns(path, names)
+    except EdgeError as error:
+        raise StateError(str(error))
+    for output, name, bit in zip(OUTPUTS, names, bits):
+        value = columns[name][0]
+        if abs(value - bit * VDD) > TOLERANCE:
             raise StateError(f"{path}: {output} starts at {value:.3f} V, the state {text} asks for {bit * VDD:g} V")
 
 
