@@ -259,14 +259,21 @@ pub fn rppd_ohms(width: Nm, length: Nm) -> f64 {
     RPPD_RSH * length as f64 / (width + RPPD_DW) as f64 + 2.0 * RPPD_RZSPEC / (width as f64 * 1e-9)
 }
 
+/// The whole ohms that rppd of this width can give, from one shortest segment to the most
+/// segments of the longest length.
+pub fn rser_range(width: Nm) -> (f64, f64) {
+    let least = rppd_ohms(width, RPPD_E).ceil();
+    let most = (RPPD_SEGMENTS_MAX as f64 * rppd_ohms(width, RPPD_SEGMENT_MAX)).floor();
+    (least, most)
+}
+
 /// Segment count and length of each segment for a target resistance.
 pub fn rppd_segments(ohms: f64, width: Nm) -> Result<(usize, Nm), String> {
     let heads = 2.0 * RPPD_RZSPEC / (width as f64 * 1e-9);
-    let least = rppd_ohms(width, RPPD_E);
-    let most = RPPD_SEGMENTS_MAX as f64 * rppd_ohms(width, RPPD_SEGMENT_MAX);
+    let (least, most) = rser_range(width);
     if !(ohms.is_finite() && ohms >= least && ohms <= most) {
         return Err(format!(
-            "--rser {ohms} is outside the {least:.0} to {most:.0} ohm that rppd of {} um width can give",
+            "--rser {ohms} is outside {least} to {most} ohm, the range of rppd {} um wide",
             width as f64 / 1000.0
         ));
     }
@@ -398,6 +405,14 @@ mod tests {
 
     #[test]
     fn out_of_range_resistors_are_refused() {
+        assert_eq!(rser_range(2000), (100.0, 103_939.0));
+        for ohms in [100.0, 103_939.0] {
+            let (count, length) = rppd_segments(ohms, 2000).unwrap();
+            assert!(count <= RPPD_SEGMENTS_MAX && (RPPD_E..=RPPD_SEGMENT_MAX).contains(&length));
+        }
+        for ohms in [99.9, 103_939.1] {
+            assert!(rppd_segments(ohms, 2000).is_err(), "{ohms}");
+        }
         assert!(rppd_segments(50.0, 2000).is_err());
         assert!(rppd_segments(1e7, 2000).is_err());
         assert!(rppd_segments(f64::NAN, 2000).is_err());

@@ -3,7 +3,8 @@ use std::ops::RangeInclusive;
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
-use clap::{Parser, Subcommand, ValueEnum};
+use clap::error::{ContextKind, ContextValue, ErrorKind};
+use clap::{CommandFactory, Parser, Subcommand, ValueEnum};
 use novtile::harmonics::Complex;
 use novtile::model::{self, Accuracy, Filter, Window, Windows};
 use novtile::{cells, clkgen, gds, lef, netlist};
@@ -23,42 +24,43 @@ struct Cli {
 enum Command {
     /// Harmonic transfer functions of an ideal N-path filter, integrated and in closed form
     Model {
-        /// number of paths
+        /// number of paths, 2 to 64
         #[arg(long, default_value = "4", allow_hyphen_values = true)]
         paths: String,
-        /// window over time constant of a path, tau/RC with tau = Ts/N
+        /// window over time constant of a path, tau/RC with tau = Ts/N, at least 1e-9 (20m, 0.02)
         #[arg(long, default_value = "0.02", allow_hyphen_values = true)]
         gamma: String,
-        /// harmonic indices, A..B or one index
+        /// harmonic indices, A..B with A at most B, or one index
         #[arg(long, default_value = "-8..8", allow_hyphen_values = true)]
         k: String,
         /// input tones in units of fs, a comma list (0,1fs,2.5)
         #[arg(long, default_value = "0,1fs,2fs,4fs,8fs", allow_hyphen_values = true)]
         fin: String,
-        /// time steps a period [default: 2000, raised to a multiple of 2N]
+        /// time steps a period, a multiple of 2N up to 1000000 [default: 2000, raised to a multiple of 2N]
         #[arg(long, allow_hyphen_values = true)]
         steps: Option<String>,
-        /// periods integrated from rest [default: enough for a transient below 1e-6]
+        /// periods integrated from rest, at least 1 [default: enough for a transient below 1e-6]
         #[arg(long, allow_hyphen_values = true)]
         periods: Option<String>,
-        /// measured switch windows, START:END a path in periods (0:0.255,0.255:0.5,...)
+        /// measured switch windows, START:END a path in periods, each edge from -1 to 2 (0:0.255,0.255:0.5,...) [default: equal windows of 1/N]
         #[arg(long, allow_hyphen_values = true)]
         windows: Option<String>,
+        /// table for reading, or csv with one row per value
         #[arg(long, value_enum, default_value = "table")]
         format: Format,
     },
     /// Draw and netlist the cells of an N-path filter
     Npath {
-        /// number of paths
+        /// number of paths, 2 to 16; only 4 is built yet
         #[arg(long, default_value = "4", allow_hyphen_values = true)]
         paths: String,
-        /// clock rate of each path in Hz (500e6, 500meg)
+        /// clock rate of each path in Hz (500e6, 500meg); only 500 MHz is built yet
         #[arg(long, default_value = "500e6", allow_hyphen_values = true)]
         fs: String,
-        /// series resistance in ohms (1k, 1000)
+        /// series resistance in ohms, 100 to 103939 (1k, 1000)
         #[arg(long, default_value = "1k", allow_hyphen_values = true)]
         rser: String,
-        /// bits of the capacitance trim
+        /// bits of the capacitance trim, 1 to 6; only 3 is built yet
         #[arg(long, default_value = "3", allow_hyphen_values = true)]
         trim_bits: String,
         /// output folder
@@ -135,13 +137,34 @@ struct Output {
     bytes: Vec<u8>,
 }
 
+// what the leaf cells are drawn for; the tiler will take the other values
+const BUILT_PATHS: u32 = 4;
+const BUILT_FS: f64 = 500e6;
+const BUILT_TRIM_BITS: u32 = 3;
+
 fn npath(paths: &str, fs: &str, rser: &str, trim_bits: &str, out: &Path) -> Result<(), String> {
-    parse_count("paths", paths, 2, 16)?;
-    let fs = parse_si(fs).map_err(|error| format!("--fs {error}"))?;
-    if fs <= 0.0 {
-        return Err(format!("--fs {fs} must be above 0 Hz"));
+    let paths = parse_count("paths", paths, 2, 16)?;
+    if paths != BUILT_PATHS {
+        return Err(format!(
+            "--paths {paths} is not built yet: the library draws the cells of {BUILT_PATHS} paths only"
+        ));
     }
-    parse_count("trim-bits", trim_bits, 1, 6)?;
+    let hertz = parse_si(fs).map_err(|error| format!("--fs {error}"))?;
+    if hertz <= 0.0 {
+        return Err(format!("--fs {} must be above 0 Hz", fs.trim()));
+    }
+    if hertz != BUILT_FS {
+        return Err(format!(
+            "--fs {} is not built yet: the library draws the cells for 500 MHz (500e6) only",
+            fs.trim()
+        ));
+    }
+    let trim_bits = parse_count("trim-bits", trim_bits, 1, 6)?;
+    if trim_bits != BUILT_TRIM_BITS {
+        return Err(format!(
+            "--trim-bits {trim_bits} is not built yet: the library draws a trim of {BUILT_TRIM_BITS} bits only"
+        ));
+    }
     let ohms = parse_si(rser).map_err(|error| format!("--rser {error}"))?;
 
     let sizes = cells::Sizes {
@@ -247,10 +270,7 @@ fn model(
     format: Format,
 ) -> Result<(), String> {
     let paths = parse_count("paths", paths, 2, model::MOST_PATHS as u32)? as usize;
-    let gamma: f64 = gamma
-        .trim()
-        .parse()
-        .map_err(|_| format!("--gamma '{gamma}' is not a number"))?;
+    let gamma = parse_si(gamma).map_err(|error| format!("--gamma {error}"))?;
     let filter = Filter::new(paths, gamma)?;
     let harmonics = parse_harmonics(harmonics)?;
     let tones = parse_tones(tones)?;
@@ -388,8 +408,19 @@ fn model(
     Ok(())
 }
 
-/// Writes every file beside its final name first, so that a failure leaves nothing new behind.
+/// Writes every file beside its final name first, so that a failure leaves nothing new behind,
+/// and an earlier build in the folder stays whole.
 fn write_all(out: &Path, outputs: &[Output]) -> Result<(), String> {
+    for output in outputs {
+        let target = out.join(&output.name);
+        if fs::symlink_metadata(&target).is_ok_and(|found| found.is_dir()) {
+            return Err(format!(
+                "--out {} is a folder, where novtile writes a file; nothing was written",
+                target.display()
+            ));
+        }
+    }
+
     // the folders this call creates, deepest first, to be removed again on failure
     let created: Vec<&Path> = out
         .ancestors()
@@ -411,20 +442,70 @@ fn write_all(out: &Path, outputs: &[Output]) -> Result<(), String> {
             }
         }
     }
-    if failure.is_none() {
-        for (staging, target) in &staged {
-            if let Err(error) = fs::rename(staging, target) {
-                failure = Some(format!("--out {}: {error}", target.display()));
-                break;
-            }
-        }
-    }
-    if let Some(message) = failure {
+    let result = match failure {
+        Some(message) => Err(message),
+        None => commit(&staged),
+    };
+    if result.is_err() {
         for (staging, _) in &staged {
             let _ = fs::remove_file(staging);
         }
         remove_folders(&created);
+    }
+    result
+}
+
+/// Renames staged files onto their targets. A rename that fails puts every earlier file back,
+/// from a link kept beside it, so the folder holds either the old build or the new one.
+fn commit(staged: &[(PathBuf, PathBuf)]) -> Result<(), String> {
+    let keep = |target: &Path| {
+        let name = target.file_name().unwrap_or_default().to_string_lossy();
+        target.with_file_name(format!(".{name}.previous"))
+    };
+
+    let mut kept = Vec::new();
+    let mut failure = None;
+    for (_, target) in staged {
+        if !target.exists() {
+            continue;
+        }
+        let copy = keep(target);
+        let _ = fs::remove_file(&copy);
+        match fs::hard_link(target, &copy).or_else(|_| fs::copy(target, &copy).map(|_| ())) {
+            Ok(()) => kept.push(target.clone()),
+            Err(error) => {
+                failure = Some(format!("--out {}: {error}", copy.display()));
+                break;
+            }
+        }
+    }
+
+    let mut placed = Vec::new();
+    if failure.is_none() {
+        for (staging, target) in staged {
+            if let Err(error) = fs::rename(staging, target) {
+                failure = Some(format!("--out {}: {error}", target.display()));
+                break;
+            }
+            placed.push(target.clone());
+        }
+    }
+
+    if let Some(message) = failure {
+        for target in &placed {
+            if kept.contains(target) {
+                let _ = fs::rename(keep(target), target);
+            } else {
+                let _ = fs::remove_file(target);
+            }
+        }
+        for target in &kept {
+            let _ = fs::remove_file(keep(target));
+        }
         return Err(message);
+    }
+    for target in &kept {
+        let _ = fs::remove_file(keep(target));
     }
     Ok(())
 }
@@ -435,14 +516,62 @@ fn remove_folders(folders: &[&Path]) {
     }
 }
 
+/// A bad value ends with one line; a call that clap cannot read shows its usage and the commands.
+fn refusal(error: &clap::Error) -> String {
+    let rendered = error.render().to_string();
+    let supplied = error
+        .get(ContextKind::InvalidValue)
+        .is_some_and(|value| !matches!(value, ContextValue::String(text) if text.is_empty()));
+    if error.kind() == ErrorKind::InvalidValue && supplied {
+        let lines: Vec<&str> = rendered
+            .lines()
+            .map(str::trim)
+            .take_while(|line| !line.is_empty())
+            .collect();
+        return format!(
+            "novtile: {}\n",
+            lines.join(" ").trim_start_matches("error: ")
+        );
+    }
+
+    // clap leaves out the usage after a missing value, and the commands after a wrong one
+    let tip = "For more information, try '--help'.";
+    let mut text = rendered.replace(tip, "").trim_end().to_string();
+    let mut cli = Cli::command();
+    cli.build();
+    if !text.contains("Usage:") {
+        let named = std::env::args()
+            .skip(1)
+            .find(|argument| cli.find_subcommand(argument).is_some());
+        let usage = match named.and_then(|name| cli.find_subcommand_mut(name)) {
+            Some(command) => command.render_usage(),
+            None => cli.render_usage(),
+        };
+        text.push_str(&format!("\n\n{usage}"));
+    }
+    if !text.contains("Commands:") {
+        text.push_str("\n\nCommands:\n");
+        for command in cli.get_subcommands() {
+            let about = command.get_about().map(|about| about.to_string());
+            text.push_str(&format!(
+                "  {:<7}{}\n",
+                command.get_name(),
+                about.unwrap_or_default()
+            ));
+        }
+    }
+    if rendered.contains(tip) {
+        text = format!("{}\n\n{tip}", text.trim_end());
+    }
+    format!("{}\n", text.trim_end())
+}
+
 fn main() -> ExitCode {
     let cli = match Cli::try_parse() {
         Ok(cli) => cli,
         Err(error) if !error.use_stderr() => error.exit(),
         Err(error) => {
-            let rendered = error.to_string();
-            let first = rendered.lines().next().unwrap_or("bad arguments");
-            eprintln!("novtile: {}", first.trim_start_matches("error: "));
+            eprint!("{}", refusal(&error));
             return ExitCode::from(2);
         }
     };
@@ -549,6 +678,56 @@ mod tests {
         ] {
             assert!(parse_windows(text).is_err(), "{text}");
         }
+    }
+
+    #[test]
+    fn failed_commit_puts_the_earlier_build_back() {
+        let folder = std::env::temp_dir().join(format!("novtile_commit_{}", std::process::id()));
+        let _ = fs::remove_dir_all(&folder);
+        fs::create_dir_all(&folder).unwrap();
+        let names = ["a.gds", "b.gds", "c.gds"];
+        for name in &names[..2] {
+            fs::write(folder.join(name), format!("old {name}")).unwrap();
+        }
+        // the second staged file is missing, so its rename fails after the first has landed
+        let mut staged = Vec::new();
+        for name in names {
+            let staging = folder.join(format!(".{name}.partial"));
+            if name != "b.gds" {
+                fs::write(&staging, format!("new {name}")).unwrap();
+            }
+            staged.push((staging, folder.join(name)));
+        }
+        assert!(commit(&staged).is_err());
+        assert_eq!(
+            fs::read_to_string(folder.join("a.gds")).unwrap(),
+            "old a.gds"
+        );
+        assert_eq!(
+            fs::read_to_string(folder.join("b.gds")).unwrap(),
+            "old b.gds"
+        );
+        assert!(!folder.join("c.gds").exists());
+        let left: Vec<String> = fs::read_dir(&folder)
+            .unwrap()
+            .map(|entry| entry.unwrap().file_name().to_string_lossy().into_owned())
+            .filter(|name| name.ends_with(".previous"))
+            .collect();
+        assert!(left.is_empty(), "{left:?}");
+
+        // all staged: the new build replaces the old one whole
+        for (staging, target) in &staged {
+            let name = target.file_name().unwrap().to_string_lossy();
+            fs::write(staging, format!("new {name}")).unwrap();
+        }
+        commit(&staged).unwrap();
+        for name in names {
+            assert_eq!(
+                fs::read_to_string(folder.join(name)).unwrap(),
+                format!("new {name}")
+            );
+        }
+        fs::remove_dir_all(&folder).unwrap();
     }
 
     #[test]

@@ -277,7 +277,11 @@ fn bad_windows_end_with_one_line() {
             refused(&[&FAST[..], &["--k", "0", "--fin", "1", "--windows", windows]].concat());
         assert!(stderr.contains(expected), "{windows}: {stderr}");
     }
-    assert!(refused(&["--windows"]).starts_with("novtile: "));
+    // a missing value is a call that clap cannot read, so it shows the usage
+    let output = model(&["--windows"]);
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert_eq!(output.status.code(), Some(2));
+    assert!(stderr.contains("Usage: novtile model"), "{stderr}");
 }
 
 #[test]
@@ -383,4 +387,12 @@ fn measured_windows_keep_the_transient_note() {
     let settled = model(&[&FAST[..], &["--k", "0", "--fin", "1", "--windows", windows]].concat());
     assert!(settled.status.success());
     assert!(settled.stderr.is_empty());
+}
+
+#[test]
+fn gamma_takes_spice_suffixes() {
+    let plain = model(&["--paths", "4", "--gamma", "0.5", "--k", "0", "--fin", "1"]);
+    let suffixed = model(&["--paths", "4", "--gamma", "500m", "--k", "0", "--fin", "1"]);
+    assert!(plain.status.success() && suffixed.status.success());
+    assert_eq!(plain.stdout, suffixed.stdout);
 }

@@ -14,16 +14,7 @@ fn run_folder(name: &str) -> PathBuf {
 
 fn npath(out: &Path, extra: &[&str]) -> std::process::Output {
     Command::new(env!("CARGO_BIN_EXE_novtile"))
-        .args([
-            "npath",
-            "--paths",
-            "4",
-            "--fs",
-            "500e6",
-            "--trim-bits",
-            "3",
-            "--out",
-        ])
+        .args(["npath", "--out"])
         .arg(out)
         .args(extra)
         .output()

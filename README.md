@@ -17,11 +17,13 @@ make check    # everything CI runs: the tests and the whole sign-off run
 |---|---|
 | Rust (cargo) | novtile itself and its tests |
 | `signoff` | the sign-off of the project: DRC, LVS, extraction, LEF and the specification rows |
-| xschem | the schematics in xschem/, netlisted apart from novtile |
+| xschem | the schematics in xschem/, which `make` netlists into build/xschem |
 | netgen | the comparison of novtile's netlists with the schematics |
+| Magic | the extraction that `signoff` runs for LVS and parasitics |
 | ngspice with the kit's models | the resistance of np_rser, and the studies of np_clkgen under benches/clkgen |
-| KLayout | the merged GDS of the leaf cells |
-| docutils | the rendering check of doc/design_review.rst |
+| KLayout | the merged GDS of the leaf cells, and the kit's DRC deck inside `signoff` |
+| python3 and docutils | the benches' scripts and tests, and the rendering check of doc/design_review.rst |
+| make, patch, gawk, git | the build, the planted test bugs and CI |
 
 The process kit is ihp-sg13g2 under `$PDK_ROOT`.
 
@@ -43,13 +45,15 @@ novtile npath --paths 4 --fs 500e6 --rser 1k --trim-bits 3 --out build/np4
 
 | option | default | meaning |
 |---|---|---|
-| `--paths` | 4 | number of paths, 2 to 16 |
-| `--fs` | 500e6 | clock rate of each path in Hz |
-| `--rser` | 1k | series resistance in ohms, 100 to 103940 (up to 16 rppd bars of 2 um by 50 um) |
-| `--trim-bits` | 3 | bits of the capacitance trim, 1 to 6 |
+| `--paths` | 4 | number of paths, 2 to 16; only 4 is built yet |
+| `--fs` | 500e6 | clock rate of each path in Hz; only 500 MHz is built yet |
+| `--rser` | 1k | series resistance in ohms, 100 to 103939 (up to 16 rppd bars of 2 um by 50 um) |
+| `--trim-bits` | 3 | bits of the capacitance trim, 1 to 6; only 3 is built yet |
 | `--out` | build/np4 | output folder |
 
-Numbers take SPICE suffixes (`1k`, `500meg`); a bare `M` is refused because it is ambiguous. For each leaf cell the command writes a `.spice`, a `.gds` and a `.lef` file. Every file is written beside its final name first and renamed only when all of them are complete, so a bad argument or an unwritable folder ends with a one-line error, a non-zero exit and no new file. `make` then merges the cells into build/np4/np4_cells.gds, .spice and .lef. The tiler and the np4 top level are not built yet.
+A value inside a range that the leaf cells are not drawn for yet ends with an error that says so, because the tiler that will use it does not exist. `--fs` and `--rser` of `npath` and `--gamma` of `model` take SPICE suffixes (`1k`, `500meg`, `20m`), and a bare `M` is refused because it is ambiguous. Counts, harmonic indices, tones and windows are plain numbers. `novtile npath --help` and `novtile model --help` give every option with its range and default.
+
+For each leaf cell the command writes a `.spice`, a `.gds` and a `.lef` file. Every file is written beside its final name first and renamed only when all of them are complete. A rename that fails puts the earlier files back, so the folder holds either the earlier build or the new one. A bad value or an unwritable folder ends with a one-line error, a non-zero exit and no new file, and a call that cannot be read (no command, an unknown command or option, a missing value) shows the usage and the list of commands. `make` then merges the cells into build/np4/np4_cells.gds, .spice and .lef. The tiler and the np4 top level are not built yet.
 
 ## Leaf cells
 
