@@ -33,14 +33,10 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 
 build/xschem/np_clkgen.spice: $(wildcard xschem/np_ck_*.sch xschem/np_ck_*.sym)
 
-# every device generator over a spread of sizes, through the kit's DRC deck
+# every device generator over a spread of sizes, judged by signoff's drc and lvs
 gallery: novtile
-	@mkdir -p build/gallery
-	cargo run --release --locked --example gallery -- build/gallery/gallery.gds
-	rm -rf build/gallery/drc
-	$(PYTHON) $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py --path build/gallery/gallery.gds \
-		--run_dir build/gallery/drc --no_density --mp 2 > build/gallery/drc.log 2>&1
-	$(PYTHON) tests/drc_clean.py build/gallery/drc
+	cargo run --release --locked --example gallery -- build/gallery
+	signoff run signoff/gallery.toml
 
 # the reference page of the model, with a benchmark on one core
 model-doc: novtile

@@ -1,39 +1,115 @@
-// cargo run --example gallery -- OUT.gds
+// cargo run --example gallery -- OUT_DIR
 
-use novtile::devices::{Canvas, Gate, cmim, mos_row, ptap_ring, ring_inner, rppd};
-use novtile::gds;
+use std::path::Path;
+
+use novtile::devices::{
+    Canvas, Gate, RING_WIDTH, Ring, cmim, mos_row, ptap_ring, ring_inner, rppd,
+};
 use novtile::geometry::{Rect, Transform};
-use novtile::place::Master;
+use novtile::place::{Direction, Master, Model, PortUse};
+use novtile::tech::{M1, M5, METAL1, TM1};
+use novtile::{gds, netlist};
 
-fn cell(name: String, canvas: Canvas, ringed: bool) -> Master {
-    let mut master = Master::new(&name);
-    let mut boundary = canvas.bounds().unwrap();
-    if ringed {
-        let ring = ptap_ring(ring_inner(&canvas));
-        boundary = ring.edge;
-        master.shapes(ring.canvas.shapes);
-    }
+/// Draws the canvas inside a p-tap ring whose bottom side is the vss port.
+fn ringed(master: &mut Master, canvas: Canvas) -> Ring {
+    let ring = ptap_ring(ring_inner(&canvas));
     master.shapes(canvas.shapes);
-    master.boundary = boundary;
+    master.shapes(ring.canvas.shapes.clone());
+    master.port("vss", Direction::Inout, PortUse::Ground);
+    master.port_shape(
+        "vss",
+        M1,
+        Rect::new(ring.outer.x0, ring.outer.y0, ring.outer.x1, ring.inner.y0),
+    );
+    master.boundary = ring.edge;
+    ring
+}
+
+/// Gates in one diffusion, each its own transistor between neighbouring source and drain strips.
+fn mos_cell(name: String, gates: &[Gate], dummies: bool) -> Master {
+    let row = mos_row(gates, dummies).unwrap();
+    let mut master = Master::new(&name);
+    let strips: Vec<String> = (0..row.regions.len())
+        .map(|index| format!("sd{index}"))
+        .collect();
+    for strip in &strips {
+        master.port(strip, Direction::Inout, PortUse::Signal);
+    }
+    master.port("g", Direction::Input, PortUse::Signal);
+    for (index, gate) in gates.iter().enumerate() {
+        let model = Model::LvNmos {
+            width: gate.width,
+            length: gate.length,
+            fingers: 1,
+        };
+        let nets = [&strips[index], "g", &strips[index + 1], "vss"];
+        master.device(&format!("M{}", index + 1), model, &nets);
+    }
+
+    // dummy gates tied down to the ring, as np_swpair ties them
+    let mut canvas = row.canvas.clone();
+    let inner = ring_inner(&row.canvas);
+    for pad in &row.dummy_metal {
+        canvas.rect(
+            METAL1,
+            Rect::new(pad.x0, inner.y0 - RING_WIDTH / 2, pad.x1, pad.y1),
+        );
+    }
+    ringed(&mut master, canvas);
+
+    for (strip, region) in strips.iter().zip(&row.regions) {
+        master.port_shape(strip, M1, *region);
+    }
+    master.port_shape("g", M1, row.gate_metal);
     master.move_to_origin();
     master
 }
 
-fn main() {
-    let out = std::env::args().nth(1).expect("usage: gallery OUT.gds");
-    let mut cells = Vec::new();
+fn cmim_cell(width: i64, length: i64) -> Master {
+    let name = if width == length {
+        format!("cmim_{width}")
+    } else {
+        format!("cmim_{width}_{length}")
+    };
+    let cap = cmim(width, length).unwrap();
+    let mut master = Master::new(&name);
+    master.port("top", Direction::Inout, PortUse::Signal);
+    master.port("bot", Direction::Inout, PortUse::Signal);
+    master.device("C1", Model::Cmim { width, length }, &["top", "bot"]);
+    master.port_shape("top", TM1, cap.top_metal);
+    let rim = cap.bottom_metal;
+    master.port_shape("bot", M5, Rect::new(rim.x0, rim.y0, rim.x1, cap.mim.y0));
+    master.boundary = rim;
+    master.shapes(cap.canvas.shapes);
+    master.move_to_origin();
+    master
+}
 
-    for &width in &[300, 1000, 3000, 10000] {
-        for &length in &[130, 500] {
-            for &fingers in &[1, 2, 4] {
+fn rppd_cell(width: i64, length: i64) -> Master {
+    let bar = rppd(width, length).unwrap();
+    let mut master = Master::new(&format!("rppd_w{width}_l{length}"));
+    master.port("a", Direction::Inout, PortUse::Signal);
+    master.port("b", Direction::Inout, PortUse::Signal);
+    master.device("R1", Model::Rppd { width, length }, &["a", "b", "vss"]);
+    ringed(&mut master, bar.canvas);
+    master.port_shape("a", M1, bar.ends[0]);
+    master.port_shape("b", M1, bar.ends[1]);
+    master.move_to_origin();
+    master
+}
+
+fn cells() -> Vec<Master> {
+    let mut cells = Vec::new();
+    for width in [300, 1000, 3000, 10000] {
+        for length in [130, 500] {
+            for fingers in [1, 2, 4] {
                 for dummies in [false, true] {
-                    let gates = vec![Gate { width, length }; fingers];
-                    let row = mos_row(&gates, dummies).unwrap();
                     let name = format!(
                         "nmos_w{width}_l{length}_ng{fingers}{}",
                         if dummies { "_d" } else { "" }
                     );
-                    cells.push(cell(name, row.canvas, true));
+                    let gates = vec![Gate { width, length }; fingers];
+                    cells.push(mos_cell(name, &gates, dummies));
                 }
             }
         }
@@ -43,56 +119,82 @@ fn main() {
             .iter()
             .map(|&width| Gate { width, length: 130 })
             .collect();
-        let row = mos_row(&gates, true).unwrap();
-        cells.push(cell(
+        cells.push(mos_cell(
             format!("pair_{}_{}", pair[0], pair[1]),
-            row.canvas,
+            &gates,
             true,
         ));
     }
-    for &side in &[2240, 5000, 25800, 75000] {
-        cells.push(cell(
-            format!("cmim_{side}"),
-            cmim(side, side).unwrap().canvas,
-            false,
-        ));
+    for side in [2240, 5000, 25800, 75000] {
+        cells.push(cmim_cell(side, side));
     }
-    cells.push(cell(
-        "cmim_2240_40000".into(),
-        cmim(2240, 40000).unwrap().canvas,
-        false,
-    ));
-    for &width in &[500, 2000, 5000] {
-        for &length in &[500, 7470, 50000] {
-            cells.push(cell(
-                format!("rppd_w{width}_l{length}"),
-                rppd(width, length).unwrap().canvas,
-                true,
-            ));
+    cells.push(cmim_cell(2240, 40000));
+    for width in [500, 2000, 5000] {
+        for length in [500, 7470, 50000] {
+            cells.push(rppd_cell(width, length));
         }
     }
+    cells
+}
 
-    // a grid of instances, 5 um apart
+/// Every cell placed in rows 5 um apart, with each port brought up as CELL_PORT and the rings on one vss.
+fn top(cells: &[Master]) -> Master {
     let mut top = Master::new("gallery");
+    top.port("vss", Direction::Inout, PortUse::Ground);
     let (mut x, mut y, mut row_height) = (0, 0, 0);
-    for master in &cells {
+    for cell in cells {
         if x > 300_000 {
             x = 0;
             y += row_height + 5000;
             row_height = 0;
         }
-        top.instances.push(novtile::place::Instance {
-            name: master.name.clone(),
-            master: master.name.clone(),
-            transform: Transform::translate(x, y),
-        });
-        x += master.boundary.width() + 5000;
-        row_height = row_height.max(master.boundary.height());
+        let transform = Transform::translate(x, y);
+        let mut nets = Vec::new();
+        for port in &cell.ports {
+            let net = if port.name == "vss" {
+                "vss".to_string()
+            } else {
+                let net = format!("{}_{}", cell.name, port.name);
+                top.port(&net, port.direction, port.use_);
+                net
+            };
+            for shape in cell.port_shapes.iter().filter(|s| s.port == port.name) {
+                top.port_shape(&net, shape.metal, transform.apply(&shape.rect));
+            }
+            nets.push(net);
+        }
+        let nets: Vec<&str> = nets.iter().map(String::as_str).collect();
+        top.instance(&cell.name, cell, transform, &nets);
+        x += cell.boundary.width() + 5000;
+        row_height = row_height.max(cell.boundary.height());
     }
     top.boundary = Rect::new(0, 0, 310_000, y + row_height);
+    top
+}
+
+fn main() {
+    let out = std::env::args().nth(1).expect("usage: gallery OUT_DIR");
+    let out = Path::new(&out);
+    let cells = cells();
+    let top = top(&cells);
+
+    let mut spice = String::from(
+        "* gallery of novtile's device generators, generated by examples/gallery.rs\n",
+    );
+    for master in cells.iter().chain([&top]) {
+        spice += &netlist::subcircuit(master, &cells).unwrap();
+    }
     let mut all: Vec<&Master> = cells.iter().collect();
     all.push(&top);
     let library = gds::library("gallery", &all).unwrap();
-    std::fs::write(&out, gds::to_bytes(&library).unwrap()).unwrap();
-    println!("{} cells in {out}", cells.len());
+
+    std::fs::create_dir_all(out).unwrap();
+    std::fs::write(out.join("gallery.spice"), spice).unwrap();
+    std::fs::write(out.join("gallery.gds"), gds::to_bytes(&library).unwrap()).unwrap();
+    let devices: usize = cells.iter().map(|cell| cell.devices.len()).sum();
+    println!(
+        "{} cells with {devices} devices in {}",
+        cells.len(),
+        out.join("gallery.gds").display()
+    );
 }
