@@ -66,6 +66,10 @@ For each leaf cell the command writes a `.spice`, a `.gds` and a `.lef` file. Ev
 
 Signal ports of np_swpair and np_rser leave on Metal2 across the ring, and vss is the ring's Metal1. np_clkgen's signal ports leave on Metal3 (clk and rst_n on the left, the phases on the right), and its supplies are Metal4 risers.
 
+## Device gallery
+
+`make gallery` draws every device generator over a spread of sizes with examples/gallery.rs and judges the result with `signoff run signoff/gallery.toml`, whose drc and lvs must pass. The 66 cells hold sg13_lv_nmos rows over width, length, gate count and dummies, rows of mixed widths, cap_cmim and rppd. They sit in one top cell with every terminal labelled, beside novtile's netlist of the same cell. The gallery has no specification, so its spec check stands open as a 'tool:' row in signoff/pending. sg13_lv_pmos is drawn only in the gates of np_clkgen and is judged there.
+
 ## Documents
 
 doc/model.md describes the ideal model and reproduces the review's tables; `make model-doc` writes it from runs of `novtile model`, and `make test` fails when its tables are out of date. doc/cells.md describes the leaf cells and their extracted figures, doc/clkgen.md the clock generator, and doc/feasibility.md its measured handover rule, edge timing, timing margins, leakage, current and simulation cost with the commands that made them. doc/design_review.rst lists every finding of the design reviews with its failing case, severity, fix and the test or run that covers it; `make test` renders it with docutils and fails on any warning.
