@@ -1,4 +1,5 @@
 import contextlib
+import hashlib
 import io
 import math
 import os
@@ -15,10 +16,12 @@ TIMING = os.path.join(CLKGEN, "timing")
 sys.path.insert(0, CASES)
 sys.path.insert(0, CLKGEN)
 sys.path.insert(0, TIMING)
+sys.path.insert(0, os.path.join(HERE, "..", "benches"))
 
 import clkgen_edges_make as make
 import edges
 import hand_current
+import identity
 import instance
 import monte_carlo
 
@@ -225,6 +228,8 @@ class RunScriptTest(unittest.TestCase):
         for name in ("run.sh", "timing.cir", "instance.py", "monte_carlo.py", "hand_current.py"):
             shutil.copy(os.path.join(TIMING, name), timing)
         shutil.copy(os.path.join(CLKGEN, "edges.py"), os.path.dirname(timing))
+        for name in ("corners.py", "corners.txt", "identity.py"):
+            shutil.copy(os.path.join(CLKGEN, "..", name), os.path.join(self.root, "benches"))
         self.script = os.path.join(timing, "run.sh")
         self.build = os.path.join(self.root, "build", "clkgen", "timing")
 
@@ -396,6 +401,35 @@ class HandCurrentTest(unittest.TestCase):
         self.assertEqual(status, 1)
         self.assertIn("was run with other netlists", errors.getvalue())
 
+    def test_simulated_run_of_a_copy_in_another_folder_passes(self):
+        folder = tempfile.TemporaryDirectory()
+        self.addCleanup(folder.cleanup)
+        copies = []
+        for path in (self.CLKGEN, self.SWPAIR):
+            with open(path) as handle:
+                text = handle.read()
+            copy = os.path.join(folder.name, os.path.basename(path))
+            with open(copy, "w") as handle:
+                handle.write(f"** sch_path: {folder.name}/xschem/{os.path.basename(path)}\n{text}")
+            copies.append(copy)
+        output = io.StringIO()
+        with contextlib.redirect_stdout(output), contextlib.redirect_stderr(io.StringIO()):
+            hand_current.main(copies)
+        hand = dict(line.split(" = ") for line in output.getvalue().splitlines())["hand_ma"]
+
+        run = os.path.join(folder.name, "prelayout_tt")
+        os.makedirs(run)
+        with open(os.path.join(run, "edges.txt"), "w") as handle:
+            handle.write(f"idd_ma = {hand}\n")
+        with open(os.path.join(run, "netlists"), "w") as handle:
+            handle.write(f"corner tt\nclkgen_sha256 {identity.identity(self.CLKGEN)}\n"
+                         f"swpair_sha256 {identity.identity(self.SWPAIR)}\n")
+        output = io.StringIO()
+        with contextlib.redirect_stdout(output), contextlib.redirect_stderr(io.StringIO()):
+            status = hand_current.main(copies + ["--simulated", run])
+        self.assertEqual(status, 0)
+        self.assertIn("difference_percent = +0.0", output.getvalue())
+
     def write_nodes(self, rates):
         """Square waves of 1.2 V with 10 ps edges over 16 ns, at the given rate per node."""
         folder = tempfile.TemporaryDirectory()
@@ -460,7 +494,15 @@ class MonteCarloTest(unittest.TestCase):
         self.addCleanup(folder.cleanup)
         self.folder = folder.name
 
-    def write_run(self, name, seed, shift=0.0, gap_least=None, clkgen="08cbe10bd6eb75c7"):
+    def write_netlist(self, name, width):
+        path = os.path.join(self.folder, name)
+        if not os.path.exists(path):
+            with open(path, "w") as handle:
+                handle.write(f"** sch_path: {self.folder}/xschem/np_clkgen.sch\n.subckt np_clkgen clk vdd vss\n"
+                             f"xn clk clk vss vss sg13_lv_nmos w={width} l=0.13u ng=1\n.ends\n")
+        return path
+
+    def write_run(self, name, seed, shift=0.0, gap_least=None, width="1u"):
         path = os.path.join(self.folder, name)
         os.makedirs(path)
         lines = []
@@ -476,9 +518,19 @@ class MonteCarloTest(unittest.TestCase):
         lines.append("idd_ma = 0.6000")
         with open(os.path.join(path, "edges.txt"), "w") as handle:
             handle.write("\n".join(lines) + "\n")
+        clkgen = self.write_netlist(f"np_clkgen_{width}.spice", width)
+        swpair = os.path.join(CASES, "clkgen_edges_hand_swpair.spice")
         with open(os.path.join(path, "netlists"), "w") as handle:
-            handle.write(f"corner tt_mismatch\nseed {seed}\nclkgen_sha256 {clkgen}\nswpair_sha256 c0961ec3888d3a76\n")
+            handle.write(f"corner tt_mismatch\nseed {seed}\nclkgen {clkgen}\nswpair {swpair}\n"
+                         f"clkgen_sha256 {identity.identity(clkgen)}\nswpair_sha256 {identity.identity(swpair)}\n")
         return path
+
+    def rewrite_netlists(self, folder, old, new):
+        path = os.path.join(folder, "netlists")
+        with open(path) as handle:
+            text = handle.read()
+        with open(path, "w") as handle:
+            handle.write(text.replace(old, new))
 
     def test_statistics_and_seed_checks(self):
         runs = [self.write_run(f"seed_{seed}", seed, shift) for seed, shift in ((1, -1.0), (2, 1.0), (3, 3.0))]
@@ -503,9 +555,40 @@ class MonteCarloTest(unittest.TestCase):
         self.assertEqual(dict(monte_carlo.summarize(runs, repeat)[0])["gap_least_seed"], "4")
 
     def test_samples_of_other_netlists_fail(self):
-        runs = [self.write_run("seed_1", 1, 0.0), self.write_run("seed_2", 2, 1.0, clkgen="08e49a1163c6cfc4")]
+        runs = [self.write_run("seed_1", 1, 0.0), self.write_run("seed_2", 2, 1.0, width="1.01u")]
         repeat = self.write_run("seed_1_repeat", 1, 0.0)
         with self.assertRaisesRegex(monte_carlo.SummaryError, "were run with different netlists"):
+            monte_carlo.summarize(runs, repeat)
+
+    def test_identity_against_the_simulated_copy(self):
+        runs = [self.write_run("seed_1", 1, 0.0), self.write_run("seed_2", 2, 1.0)]
+        repeat = self.write_run("seed_1_repeat", 1, 0.0)
+        clkgen = os.path.join(self.folder, "np_clkgen_1u.spice")
+        recorded = identity.identity(clkgen)
+        with open(clkgen, "rb") as handle:
+            whole = hashlib.sha256(handle.read()).hexdigest()[:16]
+
+        # the former whole-file hash
+        self.rewrite_netlists(runs[1], recorded, whole)
+        with self.assertRaisesRegex(monte_carlo.SummaryError, f"has the identity {recorded}, the run recorded {whole}"):
+            monte_carlo.summarize(runs, repeat)
+
+        for value in (recorded[:15], recorded[:15] + "g"):
+            with self.subTest(value=value):
+                self.rewrite_netlists(runs[1], whole, value)
+                with self.assertRaisesRegex(monte_carlo.SummaryError, "is not 16 hex digits"):
+                    monte_carlo.summarize(runs, repeat)
+                self.rewrite_netlists(runs[1], value, whole)
+
+        self.rewrite_netlists(runs[1], f"clkgen_sha256 {whole}\n", "")
+        with self.assertRaisesRegex(monte_carlo.SummaryError, "no clkgen_sha256 or clkgen"):
+            monte_carlo.summarize(runs, repeat)
+        self.rewrite_netlists(runs[1], "clkgen ", f"clkgen_sha256 {whole}\nclkgen ")
+
+        self.rewrite_netlists(runs[1], whole, recorded)
+        monte_carlo.summarize(runs, repeat)
+        os.rename(clkgen, clkgen + ".moved")
+        with self.assertRaisesRegex(monte_carlo.SummaryError, "np_clkgen_1u.spice: cannot read"):
             monte_carlo.summarize(runs, repeat)
 
     def test_changed_repeat_fails(self):

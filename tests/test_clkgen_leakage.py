@@ -7,7 +7,9 @@ import unittest
 here = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(here, "..", "benches", "clkgen", "leakage"))
 sys.path.insert(0, os.path.join(here, "..", "benches", "clkgen", "handover"))
+sys.path.insert(0, os.path.join(here, "..", "benches"))
 
+import elements  # noqa: E402
 import leakage  # noqa: E402
 import windows  # noqa: E402
 
@@ -87,9 +89,18 @@ class Windows(unittest.TestCase):
 
     def test_gamma_of_tt_by_hand(self):
         # 0.5 ns / ((999.7 + 214.2) Ohm * 9 * 1.0026 pF) = 0.045647
-        self.assertAlmostEqual(windows.gamma("tt"), 0.045647, places=5)
+        values, _ = elements.load(os.path.join(here, "cases", "corners_elements_good.txt"))
+        self.assertAlmostEqual(windows.gamma("tt", values), 0.045647, places=5)
         with self.assertRaises(windows.WindowError):
-            windows.gamma("nokit_corner")
+            windows.gamma("nokit_corner", values)
+
+    def test_gamma_reads_the_elements_file(self):
+        values, _ = elements.load()
+        figures = values["ss_hot"]
+        by_hand = 0.5e-9 / ((figures.rser_ohm + figures.ron_series_ohm) * 9 * figures.unit_f)
+        self.assertAlmostEqual(windows.gamma("ss_hot", values), by_hand, places=12)
+        self.assertLess(windows.gamma("ss_hot", values), windows.gamma("tt", values))
+        self.assertLess(windows.gamma("tt", values), windows.gamma("ff_cold", values))
 
 
 class Edges(unittest.TestCase):

@@ -11,7 +11,9 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 BENCH = os.path.join(HERE, "..", "benches", "clkgen", "handover")
 CASES = os.path.join(HERE, "cases")
 sys.path.insert(0, BENCH)
+sys.path.insert(0, os.path.join(HERE, "..", "benches"))
 
+import elements  # noqa: E402
 import handover  # noqa: E402
 import run  # noqa: E402
 
@@ -317,11 +319,22 @@ class TransferTest(unittest.TestCase):
 
 class RunScriptTest(unittest.TestCase):
     def test_settling_counts(self):
-        self.assertEqual(run.settle_periods(4, 0), 216)
-        self.assertEqual(run.settle_periods(4, -40), 216)
-        self.assertEqual(run.settle_periods(4, 200), 359)
-        self.assertEqual(run.settle_periods(0, 0), 120)
-        self.assertEqual(run.settle_periods(4, 0, 2.0), 431)
+        # (R + Ron) C of ss_hot as typed before the elements file, 1356 Ohm and 1.103 pF
+        product = 1356 * 1.103e-12
+        self.assertEqual(run.settle_periods(4, 0, product=product), 216)
+        self.assertEqual(run.settle_periods(4, -40, product=product), 216)
+        self.assertEqual(run.settle_periods(4, 200, product=product), 359)
+        self.assertEqual(run.settle_periods(0, 0, product=product), 120)
+        self.assertEqual(run.settle_periods(4, 0, 2.0, product), 431)
+
+    def test_settling_follows_the_slowest_corner_of_the_elements(self):
+        values, _ = elements.load()
+        corner, product = elements.slowest(values)
+        self.assertEqual(corner, "ss_hot")
+        figures = values["ss_hot"]
+        self.assertEqual(product, (figures.rser_ohm + figures.ron_series_ohm) * figures.unit_f)
+        for gap in (-40, 0, 200):
+            self.assertEqual(run.settle_periods(4, gap), run.settle_periods(4, gap, product=product))
 
     def test_pulse_times(self):
         trise, tfall = run.pulse_times(0.0, 48 * PS, 40 * PS)

@@ -1,4 +1,5 @@
 import importlib.util
+import os
 import subprocess
 import sys
 import unittest
@@ -123,6 +124,18 @@ class ScriptFailureTest(unittest.TestCase):
                             "--run-dir", str(RUNS / "rser_op_ngspice_error"))
         self.assert_fails(result, "ngspice exited with code")
 
+    def test_unknown_corner(self):
+        result = run_script(str(CASES / "rser_good.spice"), "1k", "--corner", "nokit",
+                            "--run-dir", str(RUNS / "rser_op_nokit"))
+        self.assert_fails(result, "no corner named nokit")
+
+    def test_garbled_corner_table(self):
+        result = subprocess.run([sys.executable, str(SCRIPT), str(CASES / "rser_good.spice"), "1k",
+                                 "--run-dir", str(RUNS / "rser_op_garbled_table")],
+                                capture_output=True, text=True,
+                                env=dict(os.environ, CORNER_TABLE=str(CASES / "corners_garbled.txt")))
+        self.assert_fails(result, "corners_garbled.txt:3: expected 6 fields")
+
     def test_no_value(self):
         result = run_script(str(CASES / "rser_good.spice"), "1k", "--ngspice", "true",
                             "--run-dir", str(RUNS / "rser_op_no_value"))
@@ -134,7 +147,16 @@ class EndToEndTest(unittest.TestCase):
         result = run_script(str(CASES / "rser_good.spice"), "1k",
                             "--run-dir", str(RUNS / "rser_op_case_good"))
         self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
-        self.assertRegex(result.stdout, r"^rser_op: pass: res_typ sim 99\d\.\d\d ohm")
+        self.assertRegex(result.stdout, r"^rser_op: pass: tt \(res_typ, 27 C\) sim 99\d\.\d\d ohm")
+
+    def test_corner_takes_its_section_and_temperature(self):
+        run_dir = RUNS / "rser_op_case_ss_hot"
+        result = run_script(str(CASES / "rser_good.spice"), "1k", "--corner", "ss_hot", "--run-dir", str(run_dir))
+        self.assertEqual(result.returncode, 1, result.stdout + result.stderr)
+        self.assertIn("rser_op: FAIL: ss_hot (res_wcs, 85 C) sim", result.stdout)
+        deck = (run_dir / "rser_op.cir").read_text()
+        self.assertIn("cornerRES.lib res_wcs\n", deck)
+        self.assertIn("\n.temp 85\n", deck)
 
     def test_two_series(self):
         result = run_script(str(CASES / "rser_two_series.spice"), "2k",

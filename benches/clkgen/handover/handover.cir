@@ -1,10 +1,12 @@
-* np4 handover study: kit switch pairs driven by ideal four-phase pulses with a set gap between adjacent phases
+* np4 handover study: np_swpair switch pairs driven by ideal four-phase pulses with a set gap between adjacent phases
 
 * corner.inc holds the .lib sections and .temp of the corner, params.inc the parameters of the run
-* and paths.inc the subcircuit np_pathcap, one path capacitor written as repeated cap_cmim units
+* and paths.inc the subcircuit np_pathcap, one path capacitor written as repeated cap_cmim units;
+* np_swpair.spice is novtile's netlist, which run.py copies into the run folder
 .include corner.inc
 .include params.inc
 .include paths.inc
+.include np_swpair.spice
 
 .param period={1/fs} quarter={period/4}
 .csparam tstep={tstep}
@@ -26,18 +28,15 @@ vp1 p1 0 pulse(0 {vdd} {td0 + 1*quarter} {trise} {tfall} {width} {period})
 vp2 p2 0 pulse(0 {vdd} {td0 + 2*quarter} {trise} {tfall} {width} {period})
 vp3 p3 0 pulse(0 {vdd} {td0 + 3*quarter} {trise} {tfall} {width} {period})
 
-* switch pairs: series switch from com to the path node, read switch from the path node to out, bulk at 0 V
-xs0 com p0 ck0 0 sg13_lv_nmos w=3u l=0.13u ng=1
-xr0 ck0 p0 out 0 sg13_lv_nmos w=1u l=0.13u ng=1
+* switch pairs (com cap out ph vss): series switch from com to the path node, read switch from the path
+* node to out, bulk at 0 V
+xp0 com ck0 out p0 0 np_swpair
 xc0 ck0 np_pathcap
-xs1 com p1 ck1 0 sg13_lv_nmos w=3u l=0.13u ng=1
-xr1 ck1 p1 out 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xp1 com ck1 out p1 0 np_swpair
 xc1 ck1 np_pathcap
-xs2 com p2 ck2 0 sg13_lv_nmos w=3u l=0.13u ng=1
-xr2 ck2 p2 out 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xp2 com ck2 out p2 0 np_swpair
 xc2 ck2 np_pathcap
-xs3 com p3 ck3 0 sg13_lv_nmos w=3u l=0.13u ng=1
-xr3 ck3 p3 out 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xp3 com ck3 out p3 0 np_swpair
 xc3 ck3 np_pathcap
 
 * load

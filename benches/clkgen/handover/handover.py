@@ -13,7 +13,9 @@ import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "..", "probes", "wiring"))
+sys.path.insert(0, os.path.join(HERE, "..", ".."))
 
+import corners as corner_table  # noqa: E402
 import h0_extract  # noqa: E402
 
 # specification rows that the study holds the gaps against
@@ -26,7 +28,6 @@ CASES = {
     "code4": (4, 1, "gain"),
     "code0_4fs": (0, 4, "rejection"),
 }
-CORNERS = ("tt", "ss_hot", "ff_cold")
 
 
 class HandoverError(Exception):
@@ -343,9 +344,10 @@ def format_gap(value):
 
 
 def tables(rows, gain_margin, rejection_margin, out=None):
-    """Markdown tables per corner and the figures of the rule."""
+    """Markdown tables per corner, in the order of the corner table, and the figures of the rule."""
     out = sys.stdout if out is None else out
-    corners = [corner for corner in CORNERS if any(row["corner"] == corner for row in rows)]
+    order = corner_table.names(corner_table.load())
+    corners = [corner for corner in order if any(row["corner"] == corner for row in rows)]
     corners += sorted({row["corner"] for row in rows} - set(corners))
     for corner in corners:
         print(f"### {corner}\n", file=out)
@@ -474,7 +476,7 @@ def main(argv=None):
                       f"spread_ps {(max(values) - min(values)) * 1e12:.2f} count {len(values)}")
         else:
             tables(read_summary(arguments.summary), arguments.gain_margin, arguments.rejection_margin)
-    except HandoverError as error:
+    except (HandoverError, corner_table.CornerError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -2,15 +2,19 @@
 """Runs of the np4 handover study.
 
   run.py edges                 10-90 % edges of ph0 from copies of the clock generator's sizing deck, per corner
-  run.py values                the element values per corner (rppd, one cap_cmim unit, switch on-resistance)
+  run.py values                the element values per corner (np_rser, one np_capunit, switch on-resistance)
+                               into benches/elements.txt
   run.py sweep [options]       the gap sweep with ideal pulses of those edges, then the summary and the tables
   run.py collect [options]     the summary and the tables of finished runs, with the options of the sweep
 
 Every ngspice run has a folder of its own under build/clkgen/handover/. JOBS sets the number of runs at
-a time (4 unless set). PDK_ROOT must point at the folder that holds ihp-sg13g2.
+a time (4 unless set). PDK_ROOT must point at the folder that holds ihp-sg13g2. The corners come from
+benches/corners.txt and the switch pairs from novtile's netlists in build/np4 (make cells). The sweep stops
+when benches/elements.txt was measured on other netlists than those of build/np4.
 """
 import argparse
 import concurrent.futures
+import datetime
 import math
 import os
 import resource
@@ -24,9 +28,16 @@ ROOT = os.path.normpath(os.path.join(HERE, "..", "..", ".."))
 BUILD = os.path.join(ROOT, "build", "clkgen", "handover")
 SIZING = os.path.join(ROOT, "benches", "clkgen", "sizing")
 DECK = os.path.join(HERE, "handover.cir")
+CELLS = os.path.join(ROOT, "build", "np4")
 sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, os.path.join(ROOT, "benches", "clkgen", "timing"))
 
+import corners as corner_table  # noqa: E402
+import elements  # noqa: E402
 import handover  # noqa: E402
+import identity  # noqa: E402
+import instance  # noqa: E402
 
 FS = 500e6
 PERIOD = 1 / FS
@@ -43,29 +54,70 @@ UNIT = "w=25.8u l=25.8u"
 GAIN_MARGIN_DB = 0.3
 REJECTION_MARGIN_DB = 3.0
 
-# corner: MOS section, resistor section, capacitor section, temperature (C)
-CORNERS = {
-    "tt": ("mos_tt", "res_typ", "cap_typ", 27),
-    "ss_hot": ("mos_ss", "res_wcs", "cap_wcs", 85),
-    "ff_cold": ("mos_ff", "res_bcs", "cap_bcs", -40),
+# the decks connect novtile's cells by position
+PORTS = {
+    "np_swpair": ("com", "cap", "out", "ph", "vss"),
+    "np_rser": ("a", "b", "vss"),
+    "np_capunit": ("top", "bot"),
 }
 DRIVES = (("cos", 90), ("negcos", -90), ("sin", 0))
 GAPS_PS = (-40, -20, -10, 0, 20, 40, 80, 120, 160, 200)
 
 # Settling: the slowest mode of the start-up decays with 4 (R + Ron) C per window of a quarter period,
-# and a gap g shortens the window, so tau = 4 (R + Ron) C Ts/4 / (Ts/4 - g). R + Ron and the unit are the
-# ss_hot figures (rppd 1106 Ohm, series switch 250 Ohm at a gate drive of 1.2 V, cap_cmim unit 1.103 pF),
-# the slowest corner, and every corner settles for the same count. SETTLE_TAU time constants leave
-# exp(-8) = 3.4e-4 of the start-up, 0.003 dB.
-SETTLE_R_OHM = 1106 + 250
-SETTLE_UNIT_F = 1.103e-12
+# and a gap g shortens the window, so tau = 4 (R + Ron) C Ts/4 / (Ts/4 - g). R + Ron and the unit are those
+# of the slowest corner of benches/elements.txt (series switch at a gate drive of 1.2 V), and every corner
+# settles for the same count. SETTLE_TAU time constants leave exp(-8) = 3.4e-4 of the start-up, 0.003 dB.
 SETTLE_TAU = 8
 
 
-def settle_periods(code, gap_ps, scale=1.0):
+class CellError(Exception):
+    pass
+
+
+def slowest_product():
+    """(corner, (R + Ron_series) C_unit) of the slowest corner of the element values."""
+    values, _ = elements.load()
+    return elements.slowest(values)
+
+
+def settle_periods(code, gap_ps, scale=1.0, product=None):
+    if product is None:
+        product = slowest_product()[1]
     window = PERIOD / 4 - max(gap_ps, 0) * 1e-12
-    tau = 4 * SETTLE_R_OHM * (UNITS_C0 + code) * SETTLE_UNIT_F * (PERIOD / 4) / window
+    tau = 4 * product * (UNITS_C0 + code) * (PERIOD / 4) / window
     return math.ceil(scale * SETTLE_TAU * tau / PERIOD)
+
+
+def snapshot_cells(cells, folder, names):
+    """Copies novtile's netlists of the named cells into folder and returns {file: identity}.
+
+    Runs copy their netlists from this snapshot, so a later make cells cannot reach runs still waiting.
+    """
+    for name in names:
+        source = os.path.join(cells, f"{name}.spice")
+        if not os.path.isfile(source) or os.path.getsize(source) == 0:
+            raise CellError(f"{corner_table.shown(source)} is missing, run make cells from the repository root")
+    shutil.rmtree(folder, ignore_errors=True)
+    os.makedirs(folder)
+    found = {}
+    for name in names:
+        source = os.path.join(cells, f"{name}.spice")
+        target = os.path.join(folder, f"{name}.spice")
+        shutil.copy(source, target)
+        try:
+            ports = tuple(port.lower() for port in instance.subckt_ports(target, name))
+            found[f"{name}.spice"] = identity.identity(target)
+        except (instance.NetlistError, identity.IdentityError) as error:
+            raise CellError(f"{corner_table.shown(source)}: {error}")
+        if ports != PORTS[name]:
+            raise CellError(f"{corner_table.shown(source)}: {name} has the ports {' '.join(ports)}, "
+                            f"the decks connect {' '.join(PORTS[name])}")
+    return found
+
+
+def copy_cells(snapshot, folder, names):
+    for name in names:
+        shutil.copy(os.path.join(snapshot, f"{name}.spice"), folder)
 
 
 def kit_spiceinit(folder):
@@ -114,22 +166,25 @@ def jobs_from_environment():
 
 def edges_command(arguments):
     jobs = jobs_from_environment()
+    table = corner_table.load()
     base = os.path.join(BUILD, "edges")
+    cells = os.path.join(base, "cells")
+    snapshot_cells(arguments.cells, cells, ["np_swpair"])
     with open(os.path.join(SIZING, "sizing.cir")) as handle:
         deck = handle.read()
     if deck.count(".lib cornerMOSlv.lib mos_tt\n") != 1 or deck.count(".temp 27\n") != 1:
         sys.exit("sizing.cir no longer holds one '.lib cornerMOSlv.lib mos_tt' and one '.temp 27'")
 
     def one(corner):
-        mos, _, _, temperature = CORNERS[corner]
         folder = os.path.join(base, corner)
         shutil.rmtree(folder, ignore_errors=True)
         os.makedirs(folder)
         kit_spiceinit(folder)
         with open(os.path.join(folder, "sizing.cir"), "w") as handle:
-            handle.write(deck.replace(".lib cornerMOSlv.lib mos_tt\n", f".lib cornerMOSlv.lib {mos}\n")
-                         .replace(".temp 27\n", f".temp {temperature}\n"))
+            handle.write(deck.replace(".lib cornerMOSlv.lib mos_tt\n", f".lib cornerMOSlv.lib {table[corner].mos}\n")
+                         .replace(".temp 27\n", f".temp {corner_table.temperature(table[corner])}\n"))
         shutil.copy(os.path.join(SIZING, "np_clkgen_hand.spice"), folder)
+        copy_cells(cells, folder, ["np_swpair"])
         seconds = ngspice(folder, "sizing.cir")
         print(f"edges {corner} done in {seconds:.1f} s", flush=True)
         times, phases = handover.read_columns(os.path.join(folder, "ph.dat"))
@@ -137,7 +192,7 @@ def edges_command(arguments):
         gaps = {level: handover.handover_gaps(times, phases, level, arguments.after, 250e-12) for level in (0.6, 0.35)}
         return corner, edges, gaps
 
-    results = parallel(jobs, [lambda corner=corner: one(corner) for corner in CORNERS])
+    results = parallel(jobs, [lambda corner=corner: one(corner) for corner in corner_table.names(table, "locked")])
     lines = ["# corner, 10-90 % rise and fall of ph0 (ps), from copies of benches/clkgen/sizing/sizing.cir",
              "# corner rise_ps fall_ps"]
     report = ["# corner, gaps of the sizing deck between adjacent phases (ps, mean of the four handovers "
@@ -162,27 +217,53 @@ def edges_command(arguments):
 # ---------------------------------------------------------------- element values
 
 
+def read_values(path):
+    """Elements of a values.txt that values.cir printed."""
+    figures = {}
+    try:
+        with open(path) as handle:
+            for line in handle:
+                name, equals, value = line.partition("=")
+                if equals:
+                    figures[name.strip()] = float(value)
+    except (OSError, ValueError) as error:
+        raise RuntimeError(f"{path}: cannot read the element values ({error})")
+    names = ("rser_ohm", "ron_series_ohm", "ron_read_ohm", "unit_pf")
+    if not all(name in figures and math.isfinite(figures[name]) and figures[name] > 0 for name in names):
+        raise RuntimeError(f"{path}: expected positive {', '.join(names)}")
+    return elements.Elements(figures["rser_ohm"], figures["ron_series_ohm"], figures["ron_read_ohm"],
+                             figures["unit_pf"] * 1e-12)
+
+
 def values_command(arguments):
     jobs = jobs_from_environment()
+    table = corner_table.load()
+    base = os.path.join(BUILD, "values")
+    cells = os.path.join(base, "cells")
+    names = ["np_swpair", "np_rser", "np_capunit"]
+    identities = snapshot_cells(arguments.cells, cells, names)
 
     def one(corner):
-        folder = os.path.join(BUILD, "values", corner)
+        folder = os.path.join(base, corner)
         shutil.rmtree(folder, ignore_errors=True)
         os.makedirs(folder)
         kit_spiceinit(folder)
         write_corner(folder, corner)
+        copy_cells(cells, folder, names)
         ngspice(folder, os.path.join(HERE, "values.cir"))
-        figures = {}
-        with open(os.path.join(folder, "values.txt")) as handle:
-            for line in handle:
-                fields = line.split("=")
-                if len(fields) == 2:
-                    figures[fields[0].strip()] = float(fields[1])
-        return corner, figures
+        return corner, read_values(os.path.join(folder, "values.txt"))
 
-    for corner, figures in parallel(jobs, [lambda corner=corner: one(corner) for corner in CORNERS]):
-        print(f"{corner} rppd {figures['rser_ohm']:.1f} Ohm, series switch {figures['ron_series_ohm']:.1f} Ohm, "
-              f"read switch {figures['ron_read_ohm']:.1f} Ohm, cap_cmim unit {figures['unit_pf']:.4f} pF")
+    measured = dict(parallel(jobs, [lambda corner=corner: one(corner)
+                                    for corner in corner_table.names(table, *elements.MEASURED)]))
+    text = elements.lines(datetime.date.today().isoformat(), corner_table.shown(arguments.cells), identities,
+                          table, measured)
+    with open(arguments.out, "w") as handle:
+        handle.write(text)
+    values, _ = elements.load(arguments.out, table)
+    for corner, figures in values.items():
+        print(f"{corner} rppd {figures.rser_ohm:.2f} Ohm, series switch {figures.ron_series_ohm:.2f} Ohm, "
+              f"read switch {figures.ron_read_ohm:.2f} Ohm, np_capunit {figures.unit_f * 1e12:.5f} pF")
+    print(f"wrote {corner_table.shown(arguments.out)}")
 
 
 # ---------------------------------------------------------------- sweep
@@ -224,17 +305,18 @@ def pulse_times(gap, rise1090, fall1090):
 
 
 def write_corner(folder, corner):
-    mos, res, cap, temperature = CORNERS[corner]
     with open(os.path.join(folder, "corner.inc"), "w") as handle:
-        handle.write(f".lib cornerMOSlv.lib {mos}\n.lib cornerRES.lib {res}\n.lib cornerCAP.lib {cap}\n"
-                     f".temp {temperature}\n")
+        handle.write(corner_table.library_lines(corner_table.find(corner_table.load(), corner)))
 
 
-def write_run(folder, corner, code, fin, gap, trise, tfall, settle, window, step, phase, clockcheck):
+def write_run(folder, corner, code, fin, gap, trise, tfall, settle, window, step, phase, clockcheck, cells=None):
+    """One run folder; cells is the snapshot of np_swpair that handover.cir includes."""
     shutil.rmtree(folder, ignore_errors=True)
     os.makedirs(folder)
     kit_spiceinit(folder)
     write_corner(folder, corner)
+    if cells is not None:
+        copy_cells(cells, folder, ["np_swpair"])
     with open(os.path.join(folder, "params.inc"), "w") as handle:
         handle.write(f".param fs={FS:.6g} fin={fin:.6g} amplitude={AMPLITUDE:g} phase={phase} vdd={VDD:g}\n"
                      f".param t0={T0:.6g} gap={gap:.6g} trise={trise:.6g} tfall={tfall:.6g} load={LOAD}\n"
@@ -249,13 +331,15 @@ def write_run(folder, corner, code, fin, gap, trise, tfall, settle, window, step
 
 def sweep_command(arguments):
     jobs = jobs_from_environment()
+    table = corner_table.load()
     edges = read_edges(arguments.edges)
-    corners = arguments.corners.split(",")
+    corners = arguments.corners.split(",") if arguments.corners else corner_table.names(table, "locked")
     cases = arguments.cases.split(",")
     gaps_ps = [float(gap) for gap in arguments.gaps.split(",")]
+    values, measured = elements.load(cells=arguments.cells)
+    slowest, product = elements.slowest(values)
     for corner in corners:
-        if corner not in CORNERS:
-            sys.exit(f"unknown corner {corner}, choose from {' '.join(CORNERS)}")
+        corner_table.find(table, corner)
         if corner not in edges:
             sys.exit(f"{arguments.edges}: no edges for corner {corner}")
     for case in cases:
@@ -263,6 +347,10 @@ def sweep_command(arguments):
             sys.exit(f"unknown case {case}, choose from {' '.join(handover.CASES)}")
     base = os.path.join(BUILD, arguments.name)
     os.makedirs(base, exist_ok=True)
+    cells = os.path.join(base, "cells")
+    found = snapshot_cells(arguments.cells, cells, ["np_swpair"])
+    elements.compare(elements.element_path(), measured, found, arguments.cells)
+    print(f"settling for {slowest}, (R + Ron) C of one unit {product * 1e9:.4f} ns", flush=True)
     for corner in corners:
         for gap in gaps_ps:
             try:
@@ -280,20 +368,20 @@ def sweep_command(arguments):
             folder = os.path.join(base, corner, "clocks", f"g{gap_ps:g}")
 
             def clock(folder=folder, corner=corner, gap=gap, trise=trise, tfall=tfall):
-                write_run(folder, corner, 0, FS, gap, trise, tfall, 0, 3, "1p", 90, 1)
+                write_run(folder, corner, 0, FS, gap, trise, tfall, 0, 3, "1p", 90, 1, cells)
                 return ngspice(folder, DECK)
 
             clock_tasks.append(clock)
             for case in cases:
                 code, multiple, _ = handover.CASES[case]
-                settle = settle_periods(code, gap_ps, arguments.settle_scale)
+                settle = settle_periods(code, gap_ps, arguments.settle_scale, product)
                 for drive, phase in DRIVES:
                     folder = os.path.join(base, corner, case, f"g{gap_ps:g}", drive)
 
                     def run(folder=folder, corner=corner, code=code, multiple=multiple, gap=gap, trise=trise,
                             tfall=tfall, settle=settle, phase=phase, label=f"{corner} {case} {gap_ps:g} ps {drive}"):
                         write_run(folder, corner, code, multiple * FS, gap, trise, tfall, settle, WINDOW,
-                                  arguments.step, phase, 0)
+                                  arguments.step, phase, 0, cells)
                         seconds = ngspice(folder, DECK)
                         print(f"{label} done in {seconds:.1f} s (settle {settle})", flush=True)
                         return seconds
@@ -366,37 +454,39 @@ def collect(base, corners, cases, gaps_ps, edges, step):
 
 
 def collect_command(arguments):
-    corners = arguments.corners.split(",")
+    corners = arguments.corners.split(",") if arguments.corners else corner_table.names(corner_table.load(), "locked")
     cases = arguments.cases.split(",")
     gaps_ps = [float(gap) for gap in arguments.gaps.split(",")]
     collect(os.path.join(BUILD, arguments.name), corners, cases, gaps_ps, read_edges(arguments.edges), arguments.step)
 
 
-def main():
+def main(argv=None):
     parser = argparse.ArgumentParser(description="runs of the np4 handover study")
     commands = parser.add_subparsers(dest="command", required=True)
     edges = commands.add_parser("edges", help="10-90 %% edges of ph0 from the sizing deck at every corner")
     edges.add_argument("--after", type=float, default=4e-9, help="measure transitions after this time (s)")
-    commands.add_parser("values", help="element values per corner")
+    values = commands.add_parser("values", help="element values per corner")
+    values.add_argument("--out", default=elements.TABLE, help="elements file to write")
+    for command in (edges, values):
+        command.add_argument("--cells", default=CELLS, help="folder of novtile's netlists")
     for name in ("sweep", "collect"):
         sweep = commands.add_parser(name, help="the gap sweep" if name == "sweep" else "summary of a finished sweep")
         sweep.add_argument("--edges", default=os.path.join(BUILD, "edges", "edges.txt"),
                            help="file of 'corner rise_ps fall_ps' lines, 10-90 %%")
         sweep.add_argument("--name", default="sweep", help="folder under build/clkgen/handover")
-        sweep.add_argument("--corners", default=",".join(CORNERS))
+        sweep.add_argument("--corners", help="corners of benches/corners.txt, the locked ones unless given")
         sweep.add_argument("--cases", default=",".join(handover.CASES))
         sweep.add_argument("--gaps", default=",".join(f"{gap:g}" for gap in GAPS_PS), help="gaps at 0.6 V in ps")
         sweep.add_argument("--settle-scale", type=float, default=1.0, help="multiplies every settling count")
         sweep.add_argument("--step", default="1p", help="maximum step and grid of the output, in ps with the suffix p")
-    arguments = parser.parse_args()
-    if arguments.command == "edges":
-        edges_command(arguments)
-    elif arguments.command == "values":
-        values_command(arguments)
-    elif arguments.command == "sweep":
-        sweep_command(arguments)
-    else:
-        collect_command(arguments)
+        if name == "sweep":
+            sweep.add_argument("--cells", default=CELLS, help="folder of novtile's netlists")
+    arguments = parser.parse_args(argv)
+    handlers = {"edges": edges_command, "values": values_command, "sweep": sweep_command, "collect": collect_command}
+    try:
+        handlers[arguments.command](arguments)
+    except (corner_table.CornerError, elements.ElementError, CellError) as error:
+        sys.exit(f"run.py {arguments.command}: {error}")
 
 
 if __name__ == "__main__":

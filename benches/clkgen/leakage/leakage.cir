@@ -1,10 +1,13 @@
-* np4 leakage check: kit switch pairs driven by ideal four-phase pulses placed at given edges
+* np4 leakage check: np_swpair switch pairs driven by ideal four-phase pulses placed at given edges
 
 * corner.inc holds the .lib sections and .temp of the corner, params.inc the parameters of the run
-* and paths.inc the subcircuit np_pathcap, one path capacitor written as repeated cap_cmim units
+* and paths.inc the subcircuit np_pathcap, one path capacitor written as repeated cap_cmim units;
+* np_rser.spice and np_swpair.spice are novtile's netlists, which leakage.py copies into the run folder
 .include corner.inc
 .include params.inc
 .include paths.inc
+.include np_rser.spice
+.include np_swpair.spice
 
 .param period={1/fs} quarter={period/4}
 .csparam tstep={tstep}
@@ -12,10 +15,9 @@
 .csparam tstop={(settle + window)*period}
 .csparam clockcheck={clockcheck}
 
-* input and series resistor, rppd of 2 um by 7.465 um (1000 Ohm at res_typ), bulk at 0 V
+* input and series resistor (a b vss), bulk at 0 V
 vin in 0 dc 0 sin(0 {amplitude} {fin} 0 0 {phase})
-xrser in com 0 rppd w=2u l=7.465u
-
+xrser in com 0 np_rser
 
 * four-phase clock, 0 to 1.2 V, phase k starting its rise at delay_k and staying high for width_k
 vp0 p0 0 pulse(0 {vdd} {delay0} {trise} {tfall} {width0} {period})
@@ -23,18 +25,15 @@ vp1 p1 0 pulse(0 {vdd} {delay1} {trise} {tfall} {width1} {period})
 vp2 p2 0 pulse(0 {vdd} {delay2} {trise} {tfall} {width2} {period})
 vp3 p3 0 pulse(0 {vdd} {delay3} {trise} {tfall} {width3} {period})
 
-* switch pairs: series switch from com to the path node, read switch from the path node to out, bulk at 0 V
-xs0 com p0 ck0 0 sg13_lv_nmos w=3u l=0.13u ng=1
-xr0 ck0 p0 out 0 sg13_lv_nmos w=1u l=0.13u ng=1
+* switch pairs (com cap out ph vss): series switch from com to the path node, read switch from the path
+* node to out, bulk at 0 V
+xp0 com ck0 out p0 0 np_swpair
 xc0 ck0 np_pathcap
-xs1 com p1 ck1 0 sg13_lv_nmos w=3u l=0.13u ng=1
-xr1 ck1 p1 out 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xp1 com ck1 out p1 0 np_swpair
 xc1 ck1 np_pathcap
-xs2 com p2 ck2 0 sg13_lv_nmos w=3u l=0.13u ng=1
-xr2 ck2 p2 out 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xp2 com ck2 out p2 0 np_swpair
 xc2 ck2 np_pathcap
-xs3 com p3 ck3 0 sg13_lv_nmos w=3u l=0.13u ng=1
-xr3 ck3 p3 out 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xp3 com ck3 out p3 0 np_swpair
 xc3 ck3 np_pathcap
 
 * load

@@ -8,20 +8,21 @@ import sys
 here = os.path.dirname(os.path.abspath(__file__))
 root = os.path.abspath(os.path.join(here, "..", "..", ".."))
 sys.path.insert(0, os.path.join(here, "..", "handover"))
+sys.path.insert(0, os.path.join(root, "benches"))
 
+import corners  # noqa: E402
+import elements  # noqa: E402
 import handover  # noqa: E402
 import run as study  # noqa: E402
+import windows  # noqa: E402
 
 BUILD = os.path.join(root, "build", "clkgen", "leakage")
 NOVTILE = os.path.join(root, "target", "release", "novtile")
 PERIOD = study.PERIOD
+CORNER = "tt"
 CODE = 4
+CELLS = ["np_rser", "np_swpair"]
 DRIVES = (("cos", 90), ("negcos", -90), ("sin", 0))
-
-# element values of tt from benches/clkgen/handover/results.md
-RSER_OHM = 999.7
-SERIES_SWITCH_OHM = 214.2
-UNIT_F = 1.0026e-12
 
 
 class LeakageError(Exception):
@@ -43,16 +44,10 @@ def parse_edges(text):
     return edges
 
 
-def gamma():
-    """Gamma = (Ts/4) / ((R + Ron) C) of code 4 at tt."""
-    capacitance = (study.UNITS_C0 + CODE) * UNIT_F
-    return (PERIOD / 4) / ((RSER_OHM + SERIES_SWITCH_OHM) * capacitance)
-
-
-def model_h_minus2(edges):
+def model_h_minus2(edges, gamma):
     """|H_-2(fs)| of the ideal model with the windows between the 0.6 V crossings."""
     windows = ",".join(f"{rise / PERIOD:.9f}:{fall / PERIOD:.9f}" for rise, fall in edges)
-    command = [NOVTILE, "model", "--paths", "4", "--gamma", f"{gamma():.9f}", "--k", "-2", "--fin", "1fs",
+    command = [NOVTILE, "model", "--paths", "4", "--gamma", f"{gamma:.9f}", "--k", "-2", "--fin", "1fs",
                "--windows", windows, "--format", "csv"]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
@@ -64,15 +59,18 @@ def model_h_minus2(edges):
     raise LeakageError("novtile model printed no H_-2 row")
 
 
-def kit_h_minus2(edges, rise1090, fall1090, name, jobs):
-    """|H_-2(fs)| and |H0(fs)| of the kit switch pairs on ideal pulses through the same 0.6 V crossings."""
+def kit_h_minus2(edges, rise1090, fall1090, name, jobs, cells, product):
+    """|H_-2(fs)| and |H0(fs)| of the switch pairs on ideal pulses through the same 0.6 V crossings.
+
+    cells is the snapshot of novtile's netlists, product the (R + Ron) C of one unit that sets the settling.
+    """
     trise, tfall = handover.full_ramp(rise1090), handover.full_ramp(fall1090)
     delays = [rise - trise / 2 for rise, _ in edges]
     widths = [fall - rise - trise / 2 - tfall / 2 for rise, fall in edges]
     if min(delays) < 0 or min(widths) < 0:
         raise LeakageError("the edges leave no room for the ramps of the pulses")
     shortest = min(fall - rise for rise, fall in edges)
-    settle = study.settle_periods(CODE, (PERIOD / 4 - shortest) * 1e12)
+    settle = study.settle_periods(CODE, (PERIOD / 4 - shortest) * 1e12, product=product)
     folders = []
     tasks = []
     for drive, phase in DRIVES:
@@ -80,7 +78,8 @@ def kit_h_minus2(edges, rise1090, fall1090, name, jobs):
         folders.append(folder)
 
         def one(folder=folder, phase=phase):
-            study.write_run(folder, "tt", CODE, study.FS, 0.0, trise, tfall, settle, study.WINDOW, "1p", phase, 0)
+            study.write_run(folder, CORNER, CODE, study.FS, 0.0, trise, tfall, settle, study.WINDOW, "1p", phase, 0)
+            study.copy_cells(cells, folder, CELLS)
             with open(os.path.join(folder, "params.inc"), "a") as handle:
                 for path in range(4):
                     handle.write(f".param delay{path}={delays[path]:.6g} width{path}={widths[path]:.6g}\n")
@@ -99,16 +98,25 @@ def main(argv=None):
     parser.add_argument("--rise", type=float, required=True, help="10-90 %% rise time in ps")
     parser.add_argument("--fall", type=float, required=True, help="10-90 %% fall time in ps")
     parser.add_argument("--name", required=True, help="folder under build/clkgen/leakage")
+    parser.add_argument("--cells", default=elements.CELLS, help="folder of novtile's netlists")
     arguments = parser.parse_args(argv)
     try:
         edges = parse_edges(arguments.edges)
-        model = model_h_minus2(edges)
-        kit, h0 = kit_h_minus2(edges, arguments.rise * 1e-12, arguments.fall * 1e-12, arguments.name,
-                               study.jobs_from_environment())
-    except (LeakageError, handover.HandoverError, RuntimeError, OSError) as error:
+        values, measured = elements.load(cells=arguments.cells)
+        gamma = windows.gamma(CORNER, values)
+        product = elements.slowest(values)[1]
+        jobs = study.jobs_from_environment()
+        model = model_h_minus2(edges, gamma)
+        cells = os.path.join(BUILD, arguments.name, "cells")
+        found = study.snapshot_cells(arguments.cells, cells, CELLS)
+        elements.compare(elements.element_path(), measured, found, arguments.cells)
+        kit, h0 = kit_h_minus2(edges, arguments.rise * 1e-12, arguments.fall * 1e-12, arguments.name, jobs,
+                               cells, product)
+    except (LeakageError, windows.WindowError, elements.ElementError, corners.CornerError, study.CellError,
+            handover.HandoverError, RuntimeError, OSError) as error:
         print(f"leakage: {error}", file=sys.stderr)
         return 1
-    print(f"gamma = {gamma():.6f}")
+    print(f"gamma = {gamma:.6f}")
     print(f"model_h_minus2 = {model:.6g}")
     print(f"model_h_minus2_db = {20 * math.log10(model):.3f}")
     print(f"kit_h_minus2 = {kit:.6g}")

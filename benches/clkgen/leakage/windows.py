@@ -8,16 +8,13 @@ import sys
 here = os.path.dirname(os.path.abspath(__file__))
 root = os.path.abspath(os.path.join(here, "..", "..", ".."))
 NOVTILE = os.path.join(root, "target", "release", "novtile")
+sys.path.insert(0, os.path.join(root, "benches"))
+
+import corners  # noqa: E402
+import elements  # noqa: E402
 
 PERIOD = 2e-9
 UNITS = 9  # code 4: five units of C0 and four bank units
-
-# series resistor, series switch and cap_cmim unit per corner, from benches/clkgen/handover/results.md
-ELEMENTS = {
-    "tt": (999.7, 214.2, 1.0026e-12),
-    "ss_hot": (1106.1, 250.4, 1.1027e-12),
-    "ff_cold": (897.1, 191.3, 0.9025e-12),
-}
 
 LEAKAGE_LIMIT = 0.01778
 
@@ -26,12 +23,13 @@ class WindowError(Exception):
     pass
 
 
-def gamma(corner):
-    """Gamma = (Ts/4) / ((R + Ron) C) of code 4 at a corner."""
-    if corner not in ELEMENTS:
-        raise WindowError(f"no element values for corner {corner}")
-    resistor, switch, unit = ELEMENTS[corner]
-    return (PERIOD / 4) / ((resistor + switch) * UNITS * unit)
+def gamma(corner, values):
+    """Gamma = (Ts/4) / ((R + Ron) C) of code 4 at a corner, from the values of benches/elements.py."""
+    try:
+        figures = elements.find(values, corner)
+    except elements.ElementError as error:
+        raise WindowError(str(error))
+    return (PERIOD / 4) / ((figures.rser_ohm + figures.ron_series_ohm) * UNITS * figures.unit_f)
 
 
 def check_windows(text):
@@ -115,13 +113,16 @@ def decibels(value):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="|H_-2(fs)| of measured windows through novtile model")
-    parser.add_argument("--corner", default="tt", choices=sorted(ELEMENTS))
+    parser.add_argument("--corner", default="tt", help="a corner of benches/elements.txt")
+    parser.add_argument("--cells", default=elements.CELLS,
+                        help="folder of novtile's netlists that the element values must match")
     group = parser.add_mutually_exclusive_group(required=True)
     group.add_argument("--edges", nargs="+", help="edges.txt files of benches/clkgen/edges.py")
     group.add_argument("--samples", help="Monte Carlo windows file")
     arguments = parser.parse_args(argv)
     try:
-        corner_gamma = gamma(arguments.corner)
+        values, _ = elements.load(cells=arguments.cells)
+        corner_gamma = gamma(arguments.corner, values)
         print(f"gamma = {corner_gamma:.6f}")
         if arguments.edges:
             for path in arguments.edges:
@@ -138,7 +139,7 @@ def main(argv=None):
             print(f"leak_db_3sigma = {decibels(statistic):.2f}")
             print(f"leak_mag_greatest = {max(magnitudes):.6g}")
             print(f"limit = {LEAKAGE_LIMIT}")
-    except WindowError as error:
+    except (WindowError, elements.ElementError, corners.CornerError) as error:
         print(f"windows: {error}", file=sys.stderr)
         return 1
     return 0

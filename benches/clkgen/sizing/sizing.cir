@@ -1,7 +1,9 @@
-* np_clkgen sizing deck, four kit switch pairs and 5 fF of wiring on each phase
+* np_clkgen sizing deck, four np_swpair loads and 5 fF of wiring on each phase
 
 .lib cornerMOSlv.lib mos_tt
 .include np_clkgen_hand.spice
+* novtile's netlist, which run.py edges copies beside this deck from build/np4
+.include np_swpair.spice
 .temp 27
 
 vdd vdd 0 1.2
@@ -9,14 +11,11 @@ vclk clk 0 pulse(0 1.2 0.25n 30p 30p 220p 500p)
 vrst rst_n 0 pwl(0 0 1.1n 0 1.13n 1.2)
 x1 clk rst_n ph0 ph1 ph2 ph3 vdd 0 np_clkgen
 
-.subckt swload ph
-xs a ph b 0 sg13_lv_nmos w=3u l=0.13u ng=1
-xr b ph c 0 sg13_lv_nmos w=1u l=0.13u ng=1
-.ends
-xl0 ph0 swload
-xl1 ph1 swload
-xl2 ph2 swload
-xl3 ph3 swload
+* switch pairs as com cap out ph vss, their channels left open
+xl0 com0 cap0 out0 ph0 0 np_swpair
+xl1 com1 cap1 out1 ph1 0 np_swpair
+xl2 com2 cap2 out2 ph2 0 np_swpair
+xl3 com3 cap3 out3 ph3 0 np_swpair
 cw0 ph0 0 5f
 cw1 ph1 0 5f
 cw2 ph2 0 5f

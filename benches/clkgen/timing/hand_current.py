@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
 import argparse
 import fnmatch
-import hashlib
 import os
 import re
 import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
+import identity
 
 VDD = 1.2
 CLOCK = 2e9
@@ -270,8 +272,10 @@ def within(hand, simulated, tolerance=TOLERANCE):
 
 
 def digest(path):
-    with open(path, "rb") as handle:
-        return hashlib.sha256(handle.read()).hexdigest()[:16]
+    try:
+        return identity.identity(path)
+    except identity.IdentityError as error:
+        raise HandError(str(error))
 
 
 def read_run(folder):

@@ -4,6 +4,10 @@ import math
 import os
 import sys
 
+ROOT = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", ".."))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import identity
+
 PHASES = 4
 EDGES = [f"ph{phase}_{edge}_ps" for phase in range(PHASES) for edge in ("rise", "fall")]
 GAPS = [f"gap{phase}_ps" for phase in range(PHASES)]
@@ -57,6 +61,31 @@ def statistics(values):
     return mean, math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
 
 
+def check_identity(folder, record, role):
+    """The recorded identity of a netlist against the copy that run.sh simulated."""
+    key = f"{role}_sha256"
+    if key not in record or role not in record:
+        raise SummaryError(f"{folder}: no {key} or {role}")
+    if not identity.well_formed(record[key]):
+        raise SummaryError(f"{folder}: {key} is not {identity.LENGTH} hex digits: {record[key]}")
+
+    # a record of the former whole-file hash, or a copy replaced since the run, stops the summary here
+    try:
+        found = identity.identity(os.path.join(ROOT, record[role]))
+    except identity.IdentityError as error:
+        raise SummaryError(f"{folder}: {error}")
+    if found != record[key]:
+        raise SummaryError(f"{folder}: {record[role]} has the identity {found}, the run recorded {record[key]}")
+
+
+def shown(path):
+    """A path below the repository root relative to it, so a summary names no folder of this machine."""
+    path = os.path.abspath(path)
+    if os.path.commonpath([path, ROOT]) == ROOT:
+        return os.path.relpath(path, ROOT)
+    return path
+
+
 def timing_keys(tag):
     return [key + tag for key in EDGES + GAPS] + [f"alternation_ps{tag}", f"windows{tag}"]
 
@@ -69,8 +98,8 @@ def summarize(folders, repeat):
 
     netlists = {}
     for folder, record in records + [(repeat, read_record(repeat))]:
-        if "clkgen_sha256" not in record or "swpair_sha256" not in record:
-            raise SummaryError(f"{folder}: no netlist hashes")
+        for role in ("clkgen", "swpair"):
+            check_identity(folder, record, role)
         netlists.setdefault((record["clkgen_sha256"], record["swpair_sha256"]), folder)
     if len(netlists) > 1:
         first, second = list(netlists.values())[:2]
@@ -146,7 +175,7 @@ def main(argv=None):
                         handle.write(",".join(row) + "\n")
             except OSError as error:
                 raise SummaryError(f"{path}: cannot write ({error.strerror})")
-            lines.append((f"windows_csv{tag}", path))
+            lines.append((f"windows_csv{tag}", shown(path)))
     except SummaryError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -26,11 +26,12 @@ second_threshold=0.35
 # reference edge is the last one at least 200 ps before ph0 rises, which holds for latencies of 200 to 700 ps
 least_delay=200e-12
 
-# corner, MOS library, resistor library, capacitor library, temperature
-corners="tt:mos_tt:res_typ:cap_typ:27 ss_hot:mos_ss:res_wcs:cap_wcs:85 ff_cold:mos_ff:res_bcs:cap_bcs:-40"
-# the crossings of transistors against passives and temperature, run once outside CI
-crossings="ss_low:mos_ss:res_bcs:cap_bcs:85 ff_high:mos_ff:res_wcs:cap_wcs:-40 ss_cold:mos_ss:res_wcs:cap_wcs:-40 ff_hot:mos_ff:res_bcs:cap_bcs:85"
-monte_carlo="tt_mismatch:mos_tt_mismatch:res_typ:cap_typ:27"
+# corners come from benches/corners.txt, or from the table that CORNER_TABLE names; a table that the
+# reader refuses stops every mode here
+corner_table() {
+    python3 "$root/benches/corners.py" "$@"
+}
+corner_table names > /dev/null
 
 # netlists, relative to the repository root
 schematic_clkgen=build/xschem/np_clkgen.spice
@@ -111,16 +112,9 @@ fresh_snapshot() {
     snapshot "$folder" "$name"
 }
 
+# MOS section, resistor section, capacitor section and temperature of a corner
 corner_entry() {
-    local name=$1 entry
-    for entry in $corners $crossings $monte_carlo; do
-        if [ "${entry%%:*}" = "$name" ]; then
-            echo "$entry"
-            return 0
-        fi
-    done
-    echo "no corner named $name" >&2
-    return 1
+    corner_table entry "$1"
 }
 
 # folder, corner, netlists and seed, then optional probes, a state of the five registers held from t = 0
@@ -135,8 +129,8 @@ run_one() {
         python3 "$here/state.py" ic "$state" > /dev/null || return 1
         probes="$probes $(python3 "$here/state.py" probes)"
     fi
-    entry=$(corner_entry "$corner")
-    IFS=: read -r _ mos res cap temp <<< "$entry"
+    entry=$(corner_entry "$corner") || return 1
+    read -r mos res cap temp <<< "$entry"
 
     local clkgen_line load_lines="" phase line
     clkgen_line=$(python3 "$here/instance.py" "$root/$clkgen" np_clkgen x1 \
@@ -175,8 +169,8 @@ run_one() {
     {
         printf "corner %s\nclkgen %s\nswpair %s\nseed %s\nsolver %s\nstep %s\nperiod %s\nstate %s\n" \
             "$corner" "$clkgen" "$swpair" "$seed" "$solver" "$step" "$period" "${state:-reset}"
-        printf "clkgen_sha256 %s\nswpair_sha256 %s\n" "$(sha256sum < "$root/$clkgen" | cut -c1-16)" \
-            "$(sha256sum < "$root/$swpair" | cut -c1-16)"
+        identities=$(python3 "$root/benches/identity.py" "$root/$clkgen" "$root/$swpair") || return 1
+        printf "clkgen_sha256 %s\nswpair_sha256 %s\n" $identities
         if [ -f "$root/$clkgen.source" ]; then
             printf "clkgen_source %s\n" "$(cat "$root/$clkgen.source")"
         fi
@@ -231,9 +225,9 @@ case ${1:-corners} in
         ;;
 
     corners)
-        # CORNERS names corners of either table, the locked three by default
+        # CORNERS names corners of the table, the locked ones by default
         selected=${CASES:-prelayout loads}
-        names=${CORNERS:-tt ss_hot ff_cold}
+        names=${CORNERS:-$(corner_table names locked)}
         for name in $selected; do
             check_case "$name"
         done
@@ -264,15 +258,20 @@ case ${1:-corners} in
         name=${CASE:-prelayout}
         folder=mc
         [ "$name" = prelayout ] || folder=mc_$name
-        pair=$(fresh_snapshot "build/clkgen/timing/$folder" "$name")
+        mismatch=$(corner_table names mismatch)
+        if [ "$(echo $mismatch | wc -w)" -ne 1 ]; then
+            echo "the corner table must hold exactly one mismatch corner, not: $mismatch" >&2
+            exit 1
+        fi
+        pair=$(fresh_snapshot "build/clkgen/timing/$folder" "$name" "$mismatch")
         read -r clkgen swpair <<< "$(echo $pair)"
         {
             for seed in $seeds; do
-                echo "$build/$folder/seed_$seed tt_mismatch $clkgen $swpair $seed"
+                echo "$build/$folder/seed_$seed $mismatch $clkgen $swpair $seed"
             done
             # the repeat of the first seed shows that a seed fixes the sample
             first=$(echo $seeds | awk '{print $1}')
-            echo "$build/$folder/seed_${first}_repeat tt_mismatch $clkgen $swpair $first"
+            echo "$build/$folder/seed_${first}_repeat $mismatch $clkgen $swpair $first"
         } | xargs -P "$jobs" -L 1 "$0" one
         python3 "$here/monte_carlo.py" --out "$build/$folder" $(for seed in $seeds; do echo "$build/$folder/seed_$seed"; done) \
             --repeat "$build/$folder/seed_$(echo $seeds | awk '{print $1}')_repeat" | tee "$build/$folder/summary.txt"
@@ -282,7 +281,7 @@ case ${1:-corners} in
         # the cleared state, two ones, all ones and the one-hot state after reset, held from t = 0 with
         # rst_n high; each must count in fours by the measured periods
         name=${CASE:-extracted}
-        names=${CORNERS:-tt ss_hot ff_cold}
+        names=${CORNERS:-$(corner_table names locked)}
         states=${STATES:-00000 10100 11111 10000}
         pair=$(fresh_snapshot "build/clkgen/timing/states_$name" "$name" $names)
         read -r clkgen swpair <<< "$(echo $pair)"
@@ -301,7 +300,7 @@ case ${1:-corners} in
     hold)
         # the time from the retiming clock to each change of dn at the retiming flip-flops
         name=${CASE:-extracted}
-        names=${CORNERS:-tt ss_hot ff_cold}
+        names=${CORNERS:-$(corner_table names locked)}
         pair=$(fresh_snapshot "build/clkgen/timing/hold_$name" "$name" $names)
         read -r clkgen swpair <<< "$(echo $pair)"
         probes=$(python3 "$here/hold.py" probes "$root/$clkgen")

@@ -17,6 +17,9 @@ jobs=${JOBS:-4}
 # case, extra capacitance on com, extra capacitance on out, switches, load on out
 cases="a:0:0:kit:10f b:50f:0:kit:10f c:0:50f:kit:10f d:50f:50f:kit:10f e:5f:5f:kit:10f f:4f:4f:kit:10f"
 cases="$cases prelayout:0:0:cell:10f layout:0:0:extracted:10f ideal:0:0:ideal:0"
+# the parts of the layout case: edited copies of the two np_swpair netlists, and a wrong read phase
+cases="$cases novtile_pre_layout0:0:0:novtile_pre_layout0:10f extracted_bare:0:0:extracted_bare:10f"
+cases="$cases novtile_wired:0:0:novtile_wired:10f ideal_next:0:0:ideal_next:0"
 drives="cos:90 negcos:-90 sin:0"
 
 # the step check reruns cases at a finer step in a folder of its own
@@ -46,6 +49,7 @@ fi
 # np_swpair netlists, relative to the repository root
 cell_netlist=build/np4/np_swpair.spice
 extracted_netlist=build/extracted/np_swpair.spice
+split=${build#"$root"/}/split
 
 check_netlist() {
     local name=$1 switches=$2
@@ -53,12 +57,33 @@ check_netlist() {
     case $switches in
         cell) netlist=$cell_netlist remedy="make cells" ;;
         extracted) netlist=$extracted_netlist remedy="make cells, then signoff extract signoff/np4.toml np_swpair" ;;
+        novtile_* | extracted_*)
+            check_netlist "$name" cell && check_netlist "$name" extracted
+            return
+            ;;
         *) return 0 ;;
     esac
     if [ ! -s "$root/$netlist" ]; then
         echo "$name: $netlist is missing, run $remedy from the repository root" >&2
         return 1
     fi
+}
+
+# the novtile netlist with pre_layout=0, the extracted one without its wiring capacitors, and the novtile
+# netlist with them
+write_split() {
+    local folder=$root/$split
+    mkdir -p "$folder"
+    awk '$1 ~ /^[Xx]/ { $0 = $0 " pre_layout=0" } { print }' "$root/$cell_netlist" > "$folder/novtile_pre_layout0.spice"
+    grep -v '^Cw' "$root/$extracted_netlist" > "$folder/extracted_bare.spice"
+    grep '^Cw' "$root/$extracted_netlist" > "$folder/wiring.txt" || true
+    if [ ! -s "$folder/wiring.txt" ]; then
+        echo "$extracted_netlist has no wiring capacitors (Cw lines)" >&2
+        return 1
+    fi
+    awk -v wiring="$folder/wiring.txt" '
+        tolower($1) == ".ends" { while ((getline line < wiring) > 0) print line }
+        { print }' "$root/$cell_netlist" > "$folder/novtile_wired.spice"
 }
 
 run_one() {
@@ -68,8 +93,10 @@ run_one() {
     case $switches in
         kit) pairs=0 ;;
         ideal) pairs=1 ;;
+        ideal_next) pairs=3 ;;
         cell) pairs=2 netlist=$cell_netlist ;;
         extracted) pairs=2 netlist=$extracted_netlist ;;
+        novtile_pre_layout0 | extracted_bare | novtile_wired) pairs=2 netlist=$split/$switches.spice ;;
         *)
             echo "$name: unknown switches $switches" >&2
             return 1
@@ -115,10 +142,17 @@ if [ "${1:-}" = one ]; then
     exit
 fi
 
+split_needed=""
 for entry in $cases; do
     IFS=: read -r name extra_com extra_out switches load <<< "$entry"
     check_netlist "$name" "$switches"
+    case $switches in
+        novtile_* | extracted_*) split_needed=yes ;;
+    esac
 done
+if [ -n "$split_needed" ]; then
+    write_split
+fi
 
 mkdir -p "$build/ron"
 cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$build/ron/.spiceinit"

@@ -21,10 +21,12 @@ vp1 p1 0 pulse(0 1.2 {1*period/4} {edge} {edge} {period/4 - edge} {period})
 vp2 p2 0 pulse(0 1.2 {2*period/4} {edge} {edge} {period/4 - edge} {period})
 vp3 p3 0 pulse(0 1.2 {3*period/4} {edge} {edge} {period/4 - edge} {period})
 
-* switch pairs and path capacitors, selected by pairs (0 kit transistors, 1 ideal switches, 2 np_swpair cells)
-.if (pairs == 1)
 * ideal switches toggle at 0.6 V, where adjacent clocks cross
 .model idealsw sw vt=0.6 vh=0 ron=1m roff=1e12
+
+* switch pairs and path capacitors, selected by pairs (0 kit transistors, 1 ideal switches, 2 np_swpair cells,
+* 3 ideal switches read on the next phase)
+.if (pairs == 1)
 ss0 com ck0 p0 0 idealsw
 sr0 ck0 out p0 0 idealsw
 cp0 ck0 0 {cpath}
@@ -36,6 +38,20 @@ sr2 ck2 out p2 0 idealsw
 cp2 ck2 0 {cpath}
 ss3 com ck3 p3 0 idealsw
 sr3 ck3 out p3 0 idealsw
+cp3 ck3 0 {cpath}
+.elseif (pairs == 3)
+* the ideal case with every read switch on the next phase, a wrong read timing for the phase check of ideal_h0.py
+ss0 com ck0 p0 0 idealsw
+sr0 ck0 out p1 0 idealsw
+cp0 ck0 0 {cpath}
+ss1 com ck1 p1 0 idealsw
+sr1 ck1 out p2 0 idealsw
+cp1 ck1 0 {cpath}
+ss2 com ck2 p2 0 idealsw
+sr2 ck2 out p3 0 idealsw
+cp2 ck2 0 {cpath}
+ss3 com ck3 p3 0 idealsw
+sr3 ck3 out p0 0 idealsw
 cp3 ck3 0 {cpath}
 .elseif (pairs == 2)
 * params.inc includes the np_swpair netlist, or an empty stand-in when pairs is not 2

@@ -42,14 +42,17 @@ The resistor is rppd of 2 um width. Its length follows from R = rsh l / (w + 12 
 
 ## Figures
 
-The figures below are from `signoff run signoff/np4.toml`, run by `make check` at commit bbe8ce5, with the cells that `make` drew.
+The figures below are the `figures` of build/signoff/np4/report.json, written by `signoff run signoff/np4.toml --only drc,lvs,pex,lef` on the layouts that `make cells` draws at commit 22de08f. The area is that of the cell boundary, and the wiring is the capacitance in the netlist that the pex check extracts (build/signoff/np4/netlists/CELL.spice). np_clkgen alone is extracted with wire resistance, 3899 resistors.
 
 | cell | area (um2) | wiring (fF) |
 |---|---|---|
 | np_swpair | 14.587 | 2.00 |
 | np_capunit | 729 | 13.49 |
 | np_rser | 37.51 | 3.67 |
+| np_clkgen | 4465.92 | 492.57 |
 
-In the extracted np_swpair, com carries 0.79 fF of wiring (0.40 fF to cap, 0.37 fF to vss) and out carries 0.35 fF. The netlist of np_rser measures 1000.31 ohm in an operating point at res_typ (`python3 tests/rser_op.py build/np4/np_rser.spice 1k`, run by `make check`), equal to the formula above to the last digit printed, because the formula is the model's own. The 2 % tolerance on `--rser` holds at res_typ alone. The same netlist gives 903.78 ohm at res_bcs and 1096.84 ohm at res_wcs (`--corner res_bcs` and `--corner res_wcs`, run once on 2026-12-23 outside `make check`), a spread of -9.6 % and +9.7 % that reaches the bandwidth rows through the ff_cold and ss_hot corners.
+`signoff extract signoff/np4.toml np_swpair` writes build/extracted/np_swpair.spice, which equals the pex netlist of np_swpair from that run byte for byte. In it com carries 0.79 fF of wiring (0.40 fF to cap, 0.37 fF to vss) and out carries 0.35 fF. These are the sums of the Cw lines on each net, `awk '$1 ~ /^Cw/ && ($2 == "com" || $3 == "com") { sum += $4 } END { print sum * 1e15 }' build/extracted/np_swpair.spice` and the same for out.
 
-With four extracted np_swpair cells in place of bare transistors, the wiring probe at tt gives |H0(fs)| = -2.292 dB against -2.260 dB for the bare transistors (`JOBS=3 CASES="a prelayout layout ideal" benches/probes/wiring/run.sh`, after `signoff extract signoff/np4.toml np_swpair`). The cells cost 0.032 dB, and wiring between cells is not in that figure.
+The netlist of np_rser measures 1000.31 ohm in an operating point at res_typ (`python3 tests/rser_op.py build/np4/np_rser.spice 1k`, run by `make check`), equal to the formula above to the last digit printed, because the formula is the model's own. The 2 % tolerance on `--rser` holds at res_typ alone. The same netlist gives 897.67 ohm at ff_cold (res_bcs, -40 C) and 1106.81 ohm at ss_hot (res_wcs, 85 C), with the same command and `--corner ff_cold` or `--corner ss_hot`, run outside `make check`, where both report the 2 % tolerance exceeded. This spread of -10.2 % and +10.7 % reaches the bandwidth rows through the two corners. At 27 C the two sections alone give 903.78 and 1096.84 ohm, the formula of the hand column.
+
+With four extracted np_swpair cells in place of bare transistors, the wiring probe at tt gives |H0(fs)| = -2.292 dB against -2.260 dB for the bare transistors (`JOBS=2 CASES="a prelayout layout novtile_pre_layout0 extracted_bare novtile_wired ideal ideal_next" benches/probes/wiring/run.sh` on build/extracted/np_swpair.spice, benches/probes/wiring/results.md). The cells cost 0.032 dB, and wiring between cells is not in that figure.

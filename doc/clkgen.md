@@ -14,7 +14,7 @@ np_clkgen makes the four 25 % phases of np4 from the 2 GHz input clock. A ring o
 
 While `rst_n` is low every phase is held low at once. Each rising edge of `clk` with `rst_n` low clears ring stages 1 to 3 and the start-up register. Stage 0 has no reset input and clears one edge later, because it takes the start-up register, and the retiming flip-flops, which have no reset either, take the cleared ring one edge after that. `rst_n` must therefore stay low for at least three rising edges of `clk`.
 
-`rst_n` must rise between 0.2 and 0.3 ns after a rising edge of `clk`, while the ring clock ck is high and every master is closed. In the extracted cell ck follows `clk` by 77 ps at ff_cold and 115 ps at ss_hot, and cb follows ck by about 70 ps. The benches release `rst_n` 0.27 ns after the third rising edge. The start-up register is the only register whose next state depends on the release. At the release all nodes of its master stack are charged, so its master settles only 24 ps before the next rising edge of ck at ss_hot (100 ps at ff_cold, build/clkgen/timing/probe_final), wherever `rst_n` rises within the window. A register that misses this edge delays the start by one period. One that resolves slowly can leave q and qb of stage 0 apart, and the ring then holds two adjacent ones for up to four edges.
+`rst_n` must rise between 0.2 and 0.3 ns after a rising edge of `clk`, while the ring clock ck is high and every master is closed. In the extracted cell ck follows `clk` by 76 to 77 ps at ff_cold and 114 to 116 ps at ss_hot, and cb falls 46 to 47 ps and 69 to 71 ps after ck rises. The benches release `rst_n` 0.27 ns after the third rising edge. The start-up register is the only register whose next state depends on the release. At the release all nodes of its master stack are charged, so with the release of the benches its master (xp_m) settles only 24 ps before the next rising edge of ck at ss_hot and 100 ps before it at ff_cold. These figures are 0.6 V crossings in the nodes.dat files of `benches/clkgen/timing/run.sh one build/identity/release/CORNER CORNER build/identity/release/np_clkgen.spice build/identity/release/np_swpair.spice none 'v(x1.ck) v(x1.xp_m) v(x1.xp) v(rst_n) v(x1.x0) v(clk) v(x1.xr0_cb)'`, run at ss_hot and ff_cold on copies of build/extracted/np_clkgen.spice and np_swpair.spice (identities 82ab0b96b8d6a0df and 5f7835cdee578024). A register that misses this edge delays the start by one period. One that resolves slowly can leave q and qb of stage 0 apart, and the ring then holds two adjacent ones for up to four edges.
 
 The first rising edge with `rst_n` high sets the start-up register, the second loads 1000 into the ring, and the retiming passes each bit to its phase on the edge after the ring takes it, so ph0 rises after the third. With `rst_n` high, any state of the ring and the start-up register holds one-hot from the third rising edge on, and from the fourth where the two slaves of a register disagree at power-up (`python3 benches/clkgen/startup.py`, which steps q and qb of every register apart). Until the ring is one-hot, phases that are not adjacent can be high together, so a bench or a system must start with a reset.
 
@@ -56,18 +56,18 @@ In a clocked gate the clock transistors sit at the supply ends of the stacks, an
 | xg(i), xg(i)b, xg(i)c | three nand3 (1 / 1) in parallel | y of the driver before (y3 for path 0), p(i), rst_n, output y(i) |
 | xo0 to xo3 | inverter (2 / 4, two fingers) | y(i) to ph(i) |
 
-The start-up register holds NOR(x0, x1) of the period before, which equals NOR(x1, x2) now, so stage 0 takes NOR(x0, x1, x2) as the AND of xp and qb0, with no gate between two registers. In both masters of the start-up path the input that arrives last while counting (qb1 in xp, xp in xr0) is the NMOS next to the output. At ss_hot the extracted cell then counts down to a clk period of 450 ps, and with the inputs in the other order only down to 475 ps. The retiming takes the complement of each bit through its own inverter, so the wire to the retiming loads neither the ring nor the start-up register, and its qb output is therefore the bit itself. Its clock comes two inverters after the ring's, which delays every phase alike. The later clock gives the retiming more setup time and less hold time, and both are measured on the extracted cell (doc/feasibility.md). x3 drives only its inverter xu3, so dn3 changes earliest and sets the hold time.
+The start-up register holds NOR(x0, x1) of the period before, which equals NOR(x1, x2) now, so stage 0 takes NOR(x0, x1, x2) as the AND of xp and qb0, with no gate between two registers. In both masters of the start-up path the input that arrives last while counting (qb1 in xp, xp in xr0) is the NMOS next to the output. At ss_hot the extracted cell then counts down to a clk period of 450 ps (doc/feasibility.md). The other order was drawn only in a layout that no commit holds, so it is not compared here. The retiming takes the complement of each bit through its own inverter, so the wire to the retiming loads neither the ring nor the start-up register, and its qb output is therefore the bit itself. Its clock comes two inverters after the ring's, which delays every phase alike. The later clock gives the retiming more setup time and less hold time, and both are measured on the extracted cell (doc/feasibility.md). x3 drives only its inverter xu3, so dn3 changes earliest and sets the hold time.
 
 The driver nand3 of path i takes y of the driver before it, which is high while the previous phase is commanded off. The phase therefore rises one nand3 fall delay and one inverter rise delay after y of the previous driver rises, while the previous phase falls one inverter fall delay after it. The interlock fixes the order of the edges, and the gap at the switch threshold is the difference of those gate delays, which is measured at every corner. Its size is set by the load on y.
 
-The two clock drivers xb1b and xb5b are twice as strong as in the first drawing, each behind a two-finger inverter. The ring clock ck carries five flip-flops (about 67 um of gate) and the retiming clock ckt four, and in the extracted folded cell ck carries 56.5 fF of wire and ckt 38.4 fF. With the first drivers (3 / 6 behind 1 / 2) ck swung only from 0.13 to 1.02 V at ss_hot, a flip-flop took about 300 ps from clock to output, and the start-up register's output reached stage 0 only 190 ps before its edge, so the ring lost its 1. With the drivers as built ck swings from rail to rail at ss_hot and the extracted cell counts at every corner (doc/feasibility.md).
+The two clock drivers xb1b and xb5b are twice as strong as in the first drawing, each behind a two-finger inverter. The ring clock ck carries five flip-flops (about 67 um of gate) and the retiming clock ckt four, and in the extracted folded cell ck carries 56.5 fF of wire and ckt 38.4 fF (the sum of the Cw lines on the net, `awk -v net=ck '$1 ~ /^Cw/ && ($2 == net || index($2, net "__") == 1 || $3 == net || index($3, net "__") == 1) { sum += $4 } END { print sum * 1e15 }' build/extracted/np_clkgen.spice`). With the first drivers (3 / 6 behind 1 / 2) the ring lost its 1 at ss_hot, in a probe of a drawing that no commit holds, so its figures are not given here and were not re-run. With the drivers as built ck swings from -0.02 to 1.20 V at ss_hot in the release run above, and the extracted cell counts at every corner (doc/feasibility.md).
 
 ## Layout
 
-The cell is folded into five rows of CMOS gates inside a p-tap ring and measures 101.36 by 44.06 um (4,466 um2), against the 190 by 90 um and 11,400 um2 that the floorplan of np4 allows it. The head row at the bottom holds the start-up register below the ring stages and the two clock buffers below the retiming flip-flops. Above it, one row for each path holds that path's ring stage with its inverter xu, its retiming flip-flop, a bus gap, and its driver, in that order from left to right. The four path rows are drawn from one template and differ only in the nets that their ring inputs and feedback tracks reach, so the retiming flip-flops and drivers of the four paths are identical in devices and wiring. The path rows are placed from the bottom in the order 0, 1, 3, 2, so a linear gradient across the rows, such as the delay of ckt along its riser, cancels at H-2. A difference between the outer rows (paths 0 and 2) and the inner rows does not cancel, and it is what remains of the systematic leakage in doc/feasibility.md.
+The cell is folded into five rows of CMOS gates inside a p-tap ring and measures 101.36 by 44.06 um (4,466 um2, doc/cells.md), against the 190 by 90 um and 11,400 um2 that the floorplan of np4 allows it. The head row at the bottom holds the start-up register below the ring stages and the two clock buffers below the retiming flip-flops. Above it, one row for each path holds that path's ring stage with its inverter xu, its retiming flip-flop, a bus gap, and its driver, in that order from left to right. The four path rows are drawn from one template and differ only in the nets that their ring inputs and feedback tracks reach, so the retiming flip-flops and drivers of the four paths are identical in devices and wiring. The path rows are placed from the bottom in the order 0, 1, 3, 2, so a linear gradient across the rows, such as the delay of ckt along its riser, cancels at H-2. A difference between the outer rows (paths 0 and 2) and the inner rows does not cancel, and it is what remains of the systematic leakage in doc/feasibility.md.
 
 Every row has a p-tap strip below it as its vss rail and an n-tap with the vdd rail above its PMOS. Gates, diffusion contacts and gate contacts lie on a column grid of 0.42 um, and each column holds at most one signal pin. Each pin rises or falls in Metal2 to a horizontal Metal3 track of its row. Tracks lie 0.84 um apart, nets that stay within their row take the tracks nearest the gate contacts first, and no track passes over the vdd rail. A net that more than one row uses reaches a vertical Metal4 riser, one for each cluster of its pins along the rows. The path rows put each net role on the same track, wide enough for that role in all four rows.
 
-The feedback nets y0, y1, y3 and y2 run as four vertical Metal2 lines of one length in the bus gap, each between two vdd shields that are tied to the rail of every path row. The y tracks of every path row cross all four lines, so each y net carries the same wire wherever its driver and receiver sit (16.1 fF in the extraction). A line runs over about 35 um of the four rows, where the feedback track of the first drawing ran over all four slices (about 200 um).
+The feedback nets y0, y1, y3 and y2 run as four vertical Metal2 lines of one length in the bus gap, each between two vdd shields that are tied to the rail of every path row. The y tracks of every path row cross all four lines, so each y net carries the same wire wherever its driver and receiver sit (16.05 to 16.07 fF in build/extracted/np_clkgen.spice, by the same command). A line runs over about 35 um of the four rows, where the feedback track of the first drawing ran over all four slices (about 200 um).
 
 Three supply gaps cross all rows: before the ring stages, before the retiming flip-flops, and after the drivers. Each carries a vdd riser and a vss riser of Metal4, 0.58 um wide, with a stack of Via1 to Via3 on the rail or strip of every row. On the top and bottom sides of the ring the Metal2 and Metal3 pads of a stack sit inwards, so every shape lies inside the boundary. `clk` and `rst_n` leave on Metal3 at the left side of the head row, and each phase leaves on Metal3 at the right side of its row, the side that faces the switch group of np4.

@@ -6,18 +6,18 @@ The extracted folded cell counts in fours and meets the handover rule at every c
 
 ## Handover rule
 
-Four kit switch pairs with kit rppd and cap_cmim were driven by ideal pulses with the edge rates of the drivers, and the gap between adjacent phases was swept (benches/clkgen/handover, results.md there). The gap is the time from the 0.6 V fall of one phase to the 0.6 V rise of the next, negative for an overlap. The rule is:
+Four switch pairs of novtile (np_swpair, from build/np4) with a kit rppd and kit cap_cmim units were driven by ideal pulses with the edge rates of the drivers, and the gap between adjacent phases was swept (benches/clkgen/handover, results.md there). The gap is the time from the 0.6 V fall of one phase to the 0.6 V rise of the next, negative for an overlap. The rule is:
 
 | item | value | reason |
 |---|---|---|
 | least gap at 0.6 V | 20 ps | Overlap costs 0.02 to 0.04 dB of \|H0(fs)\| per ps. At 20 ps the worst corner (ss_hot, code 4) gives -2.162 dB, which keeps 0.3 dB for the switch cells and the wiring on `com` and `out`. |
 | greatest gap at 0.6 V | 300 ps | A gap improves both rows up to about 200 ps, because `out` holds during it. With the extracted edge rates the worst \|H0(fs)\| is -1.987, -2.040 and -2.166 dB at 200, 250 and 300 ps (ss_hot), and the worst \|H0(4fs)\| stays below -40 dB (ff_cold). |
 
-The least gap comes from `run.py sweep` with the edges of the pre-layout drivers (47 / 46 ps at tt), and the greatest from `run.py sweep --edges build/clkgen/handover/extracted_edges.txt --name wide_extracted --cases code4,code0_4fs --gaps=200,250,300` with the slower edges of the extracted cell. A gap also shortens the time in which each path charges, so the band narrows. The bandwidth rows are ratios between codes, which a gap common to all codes leaves nearly unchanged, and this was not measured here.
+The least gap comes from `benches/clkgen/handover/run.py sweep --corners tt` and `run.py sweep --corners ss_hot,ff_cold` over gaps of -40 to 200 ps, with the edges that `run.py edges` measured on the hand-sized netlist benches/clkgen/sizing/np_clkgen_hand.spice (47 / 46 ps at tt). The greatest comes from `run.py sweep --edges build/clkgen/handover/extracted_edges.txt --name wide_extracted --cases code4,code0_4fs --gaps=200,250,300`. That edges file held the 10-90 % times of a capacitance-only extraction of the one-row layout of commit 50e51fa (about 65 / 54 ps at tt), which a probe outside the repository's benches measured. The file is no longer in build/, and the wide sweep was not re-run. The cell as built has edges of 49 / 43 ps at tt, 62 / 52 ps at ss_hot and 43 / 36 ps at ff_cold (mean of the four phases, `python3 benches/clkgen/edges.py build/clkgen/timing/extracted_CORNER/edges.dat --periods 4 --least-delay 200e-12 --threshold 0.12 --second-threshold 1.08` on the corner runs below, with their print step of 10 ps), closer to the edges of the main sweep than to those of the wide one. A gap also shortens the time in which each path charges, so the band narrows. The bandwidth rows are ratios between codes, which a gap common to all codes leaves nearly unchanged, and this was not measured here.
 
 ## Edge timing
 
-benches/clkgen/timing/run.sh simulates np_clkgen with four np_swpair loads (com, cap and out held at 0 V), an ideal 2 GHz clock and `rst_n` released 0.1 ns after the third falling edge, and benches/clkgen/edges.py measures the last four periods. Edges are relative to the rising 0.6 V crossing of `clk` that launches ph0. ngspice runs with `.option klu` and a print step of 10 ps (see "Cost of the extracted cell" below). The pre-layout netlist is build/xschem/np_clkgen.spice, netlisted from xschem/np_clkgen.sch, and the extracted one is build/extracted/np_clkgen.spice, which `signoff extract signoff/np4.toml np_clkgen` writes with wire resistance (parasitics = "rc"). The tables of benches/clkgen/timing/results.md give every edge and the hash of every netlist.
+benches/clkgen/timing/run.sh simulates np_clkgen with four np_swpair loads (com, cap and out held at 0 V), an ideal 2 GHz clock and `rst_n` released 0.27 ns after the third rising edge, and benches/clkgen/edges.py measures the last four periods. Edges are relative to the rising 0.6 V crossing of `clk` that launches ph0. ngspice runs with `.option klu` and a print step of 10 ps (see "Cost of the extracted cell" below). The pre-layout netlist is build/xschem/np_clkgen.spice, netlisted from xschem/np_clkgen.sch, and the extracted one is build/extracted/np_clkgen.spice, which `signoff extract signoff/np4.toml np_clkgen` writes with wire resistance (parasitics = "rc"). The tables of benches/clkgen/timing/results.md give every edge and the identity of every netlist.
 
 ### Before layout
 
@@ -44,7 +44,7 @@ The same command, case extracted, with the extracted switch pairs as loads:
 | ss_hot | 684.3 / 1062.5 | 1183.3 / 1563.2 | 1683.8 / 2063.2 | 2183.9 / 2563.8 | 120.5 to 120.7 | 95.9 to 96.0 | -1.13 | 2.124 |
 | ff_cold | 439.1 / 856.2 | 937.6 / 1356.9 | 1438.2 / 1856.9 | 1938.4 / 2357.8 | 81.3 to 81.5 | 63.9 to 64.1 | -1.46 | 2.192 |
 
-Every gap lies between 81 and 121 ps at 0.6 V, inside the rule of 20 to 300 ps, and the phases never overlap at the switch threshold (at least 63.9 ps at 0.35 V). The wiring adds about 30 to 40 ps to every gap, because it loads the y nets of the drivers. The four gaps of a corner agree within 0.4 ps. Path 0 falls about 1.2 ps early, and the outer rows (paths 0 and 2) differ from the inner rows, so the alternation lands on H_-2 (see the leakage below). The drivers, the retiming flip-flops and their wiring are drawn alike in every row, and the remaining difference comes from the rows' surroundings.
+Every gap lies between 81 and 121 ps at 0.6 V, inside the rule of 20 to 300 ps, and the phases never overlap at the switch threshold (at least 63.9 ps at 0.35 V). The wiring adds 27 to 40 ps to every gap (against the extracted switch pairs of the table above), because it loads the y nets of the drivers. The four gaps of a corner agree within 0.4 ps. Path 0 falls about 1.2 ps early, and the outer rows (paths 0 and 2) differ from the inner rows, so the alternation lands on H_-2 (see the leakage below). The drivers, the retiming flip-flops and their wiring are drawn alike in every row, and the remaining difference comes from the rows' surroundings.
 
 The crossings were run once outside CI, `JOBS=3 CORNERS="ss_low ff_high ss_cold ff_hot" CASES=extracted benches/clkgen/timing/run.sh corners`. The timing deck holds no kit resistor or capacitor, so ss_low gives the ss_hot figures and ff_high the ff_cold figures exactly.
 
@@ -61,9 +61,9 @@ The crossings were run once outside CI, `JOBS=3 CORNERS="ss_low ff_high ss_cold 
 
 ### Timing margins
 
-`JOBS=1 CASE=extracted CORNER=ss_hot PERIODS="500 475 450 425" benches/clkgen/timing/run.sh margin` shortens the clk period at ss_hot. The cell counts in fours down to 450 ps (2.22 GHz, 11.1 % above 2 GHz) and at 425 ps its phases no longer come in fours (edges.py finds a period with a single crossing of ph0). A probe of the former order at 450 ps showed the start-up register's master settling after the edge, so the start-up register reaches stage 0 too late. The reviewer's pre-layout model of the order as built, written apart from this bench (doc/design_review.rst, W-rows), counted at ss_hot down to 400 ps and not at 350 ps, which is consistent with the extracted cell's wiring costing one or two steps of the sweep. With the inputs of the start-up masters in the former order (qb0 before qb1 in xp, qb0 before xp in xr0) the same sweep counted down to 475 ps only (5.3 %).
+`JOBS=1 CASE=extracted CORNER=ss_hot PERIODS="500 475 450 425" benches/clkgen/timing/run.sh margin` shortens the clk period at ss_hot. The cell counts in fours down to 450 ps (2.22 GHz, 11.1 % above 2 GHz) and at 425 ps its phases no longer come in fours (edges.py finds a period with a single crossing of ph0). The other order of the inputs of the start-up masters (qb0 before qb1 in xp, qb0 before xp in xr0), and the reviewer's pre-layout model of doc/design_review.rst (W-rows), were run only on netlists that are not in the repository, so their figures are not given here and were not re-run.
 
-A probe that scaled every extracted wire resistance and capacitance by 1.25 (build/clkgen/timing/probe_final/rc125_ss_hot, run once by `run.sh one` at ss_hot outside CI) still counted at 500 ps, with gaps of 135.8 to 136.1 ps at 0.6 V and 109.3 ps or more at 0.35 V. With the former input order of the start-up masters the same probe lost the ring. The kit describes typical interconnect only, so this probe stands in for a wiring corner.
+A probe scaled every extracted wire resistance and capacitance by 1.25 and ran once at ss_hot outside CI. `awk '$1 ~ /^[RC]w[0-9]+$/ { $4 = $4 * 1.25 } { print }' build/extracted/np_clkgen.spice` gives its netlist build/clkgen/timing/probe_final/np_clkgen_rc125.spice byte for byte (identity 9f01f6c8d90dada1), and `benches/clkgen/timing/run.sh one build/clkgen/timing/probe_final/rc125_ss_hot ss_hot build/clkgen/timing/probe_final/np_clkgen_rc125.spice build/clkgen/timing/probe_final/np_swpair.spice none` ran it with a copy of build/extracted/np_swpair.spice. It still counted at 500 ps, with gaps of 135.8 to 136.1 ps at 0.6 V and 109.3 ps or more at 0.35 V. The kit describes typical interconnect only, so this probe stands in for a wiring corner.
 
 `JOBS=3 CASE=extracted CORNERS="tt ss_hot ff_cold ff_hot" benches/clkgen/timing/run.sh hold` measures at each retiming flip-flop the time from the 0.6 V rise of ckt at its clock inverter to each 0.6 V change of dn at its master (benches/clkgen/timing/hold.py). The least of these is the hold time that the retiming has, and a period less the greatest is its setup time.
 
@@ -74,11 +74,11 @@ A probe that scaled every extracted wire resistance and capacitance by 1.25 (bui
 | ff_cold | 103.3 | 3 | 344.8 | 1 |
 | ff, 85 C | 104.0 | 3 | 344.2 | 1 |
 
-Path 3 changes first because x3 drives only its inverter xu3. The same bench on the pre-layout netlist (`CASE=loads`) gives 68.6 ps of hold time at ff_cold. A pre-layout model written apart from this bench from the tables of doc/clkgen.md (doc/design_review.rst, V1) gave 90 ps for the same figure. In that model the phases were unchanged with 100 ps of delay added to ckt at ff_cold and lost ph3 at 140 ps, so the flip-flop needs far less hold time than the extracted cell gives it.
+Path 3 changes first because x3 drives only its inverter xu3. The same bench on the pre-layout netlist (`CASE=loads CORNERS=ff_cold benches/clkgen/timing/run.sh hold`) gives 68.6 ps of hold time at ff_cold. The hold time that the flip-flop needs was estimated only in the reviewer's pre-layout model (doc/design_review.rst, V1), which is not in the repository, so that figure is not given here and was not re-run.
 
 ## Leakage from the timing
 
-benches/clkgen/leakage/windows.py takes the four windows between the 0.6 V crossings and runs `novtile model --windows` with Gamma of code 4 at the corner (0.0456 at tt), which gives |H_-2(fs)| of ideal switches on those windows.
+benches/clkgen/leakage/windows.py takes the four windows between the 0.6 V crossings and runs `novtile model --windows` with Gamma of code 4 at the corner (0.0456 at tt), which gives |H_-2(fs)| of ideal switches on those windows. It takes R, the series switch and the unit from benches/elements.txt and stops when that file was measured on other netlists than those in build/np4 (`make cells`, then `benches/clkgen/handover/run.py values`).
 
 | source | \|H_-2(fs)\| | dB | command |
 |---|---|---|---|
@@ -87,7 +87,7 @@ benches/clkgen/leakage/windows.py takes the four windows between the 0.6 V cross
 | extracted, ss_hot | 0.000511 | -65.8 | `windows.py --corner ss_hot --edges build/clkgen/timing/extracted_ss_hot/edges.txt` |
 | extracted, ff_cold | 0.000656 | -63.7 | `windows.py --corner ff_cold --edges build/clkgen/timing/extracted_ff_cold/edges.txt` |
 
-The systematic part of the extracted cell is at most 3.7 % of the leakage row's 0.01778, where the first, one-row drawing gave 0.0033 at tt.
+The systematic part of the extracted cell is at most 3.7 % of the leakage row's 0.01778, where the first, one-row drawing gave 0.0033 at tt (the same command at commit 50e51fa).
 
 ### Random timing
 
@@ -103,11 +103,11 @@ The systematic part of the extracted cell is at most 3.7 % of the leakage row's 
 | \|H_-2(fs)\| mean + 3 sigma | 0.00637 (-43.9 dB) |
 | greatest sample | 0.00496 (-46.1 dB) |
 
-`python3 benches/clkgen/leakage/windows.py --samples build/clkgen/timing/mc_extracted/windows_0v6.csv` gives the statistic of the leakage row, mean + 3 sigma of the magnitude with sigma over n - 1, and the windows at 0.35 V give 0.00631. The clock generator's timing alone thus takes 36 % of the row's 0.01778, which leaves the rest for the mismatch of the switches and capacitors, not in this figure. Twenty samples leave the sigma uncertain by about 16 % (one standard error).
+`python3 benches/clkgen/leakage/windows.py --samples build/clkgen/timing/mc_extracted/windows_0v6.csv` gives the statistic of the leakage row, mean + 3 sigma of the magnitude with sigma over n - 1, and the greatest sample, and the same command on windows_0v35.csv gives 0.00631. The clock generator's timing alone thus takes 36 % of the row's 0.01778, which leaves the rest for the mismatch of the switches and capacitors, not in this figure. Twenty samples leave the sigma uncertain by about 16 % (one standard error).
 
-### Model against the kit switches
+### Model against the switch cells
 
-The model's |H_-2(fs)| was compared once with a transient of kit switch pairs on ideal pulses placed at the same 0.6 V crossings (benches/clkgen/leakage/leakage.py, code 4, tt). The edges had a gap of 150 ps and an alternation of 10 ps in the window length, large enough to stand far above the numerical floor:
+The model's |H_-2(fs)| was compared with a transient of novtile's switch pairs (np_swpair, behind np_rser) on ideal pulses placed at the same 0.6 V crossings (benches/clkgen/leakage/leakage.py, code 4, tt, element values of benches/elements.txt). The edges had a gap of 150 ps and an alternation of 10 ps in the window length, large enough to stand far above the numerical floor:
 
 ```
 JOBS=3 python3 benches/clkgen/leakage/leakage.py --edges 75,425,575,915,1075,1425,1575,1915 --rise 65 --fall 54 --name alternating
@@ -115,28 +115,37 @@ JOBS=3 python3 benches/clkgen/leakage/leakage.py --edges 75,425,575,915,1075,142
 
 | route | \|H_-2(fs)\| | dB |
 |---|---|---|
-| novtile model, Gamma 0.045647 | 0.006836 | -43.304 |
-| kit switch pairs, cos, negated cos and sin runs | 0.006850 | -43.287 |
+| novtile model, Gamma 0.045626 | 0.006836 | -43.304 |
+| np_swpair switch pairs, cos, negated cos and sin runs | 0.006850 | -43.287 |
 
-The two agree within 0.2 %, so the model's figures for measured windows carry over to the kit switches.
+The two agree within 0.2 %, so the model's figures for measured windows carry over to the switch cells.
 
 ## Supply current
 
-The average VDD current over whole periods with four switch-pair loads is in the tables above: 2.12 to 2.23 mA over the corners and crossings for the extracted cell, against 3 mA for the clock generator, drivers and switches in the supply row. A hand calculation of C V^2 f (benches/clkgen/timing/hand_current.py, which takes every node's gate and diffusion capacitance from the kit's model values and the toggle rate of its name, with the clock nodes at 2 GHz and the ring, retiming and phase nodes at 500 MHz) gives 2.221 mA against 1.855 mA simulated at tt before layout, 19.7 % high (benches/clkgen/timing/current.txt). The hand figure is high because it charges every gate as if its output swung fully. The wiring of the extracted cell adds about 0.3 mA at tt.
+The average VDD current over whole periods with four switch-pair loads is in the tables above: 2.12 to 2.23 mA over the corners and crossings for the extracted cell, against 3 mA for the clock generator, drivers and switches in the supply row. A hand calculation of C V^2 f (benches/clkgen/timing/hand_current.py, which takes every node's gate and diffusion capacitance from the kit's model values and the toggle rate of its name, with the clock nodes at 2 GHz and the ring, retiming and phase nodes at 500 MHz) gives 2.221 mA against 1.855 mA simulated at tt before layout, 19.7 % high (benches/clkgen/timing/current.txt). The hand figure is high because it charges every gate as if its output swung fully. The wiring of the extracted cell adds about 0.3 mA at tt (2.154 against 1.852 mA in the tables above).
 
 ## Cost of the extracted cell
 
-One run of the timing deck simulates 16 ns of the extracted cell with its four loads. With `.option klu` and a print step of 10 ps it took 82 to 86 CPU-s at the three corners, about 5.3 CPU-s per simulated ns on one thread of this machine (the `cpu` file of every run folder). The print step also bounds the internal time step. The same netlist at tt, run by `STEP=5p`, `STEP=20p`, `STEP=50p` and `SOLVER=default STEP=1p benches/clkgen/timing/run.sh one` into build/clkgen/timing/reference2, gave:
+One run of the timing deck simulates 16 ns of the extracted cell with its four loads. With `.option klu` and a print step of 10 ps it took 82 to 86 CPU-s at the three corners, about 5.3 CPU-s per simulated ns on one thread of this machine (the `cpu` files of build/clkgen/timing/extracted_tt, extracted_ss_hot and extracted_ff_cold, from the corners command above). The print step also bounds the internal time step. The same netlist at tt was run with four print steps, `STEP=5p benches/clkgen/timing/run.sh one build/identity/reference/klu_5p tt build/identity/reference/np_clkgen.spice build/identity/reference/np_swpair.spice none` and likewise with `STEP=10p`, `20p` and `50p`, on copies of build/extracted/np_clkgen.spice and np_swpair.spice (identities 82ab0b96b8d6a0df and 5f7835cdee578024):
+
+| print step | CPU (s) | ph0 rise / fall (ps) | gaps at 0.6 V (ps) | alternation (ps) | VDD current (mA) |
+|---|---|---|---|---|---|
+| 5 ps | 116.9 | 545.87 / 947.93 | 96.60 to 96.90 | -1.16 | 2.1539 |
+| 10 ps | 77.6 | 545.90 / 947.91 | 96.56 to 96.92 | -1.20 | 2.1544 |
+| 20 ps | 47.8 | 547.07 / 949.08 | 96.66 to 96.96 | -1.14 | 2.1562 |
+| 50 ps | 40.6 | 556.50 / 954.84 | 98.10 to 99.66 | -4.79 | 2.1531 |
+
+A step of 10 ps keeps every edge within 0.08 ps and every gap within 0.08 ps of the 5 ps run, and 20 ps moves all edges by 1.1 to 1.3 ps, so 10 ps is the longest print step that keeps the edges. The 10 ps run gave the figures of extracted_tt to the last digit.
+
+The default solver with `tran 1p` was run once, on an extraction of an earlier drawing of the folded cell, before the supply pads on the ring's top and bottom moved inwards (build/clkgen/timing/reference2/np_clkgen.spice, whole-file hash b78a67c66f7c2769, identity fb0eaf074151a649). No commit holds that drawing. `SOLVER=default STEP=1p benches/clkgen/timing/run.sh one build/clkgen/timing/reference2/default_1p tt build/clkgen/timing/reference2/np_clkgen.spice build/clkgen/timing/reference2/np_swpair.spice none` and the same command with KLU and `STEP=5p` or `STEP=10p` into klu_5p and klu_10p gave:
 
 | solver, print step | CPU (s) | ph0 rise / fall (ps) | gaps at 0.6 V (ps) | alternation (ps) | VDD current (mA) |
 |---|---|---|---|---|---|
 | KLU, 5 ps | 127.9 | 545.73 / 947.83 | 96.56 to 96.87 | -1.14 | 2.1539 |
 | KLU, 10 ps | 91.1 | 545.77 / 947.80 | 96.54 to 96.93 | -1.17 | 2.1544 |
-| KLU, 20 ps | 51.0 | 546.94 / 948.98 | 96.62 to 96.95 | -1.12 | 2.1561 |
-| KLU, 50 ps | 39.7 | 556.39 / 954.79 | 98.04 to 99.60 | -4.81 | 2.1531 |
 | default solver, 1 ps | 4225.6 | 545.70 / 947.78 | 96.54 to 96.86 | -1.16 | 2.1535 |
 
-KLU with a 10 ps print step gives every edge within 0.1 ps, every gap within 0.07 ps and the current within 0.05 % of the default solver with `tran 1p`, at 1/46 of its cost. A step of 10 ps also keeps every edge within 0.1 ps of the 5 ps run, and 20 ps moves all of them by about 1.2 ps, so 10 ps is the longest print step that keeps the edges. These five runs used the extraction before the supply pads on the ring's top and bottom moved inwards and the deck before `rst_n` was released 0.27 ns after the third edge. The final extraction moved the tt edges by at most 0.15 ps, and the release time left the measured periods unchanged to 0.001 ps in the corner runs.
+KLU with a 10 ps print step gave every edge within 0.1 ps, every gap within 0.08 ps and the current within 0.05 % of the default solver with `tran 1p`, at 1/46 of its cost. These runs also used the deck before `rst_n` was released 0.27 ns after the third edge. Against this earlier extraction, build/extracted/np_clkgen.spice moved the edges of the 10 ps run by at most 0.14 ps. The default-solver run was not repeated on it, because it takes about 70 CPU-minutes.
 
 ## Open items
 

@@ -24,13 +24,17 @@ The kit terminals are `rppd 1 2 bn` and `cap_cmim PLUS MINUS` (PLUS on the path 
 | ss_hot | mos_ss | res_wcs | cap_wcs | 85 C | 1106.1 | 250.4 | 825.5 | 1.1027 |
 | ff_cold | mos_ff | res_bcs | cap_bcs | -40 C | 897.1 | 191.3 | 618.7 | 0.9025 |
 
-The element values were printed by `benches/clkgen/handover/run.py values` (deck values.cir). The rppd figure has 50 mV across the resistor, and the switch figures are taken at a gate drive of 1.2 V with 1 mV across the channel.
+These are the values with which the sweep below was run. They were printed by `benches/clkgen/handover/run.py values` as it stood in commit 50e51fa, on a kit rppd of w = 2 um and l = 7.465 um, one kit cap_cmim of 25.8 by 25.8 um and kit switches of 3 and 1 um. The rppd figure has 50 mV across the resistor, and the switch figures are taken at a gate drive of 1.2 V with 1 mV across the channel.
+
+The corners now come from benches/corners.txt, and `run.py values` writes benches/elements.txt from novtile's own cells (np_rser, np_swpair and np_capunit in build/np4), which every later study reads. Its figures differ from the table above by at most 0.07 %: the rppd of np_rser is drawn 7.47 um long (1000.31, 1106.81 and 897.67 Ohm at tt, ss_hot and ff_cold), and the read switch shares its node with the idle series switch of the cell, which adds up to 0.1 Ohm. handover.cir still holds the rppd and the unit of the sweep, so that a repeat gives the figures below. The sweep takes its settling counts from the slowest corner of benches/elements.txt, and with the new ss_hot product (R + Ron) C = 1.4966 ns against 1.4957 ns a repeat settles one period longer at a few points.
 
 Phase k rises through 0.6 V at t0 + k Ts/4 + gap/2 and falls through 0.6 V at t0 + (k+1) Ts/4 - gap/2, with t0 = 100 ps. The window at 0.6 V is therefore Ts/4 - gap long and centred on its place at zero gap. The 100 ps offset is common to all phases and leaves |H0| unchanged. A linear edge with a 10-90 % time t has a 0-100 % time of t/0.8, and the pulse sources get those times.
 
 ## Edges of the clock generator
 
-The edges come from copies of benches/clkgen/sizing/sizing.cir (np_clkgen_hand.spice, four kit switch pairs and 5 fF on each phase, ideal 2 GHz clock). `run.py edges` writes one copy per corner under build/clkgen/handover/edges/, changing only the MOS section of the `.lib` line and the `.temp` line, because the deck holds no kit resistor or capacitor. It measures the transitions of ph0 that start after 4 ns, the time from which the deck averages its supply current. The figures below were made by `benches/clkgen/handover/run.py edges`, which wrote build/clkgen/handover/edges/edges.txt and sizing_gaps.txt.
+The edges come from copies of benches/clkgen/sizing/sizing.cir (the hand-sized np_clkgen_hand.spice, four switch pairs and 5 fF on each phase, ideal 2 GHz clock). `run.py edges` writes one copy per corner under build/clkgen/handover/edges/, changing only the MOS section of the `.lib` line and the `.temp` line, because the deck holds no kit resistor or capacitor. It measures the transitions of ph0 that start after 4 ns, the time from which the deck averages its supply current, and writes build/clkgen/handover/edges/edges.txt and sizing_gaps.txt.
+
+The sweep was run with the edges of the first sizing, np_clkgen_hand.spice as committed in c6b620e. `run.py edges` in a checkout of commit 50e51fa with that file from c6b620e gives the figures below to every printed digit.
 
 | corner | ph0 rise, 10-90 % (ps) | ph0 fall, 10-90 % (ps) | gap of np_clkgen at 0.6 V (ps) | gap at 0.35 V (ps) |
 |---|---|---|---|---|
@@ -38,7 +42,7 @@ The edges come from copies of benches/clkgen/sizing/sizing.cir (np_clkgen_hand.s
 | ss_hot | 58.26 | 56.81 | 116.22 | 89.97 |
 | ff_cold | 38.24 | 35.67 | 76.51 | 59.67 |
 
-The four ph0 edges after 4 ns agree to 0.01 ps, and ph1 to ph3 have edges within 0.25 ps of ph0. The gaps are the mean of the four handovers, which differ by at most 0.45 ps. These are the edges of the hand-sized first netlist (benches/clkgen/sizing/np_clkgen_hand.spice), from which the sweep takes its edge rates. The gaps of np_clkgen as built are in doc/feasibility.md.
+The four ph0 edges after 4 ns agree to 0.01 ps, and ph1 to ph3 have edges within 0.25 ps of ph0. The gaps are the mean of the four handovers, which differ by at most 0.45 ps. The hand netlist has changed twice since (e4483e3 and 8f095f5), and `run.py edges` on the netlist of today gives 53.51 / 43.07 ps at tt, 64.88 / 53.13 ps at ss_hot and 44.36 / 33.79 ps at ff_cold. The gaps of np_clkgen as built are in doc/feasibility.md.
 
 The edge times are a parameter of the sweep. `run.py sweep --edges FILE` reads lines of `corner rise_ps fall_ps` (10-90 %), and `--name` puts the runs in a folder of their own, so the study can be rerun with the edges of the extracted clock generator without replacing these figures.
 
@@ -160,7 +164,7 @@ With that margin the worst corner allows 15.3 ps (ss_hot, code 4, interpolated b
 
 **Greatest gap, 300 ps.** Neither row fails anywhere in the main sweep, whose largest gap is 200 ps (worst gain -1.956 dB at ss_hot, code 4, and worst residual at 4 fs -40.94 dB at ff_cold). The sweep with the slower edges of the first extracted layout (last section) carried it to 300 ps, where the worst gain is -2.166 dB (ss_hot, code 4), a margin of 0.334 dB, and the worst residual at 4 fs is -41.27 dB (ff_cold). The rule stops at the largest gap measured. The narrower bandwidth that a larger gap causes is the more likely limit.
 
-Against this rule, the gaps of the extracted np_clkgen with extracted switch-pair loads, 81.3 to 81.5 ps at ff_cold, 96.5 to 96.9 ps at tt and 120.4 to 120.7 ps at ss_hot (doc/feasibility.md), lie at least 61 ps above the least gap and at least 179 ps below the greatest. Interpolated in the tables, those gaps give gain margins of about 0.57 dB (ff_cold), 0.55 dB (tt) and 0.52 dB (ss_hot), and a rejection margin of about 7.9 dB at ff_cold. The rule is for linear edges of the np_clkgen's 10-90 % times. The extracted cell's gap at 0.35 V is 17.4, 20.2 and 24.7 ps below its gap at 0.6 V (ff_cold, tt, ss_hot), less than the 19.2, 24.2 and 30.0 ps of the linear edges of the sweep, so its edges overlap less at the switch threshold than those for which the rule was measured. With much slower edges the same 0.6 V gap overlaps more at the switch threshold, and the study should be rerun with `--edges`.
+Against this rule, the gaps of the extracted np_clkgen with extracted switch-pair loads, 81.3 to 81.5 ps at ff_cold, 96.6 to 96.9 ps at tt and 120.5 to 120.7 ps at ss_hot (the corner runs of benches/clkgen/timing/results.md), lie at least 61 ps above the least gap and at least 179 ps below the greatest. Interpolated in the tables, those gaps give gain margins of about 0.57 dB (ff_cold), 0.55 dB (tt) and 0.52 dB (ss_hot), and a rejection margin of about 7.9 dB at ff_cold. The rule is for linear edges of the np_clkgen's 10-90 % times. The extracted cell's gap at 0.35 V is 17.4, 20.3 and 24.7 ps below its gap at 0.6 V (ff_cold, tt, ss_hot, means of the four gaps in the same runs), less than the 19.2, 24.2 and 30.0 ps of the linear edges of the sweep, so its edges overlap less at the switch threshold than those for which the rule was measured. With much slower edges the same 0.6 V gap overlaps more at the switch threshold, and the study should be rerun with `--edges`.
 
 ## Commands and CPU time
 
@@ -169,7 +173,7 @@ All commands run from the repository root with PDK_ROOT set. JOBS sets the numbe
 | command | what it made | CPU |
 |---|---|---|
 | `benches/clkgen/handover/run.py edges` | build/clkgen/handover/edges/: edges.txt, sizing_gaps.txt | 133 s (3 runs of 44 s) |
-| `benches/clkgen/handover/run.py values` | build/clkgen/handover/values/*/values.txt | a few seconds |
+| `JOBS=3 benches/clkgen/handover/run.py values` | benches/elements.txt, from runs in build/clkgen/handover/values/ | under a second |
 | `JOBS=4 benches/clkgen/handover/run.py sweep --corners tt` | build/clkgen/handover/sweep/tt/ | 3277 s |
 | `JOBS=4 benches/clkgen/handover/run.py sweep --corners ss_hot,ff_cold` | build/clkgen/handover/sweep/ss_hot/, ff_cold/ | 6399 s |
 | `benches/clkgen/handover/run.py collect` | sweep/summary.txt, sweep/clocks.txt and the tables (all three corners) | 11 s |
@@ -184,7 +188,7 @@ The post-processing (crossings, 10-90 % times, gaps, the worst corner, the cross
 
 ## Wider gaps with the extracted edges
 
-The extracted np_clkgen has slower edges and wider gaps than the pre-layout circuit, so the sweep was extended with its edges. The 10-90 % times of ph0 to ph3 in the C-only extraction of the first, one-row layout (sizing deck, mean over the four phases) were about 65 / 54 ps at tt, 80 / 69 ps at ss_hot and 51 / 42 ps at ff_cold, written to build/clkgen/handover/extracted_edges.txt. `JOBS=5 run.py sweep --edges build/clkgen/handover/extracted_edges.txt --name wide_extracted --cases code4,code0_4fs --gaps=200,250,300` ran 54 runs (code 3 follows code 4 within 0.002 dB in the main sweep and was left out). The clock check of run.py accepted gaps up to 250 ps only, and it now takes up to a quarter period.
+The first extracted np_clkgen, the one-row layout of commit 50e51fa, had slower edges and wider gaps than the pre-layout circuit, so the sweep was extended with its edges. Its 10-90 % times of ph0 to ph3 (the sizing deck on a capacitance-only extraction, mean over the four phases) were about 65 / 54 ps at tt, 80 / 69 ps at ss_hot and 51 / 42 ps at ff_cold, written to build/clkgen/handover/extracted_edges.txt. They were measured by a probe that is not among the benches of the repository, and the file is no longer in build/, so this section was not re-run. `JOBS=5 run.py sweep --edges build/clkgen/handover/extracted_edges.txt --name wide_extracted --cases code4,code0_4fs --gaps=200,250,300` ran 54 runs (code 3 follows code 4 within 0.002 dB in the main sweep and was left out). The clock check of run.py accepted gaps up to 250 ps only, and it now takes up to a quarter period.
 
 | gap at 0.6 V (ps) | worst \|H0(fs)\| (dB) | corner | worst \|H0(4fs)\| (dB) | corner |
 |---|---|---|---|---|
@@ -193,3 +197,5 @@ The extracted np_clkgen has slower edges and wider gaps than the pre-layout circ
 | 300 | -2.166 | ss_hot, code 4 | -41.27 | ff_cold |
 
 With these edges the gain peaks near 200 ps and falls beyond it. At 300 ps the worst corner keeps 0.334 dB to the gain row, so the greatest gap of the rule is 300 ps at 0.6 V.
+
+The folded cell as built has faster edges, 49 / 43 ps at tt, 62 / 52 ps at ss_hot and 43 / 36 ps at ff_cold, closer to those of the main sweep (mean of the four phases, `python3 benches/clkgen/edges.py build/clkgen/timing/extracted_CORNER/edges.dat --periods 4 --least-delay 200e-12 --threshold 0.12 --second-threshold 1.08` on the corner runs of benches/clkgen/timing/results.md, whose print step is 10 ps). A repeat of this section with those edges would take about an hour of CPU and was not started.

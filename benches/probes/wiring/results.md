@@ -38,7 +38,7 @@ The figures of this table were made by `benches/probes/wiring/run.sh`, run from 
 | e | 5 fF | 5 fF | -2.427 | -0.167 | 0.073 |
 | f | 4 fF | 4 fF | -2.393 | -0.133 | 0.107 |
 
-Every ngspice run took 36 to 41 s on one thread, and the whole script took 3 min 17 s with four runs at a time on the 8-core machine. `JOBS` sets the number of runs at a time (4 unless set). After the ideal case was added, `JOBS=3 benches/probes/wiring/run.sh` gave the same |H0(fs)| and phase for cases a to f to the printed digits. Case a was also run with copies of the deck and script of the previous commit, and h0_extract.py gave -2.2604 dB and -5.997° for both.
+Every ngspice run took 36 to 41 s on one thread, and the whole script took 3 min 17 s with four runs at a time on the 8-core machine. `JOBS` sets the number of runs at a time (4 unless set). After the ideal case was added, `JOBS=3 benches/probes/wiring/run.sh` gave the same |H0(fs)| and phase for cases a to f to the printed digits. Case a was also run with copies of the deck and script of commit 07c96f7, and h0_extract.py gave -2.2604 dB and -5.997° for both.
 
 The step was checked by `STEP=0.5p CASES="a c e" benches/probes/wiring/run.sh`, which repeats cases a, c and e at 0.5 ps in build/probes/wiring/step_0.5p/. It gave -2.2603, -3.3733 and -2.4267 dB, within 0.0002 dB of the 1 ps figures.
 
@@ -46,7 +46,7 @@ The extraction is tested by `python3 -m unittest tests/test_wiring_probe.py`.
 
 ## Ideal-switch check
 
-The ideal case checks the bench and the extraction against a calculation. With `pairs=1` in params.inc the deck replaces the eight transistors by ngspice voltage-controlled switches (ron = 1 mOhm, roff = 1e12 Ohm, vt = 0.6 V, vh = 0) on the same clocks. Each switch therefore changes state where its clock crosses 0.6 V, so the windows are those of the kit case. The case has no wiring capacitance and no load, so `out` follows the capacitor of the conducting path and no charge is shared between paths. It is the last entry of the case list in run.sh and takes about 2 s per run.
+The ideal case checks the bench and the extraction against a calculation. With `pairs=1` in params.inc the deck replaces the eight transistors by ngspice voltage-controlled switches (ron = 1 mOhm, roff = 1e12 Ohm, vt = 0.6 V, vh = 0) on the same clocks. Each switch therefore changes state where its clock crosses 0.6 V, so the windows are those of the kit case. The case has no wiring capacitance and no load, so `out` follows the capacitor of the conducting path and no charge is shared between paths. It takes about 2 s per run.
 
 For ideal switches H0(fs) has a closed form. With Γ = (Ts/N)/(R C), θ = 2π/N and p = Γ + jθ, a path driven by exp(jωt) has the forced part A = Γ/p and starts its window at
 
@@ -65,38 +65,40 @@ which tends to sin²(π/N)/(π/N)² = 8/π² (−1.8242 dB at N = 4) as Γ goes 
 
 The simulated figures are from build/probes/wiring/summary.txt of `JOBS=3 benches/probes/wiring/run.sh`. The closed form and the difference were printed by `python3 benches/probes/wiring/ideal_h0.py --fs 500e6 --paths 4 --resistance 1e3 --capacitance 9e-12 --simulated-db=-1.8241`, which also gave -1.8241 dB by integration. `STEP=0.5p CASES=ideal benches/probes/wiring/run.sh` gave -1.8241 dB and -0.039°.
 
-Note that the magnitude at fs hardly depends on Γ. With R set to 500 Ohm or 2 kOhm, ideal_h0.py gives -1.8237 dB and -1.8242 dB, but -0.077° and -0.019°. The magnitude is also blind to the read timing. In a copy of the deck with every read switch driven by the next phase, the same three runs and h0_extract.py gave -1.8241 dB at -89.6°. The magnitude comparison therefore checks the scale of the extraction and the number and length of the windows, and the phase is compared as well: with `--simulated-deg` the script fails if the simulated phase is more than 0.01° from the closed form, which a factor of 2 in R (0.02°) or a read switch on the wrong phase (90°) exceeds. `python3 benches/probes/wiring/ideal_h0.py --fs 500e6 --paths 4 --resistance 1e3 --capacitance 9e-12 --simulated-db=-1.8241 --simulated-deg=-0.037` passes with a difference of +0.0017°.
+Note that the magnitude at fs hardly depends on Γ. With R set to 500 Ohm or 2 kOhm (`--resistance 500` and `--resistance 2e3` in the command above), ideal_h0.py gives -1.8237 dB and -1.8242 dB, but -0.077° and -0.019°. The magnitude is also blind to the read timing. Case ideal_next is the ideal case with every read switch driven by the next phase (`pairs=3` in the deck), and `JOBS=2 CASES="a prelayout layout novtile_pre_layout0 extracted_bare novtile_wired ideal ideal_next" benches/probes/wiring/run.sh` gave -1.8241 dB at -89.6° for it. The magnitude comparison therefore checks the scale of the extraction and the number and length of the windows, and the phase is compared as well: with `--simulated-deg` the script fails if the simulated phase is more than 0.01° from the closed form, which a factor of 2 in R (0.02°) or a read switch on the wrong phase (90°) exceeds. `python3 benches/probes/wiring/ideal_h0.py --fs 500e6 --paths 4 --resistance 1e3 --capacitance 9e-12 --simulated-db=-1.8241 --simulated-deg=-0.037` passes with a difference of +0.0017°, and the same command with the phase of ideal_next (`--simulated-deg=-89.564`) fails.
 
 The script and the closed form are tested by `python3 -m unittest tests/test_ideal_h0.py`.
 
 ## Extracted switch pair
 
-Cases prelayout and layout place an instance of the np_swpair cell in each path instead of the two transistors of case (a). The instance connects `com`, the path capacitor node, `out`, the phase clock and ground to its ports com, cap, out, ph and vss. Load, clocks, R and C are those of case (a), and no wiring capacitance is added outside the cell. The deck selects the switch pairs with the parameter `pairs` (0 for kit transistors, 1 for ideal switches, 2 for np_swpair), and run.sh writes the netlist of the case into params.inc.
+Cases prelayout and layout place an instance of the np_swpair cell in each path instead of the two transistors of case (a). The instance connects `com`, the path capacitor node, `out`, the phase clock and ground to its ports com, cap, out, ph and vss. Load, clocks, R and C are those of case (a), and no wiring capacitance is added outside the cell. The deck selects the switch pairs with the parameter `pairs` (0 for kit transistors, 1 for ideal switches, 2 for np_swpair, 3 for ideal switches read on the next phase), and run.sh writes the netlist of the case into params.inc.
 
 | case | netlist of np_swpair | made by |
 |---|---|---|
 | prelayout | build/np4/np_swpair.spice | `make cells` |
 | layout | build/extracted/np_swpair.spice | `make cells`, then `signoff extract signoff/np4.toml np_swpair` |
 
-Both paths are relative to the repository root, which run.sh adds to the ngspice search path of every run folder. Before the first run, run.sh stops if a selected case needs a netlist that is missing or empty, and it names the command that makes the netlist. A run without CASES includes both cases and therefore needs both netlists. The other cases get an empty np_swpair, because ngspice expands the X lines of a false `.if` branch as well.
+Both paths are relative to the repository root, which run.sh adds to the ngspice search path of every run folder. Before the first run, run.sh stops if a selected case needs a netlist that is missing or empty, and it names the command that makes the netlist. A run without CASES includes both cases and the three variants under "Parts of the change", and therefore needs both netlists. The other cases get an empty np_swpair, because ngspice expands the X lines of a false `.if` branch as well.
 
 In both cases every clock reaches its ph pin through 1 Ohm. Without these resistors the layout case stopped in all three drives with "Timestep too small" at about 481 ns, and ngspice named the branch current of `vp3`. The capacitors from ph to cap, com and out set this off. Without those three the extracted netlist ran through in the cosine drive, and so did the transistors with the capacitor from ph to vss alone. Gear integration, a reltol of 1e-4 and 100 iterations per time point did not help, and an abstol of 100 pA rescued the layout case but not a variant with the same capacitors. With the few fF of gate and wiring on a ph pin, 1 Ohm gives a time constant of some fs, against edges of 20 ps. A prelayout run made before the resistors were added gave out.dat files identical to those of case (a) byte for byte.
 
 ### Results
 
-The figures were made by `JOBS=3 CASES="a prelayout layout ideal" benches/probes/wiring/run.sh` and are taken from build/probes/wiring/summary.txt. CASES now selects cases with or without STEP. Only tt was run.
+The figures were made by `JOBS=3 CASES="a prelayout layout ideal" benches/probes/wiring/run.sh` and are taken from build/probes/wiring/summary.txt. `JOBS=2 CASES="a prelayout layout novtile_pre_layout0 extracted_bare novtile_wired ideal ideal_next" benches/probes/wiring/run.sh` gave the same figures for the four cases of that run, on build/np4/np_swpair.spice and build/extracted/np_swpair.spice with the identities fb07cfba4f09bc48 and 5f7835cdee578024. CASES now selects cases with or without STEP. Only tt was run.
 
 | case | switch pairs | \|H0(fs)\| (dB) | phase of H0(fs) (deg) | change from (a) (dB) | margin to -2.5 dB (dB) |
 |---|---|---|---|---|---|
 | a | kit transistors | -2.2604 | -5.997 | 0 | 0.240 |
-| prelayout | np_swpair, netlist of novtile | -2.2604 | -5.997 | -0.00003 | 0.240 |
+| prelayout | np_swpair, netlist of novtile | -2.2604 | -5.997 | 0.0000 | 0.240 |
 | layout | np_swpair, extracted netlist | -2.2923 | -6.352 | -0.0319 | 0.208 |
 
-Case (a) gave the same figures as in the table under Results, and the ideal case again gave -1.8241 dB and -0.037°. h0_extract.py prints prelayout and (a) alike. The difference of -0.00003 dB was found by evaluating the same functions of h0_extract.py to more digits on the same files. H-2(fs) stays below -120 dB in all three cases (below -114 dB at 0.5 ps).
+Case (a) gave the same figures as in the table under Results, and the ideal case again gave -1.8241 dB and -0.037°. h0_extract.py prints prelayout and (a) alike to its four decimals. H-2(fs) stays below -120 dB in all three cases (below -114 dB at 0.5 ps).
 
 `STEP=0.5p JOBS=3 CASES="a prelayout layout" benches/probes/wiring/run.sh` gave -2.2603, -2.2603 and -2.2922 dB (-5.998°, -5.998° and -6.354°), so the layout case loses 0.0319 dB at both steps. This run replaced build/probes/wiring/step_0.5p/summary.txt, so the figures of cases c and e at 0.5 ps quoted under Results are no longer in that file.
 
 ### Contents of the extracted netlist
+
+The tables below are read from build/extracted/np_swpair.spice.
 
 | device | W (um) | drain | source | AD (pm²) | PD (um) | AS (pm²) | PS (um) |
 |---|---|---|---|---|---|---|---|
@@ -124,16 +126,16 @@ With four cells `com` carries 3.18 fF, of which 1.61 fF goes to the path capacit
 
 ### Parts of the change
 
-Three variants separate the parts of the change. They were run with the deck of the layout case on edited copies of the two netlists, through a loop over ngspice in build/probes/wiring/split/ that is not part of run.sh, and extracted with the functions of h0_extract.py.
+Three variants separate the parts of the change. They are cases of run.sh that run the deck of the layout case on edited copies of the two netlists, which run.sh writes into build/probes/wiring/split/ before the runs: the netlist of novtile with pre_layout=0 on every device (novtile_pre_layout0), the extracted netlist without its Cw lines (extracted_bare), and the netlist of novtile with the Cw lines of the extracted one (novtile_wired). The figures are from the run with ideal_next above, and agree with those of an earlier loop over edited copies that was not part of run.sh.
 
 | variant | change from (a) (dB) |
 |---|---|
-| netlist of novtile with pre_layout=0 | +0.0334 |
-| extracted transistors without the wiring capacitors | +0.0334 |
-| netlist of novtile with the ten wiring capacitors | -0.0665 |
+| netlist of novtile with pre_layout=0 (novtile_pre_layout0) | +0.0334 |
+| extracted transistors without the wiring capacitors (extracted_bare) | +0.0334 |
+| netlist of novtile with the ten wiring capacitors (novtile_wired) | -0.0665 |
 | layout, all of it | -0.0319 |
 
-The drawn junction areas change nothing, as the first two rows agree to 0.00001 dB. Dropping the pre-layout allowance of the kit gains 0.033 dB, and the wiring inside the cell costs 0.066 dB. The two parts add to -0.033 dB against -0.032 dB for the layout case. The costs per fF of cases b and c predict 0.013 dB/fF × 3.18 fF + 0.022 dB/fF × 1.39 fF = 0.072 dB for the wiring, close to the 0.066 dB found, although part of that capacitance goes to the path capacitors and not to ground.
+The drawn junction areas change nothing, as the first two rows agree to the four decimals that h0_extract.py prints. Dropping the pre-layout allowance of the kit gains 0.033 dB, and the wiring inside the cell costs 0.066 dB. The two parts add to -0.033 dB against -0.032 dB for the layout case. The costs per fF of cases b and c predict 0.013 dB/fF × 3.18 fF + 0.022 dB/fF × 1.39 fF = 0.072 dB for the wiring, close to the 0.066 dB found, although part of that capacitance goes to the path capacitors and not to ground.
 
 The extracted cell therefore costs 0.032 dB against the pre-layout figure and leaves 0.21 dB of margin at tt. Note that the pre-layout case already holds an allowance worth 0.033 dB, which the extracted netlist replaces with its own capacitors. The wiring between the cells, to the resistor and to the load is not in this netlist and comes on top.
 
