@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of np4 was read in three rounds before any work was filed: a first review (R1 to R10), a second reading against the specification (S1 and S2) and a review of the next work (T1 to T5). The clock generator of doc/clkgen.md was reviewed against the specification and the plan alone before it was built (C1 to C8). A fourth review read the plan against the drawn clock generator (U1 to U5), and the folded clock generator was reviewed twice against the specification, the plan and doc/clkgen.md alone before its circuit changes were adopted: the stronger clock drivers (V1 to V11) and the input order of the start-up masters with the reset rule (W1 to W8). Each finding is listed below with its failing case, its severity, the fix or the reason for none, and the test or run that covers it today. A finding whose part is not built yet names the row of signoff/pending that keeps it open.
+The plan of np4 was read in three rounds before any work was filed: a first review (R1 to R10), a second reading against the specification (S1 and S2) and a review of the next work (T1 to T5). The clock generator of doc/clkgen.md was reviewed against the specification and the plan alone before it was built (C1 to C8). A fourth review read the plan against the drawn clock generator (U1 to U5), and the folded clock generator was reviewed twice against the specification, the plan and doc/clkgen.md alone before its circuit changes were adopted: the stronger clock drivers (V1 to V11) and the input order of the start-up masters with the reset rule (W1 to W8). A review after the clock generator tried the project as a new user on a fresh clone and read it as an engineer who takes it over (X1 to X9). Each finding is listed below with its failing case, its severity, the fix or the reason for none, and the test or run that covers it today. A finding whose part is not built yet names the row of signoff/pending that keeps it open.
 
 Severity is fatal where a binding row or the sign-off itself cannot pass, serious where a wrong circuit or a wrong figure can pass unnoticed, and minor where only the bookkeeping of a run fails.
 
@@ -248,7 +248,7 @@ Figures quoted as measured here come from the run named in the same cell. The ot
    * - V9
      - The kit describes typical interconnect only, so every corner uses typical wiring and the margin of the clock swing and the start-up path against heavier wiring is not covered.
      - minor as found; the probe showed that the margin was thin
-     - A probe with every extracted wire R and C scaled by 1.25 at ss_hot. With the former input order of the start-up masters it lost the ring, which led to W-rows. With the order as built it counts.
+     - A probe with every extracted wire R and C scaled by 1.25 at ss_hot. With the former input order of the start-up masters, drawn in a layout that no commit holds, it lost the ring, which led to the W-rows. With the order as built it counts.
      - build/clkgen/timing/probe_final/rc125_ss_hot, run once outside CI (doc/feasibility.md, "Timing margins").
      - held
    * - V10
@@ -272,8 +272,8 @@ Figures quoted as measured here come from the run named in the same cell. The ot
    * - W2
      - The page said the order helps because the nodes below are discharged, while the reviewer's model showed the inputs arriving before ck falls.
      - minor
-     - doc/clkgen.md gives the measured effect (450 against 475 ps at ss_hot) and no mechanism.
-     - ``CASE=extracted CORNER=ss_hot run.sh margin``, with both orders.
+     - doc/clkgen.md gives no mechanism, and the margin of the order as built (450 ps at ss_hot). The other order was drawn only in a layout that no commit holds, so its figure was removed and not re-run.
+     - ``CASE=extracted CORNER=ss_hot run.sh margin`` on the order as built.
      - fixed
    * - W3
      - At the release ``rst_n`` is the last input of the start-up register and every node of its master stack is charged. In the extracted cell at ss_hot the master settled 24 ps before the next rising edge of ck with ``rst_n`` released 0.27 ns after a rising edge of ``clk``, and 22 ps with 0.35 ns, so the master's evaluation after ck falls, not the release time, sets the slack.
@@ -311,3 +311,57 @@ Figures quoted as measured here come from the run named in the same cell. The ot
      - doc/clkgen.md says so.
      - None needed.
      - fixed
+   * - X1
+     - ``novtile npath --paths 16 --trim-bits 6 --fs 1`` wrote the files of the default run, because the three values were checked and then unused, and ``--rser 103940`` was refused by a message that named 103940 as the top of the range.
+     - serious, a user believes a cell was drawn that was not
+     - A value that the leaf cells are not drawn for ends with a one-line error that says it is not built yet. The ``--rser`` range is the whole ohms accepted (100 to 103939), given alike by the message, ``--help`` and the README. tests/readback.rs passed the defaults before each bad value, so clap refused the repeated option and three of its cases never reached the range check; it now passes the bad value alone.
+     - tests/npath_cli.rs: each value refused just outside the built one, the ends of the ``--rser`` range just inside and outside, the built values spelled otherwise giving the default files, and the range in ``--help`` and the README. rppd_segments tests in src/cells.rs.
+     - fixed
+   * - X2
+     - ``novtile`` alone, ``novtile htf`` and a missing option value printed only a first line, and ``--help`` gave no ranges.
+     - minor
+     - A call that clap cannot read shows clap's message, the usage and the list of commands. Every option's help gives its range and default, ``--format`` has a description, and ``--gamma`` takes SPICE suffixes, as the README says.
+     - unreadable_calls_show_the_usage_and_the_commands and help_and_readme_give_the_accepted_range in tests/npath_cli.rs, gamma_takes_spice_suffixes in tests/model_cli.rs.
+     - fixed
+   * - X3
+     - A rebuild whose rename failed part-way left the new files of the cells renamed before the failure beside the earlier files of the rest.
+     - serious, a mixed build passes every later check of one cell
+     - A folder in place of an output file is refused before anything is written, and a rename that fails puts every earlier file back from a link kept beside it.
+     - a_folder_in_the_way_keeps_the_earlier_build_whole in tests/npath_cli.rs, failed_commit_puts_the_earlier_build_back in src/main.rs.
+     - fixed
+   * - X4
+     - The corners were typed in five scripts, the element values per corner in two, and the switch widths in every bench deck.
+     - serious, a change of a corner or a switch reaches some benches and not others
+     - benches/corners.txt with its reader benches/corners.py, read by every bench, study and tests/rser_op.py. benches/elements.txt, written by ``run.py values`` from np_rser, np_swpair and np_capunit of build/np4 with their identities, read by the sweep, windows.py and leakage.py, which stop when the netlists have changed. The decks take np_swpair (and leakage.cir np_rser) from novtile's netlists. handover.cir keeps the rppd and cap_cmim unit of its committed sweep, 0.07 % from np_rser, until the sizing sweep replaces it.
+     - tests/test_corners.py and tests/test_elements.py: a corner missing a section, a garbled line, a duplicate and an unknown corner in every reader, the locked set against signoff/np4.limits.toml, and a changed netlist against the elements file. ``run.py edges``, ``run.py values``, one sweep point and the leakage comparison gave the earlier figures (benches/clkgen/handover/results.md, doc/feasibility.md).
+     - fixed; the supply voltage is not in the table, and all corners are at 1.2 V
+   * - X5
+     - The identity of a netlist was the hash of the whole file, and xschem writes the checkout's path into it, so one netlist had another identity in another clone.
+     - minor
+     - benches/identity.py hashes the netlist without comment lines, blank lines and trailing blanks, and run.sh, hand_current.py and monte_carlo.py use it. Magic's extraction of one layout differs between runs in node names and the last digits, so the identity of an extracted netlist names one extraction.
+     - tests/test_identity.py: one netlist in two folders, a changed device, and missing or empty files. The corner runs and the Monte Carlo of benches/clkgen/timing/results.md were run again to record the new identities.
+     - fixed
+   * - X6
+     - The gallery's DRC was judged by an own parser of the kit's report, which ``signoff`` already judges, and its devices had no LVS.
+     - serious, a second DRC verdict that nobody signs off
+     - signoff/gallery.toml judges one top cell of the 66 gallery cells, each terminal labelled and netlisted by novtile, with signoff's drc and lvs (134 devices). tests/drc_clean.py and its planted reports are removed. The gallery has no specification, and signoff refuses a configuration without one, so its spec check stands as a 'tool:' row.
+     - ``make gallery`` in ``make test``: drc and lvs pass, SIGNOFF OPEN on gallery:spec alone. sg13_lv_pmos is drawn only in np_clkgen's gates and judged there.
+     - fixed; open: gallery:spec (tool)
+   * - X7
+     - Figures in doc/cells.md, doc/feasibility.md and two results pages named no run, or a run of a netlist or deck that no commit holds.
+     - minor
+     - Every figure names its command. The edges of the handover sweep were reproduced from the hand netlist of commit c6b620e, the wiring probe's missing deck was committed, and figures of drawings that no commit holds were removed and marked as not re-run.
+     - The commands named beside each figure.
+     - fixed
+   * - X8
+     - The README's tools table named neither Magic nor python3, which CI requires, nor that ``make`` netlists the schematics.
+     - minor
+     - The table names every tool of .ci/run.
+     - None needed.
+     - fixed
+   * - X9
+     - The print step and solver of the timing bench were compared with the default solver and 1 ps steps on an extraction of a drawing that no commit holds.
+     - minor, the comparison stands for an earlier netlist
+     - doc/feasibility.md says so. A repeat on the cell as built takes about 70 CPU-minutes and was not run.
+     - None; the KLU runs at 5, 10, 20 and 50 ps on the current extraction agree with the corner runs.
+     - open, listed in doc/feasibility.md

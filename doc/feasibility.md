@@ -21,7 +21,7 @@ benches/clkgen/timing/run.sh simulates np_clkgen with four np_swpair loads (com,
 
 ### Before layout
 
-`JOBS=3 CASES="prelayout loads extracted" benches/clkgen/timing/run.sh corners` (prelayout: np_swpair as drawn; loads: np_swpair extracted):
+`JOBS=4 CASES="prelayout loads extracted" benches/clkgen/timing/run.sh corners` (prelayout: np_swpair as drawn; loads: np_swpair extracted):
 
 | corner, loads | ph0 rise / fall (ps) | ph1 | ph2 | ph3 | gaps at 0.6 V (ps) | gaps at 0.35 V (ps) | VDD current (mA) |
 |---|---|---|---|---|---|---|---|
@@ -91,7 +91,7 @@ The systematic part of the extracted cell is at most 3.7 % of the leakage row's 
 
 ### Random timing
 
-`JOBS=3 CASE=extracted SEEDS="1 2 ... 20" benches/clkgen/timing/run.sh mc` ran 20 samples of the extracted cell at tt with the kit's mismatch (`mos_tt_mismatch`, `.option seed=1` to `20`). A repeat of seed 1 gave identical edges, and seeds 1 and 2 differ by up to 2.2 ps in an edge. The summary is build/clkgen/timing/mc_extracted/summary.txt, and the windows of every sample are copied to benches/clkgen/timing/mc_extracted_windows_0v6.csv and mc_extracted_windows_0v35.csv.
+`JOBS=4 CASE=extracted SEEDS="1 2 ... 20" benches/clkgen/timing/run.sh mc` ran 20 samples of the extracted cell at tt with the kit's mismatch (`mos_tt_mismatch`, `.option seed=1` to `20`). A repeat of seed 1 gave identical edges, and seeds 1 and 2 differ by up to 2.2 ps in an edge. The summary is build/clkgen/timing/mc_extracted/summary.txt, and the windows of every sample are copied to benches/clkgen/timing/mc_extracted_windows_0v6.csv and mc_extracted_windows_0v35.csv.
 
 | figure | value |
 |---|---|
