@@ -16,6 +16,9 @@ NOTED = set()
 
 Corner = collections.namedtuple("Corner", "name mos res cap temp set")
 
+# every bench deck runs from this supply, so the table has no column for it
+SUPPLY_V = 1.2
+
 
 class CornerError(Exception):
     pass
@@ -107,7 +110,7 @@ def library_lines(corner):
 
 
 def read_limits(path):
-    """{name: (mos, res, cap, temp)} of the [[corner]] entries of a limits file; res and cap default to typ."""
+    """{name: (mos, res, cap, temp, vdd)} of the [[corner]] entries of a limits file; res and cap default to typ."""
     try:
         import tomllib
     except ImportError:
@@ -127,7 +130,7 @@ def read_limits(path):
         try:
             name = entry["name"]
             value = (f"mos_{entry['process']}", f"res_{entry.get('res', 'typ')}",
-                     f"cap_{entry.get('cap', 'typ')}", float(entry["temp"]))
+                     f"cap_{entry.get('cap', 'typ')}", float(entry["temp"]), float(entry["vdd"]))
         except (KeyError, TypeError, ValueError) as error:
             raise CornerError(f"{shown(path)}: corner {entry.get('name', '?')} lacks or garbles {error}")
         if name in found:
@@ -138,7 +141,7 @@ def read_limits(path):
 
 def limits_differences(table, limits):
     """Lines naming every way the locked set differs from the corners of a limits file."""
-    locked = {name: (corner.mos, corner.res, corner.cap, corner.temp)
+    locked = {name: (corner.mos, corner.res, corner.cap, corner.temp, SUPPLY_V)
               for name, corner in table.items() if corner.set == "locked"}
     lines = []
     for name in sorted(set(locked) | set(limits)):

@@ -334,7 +334,7 @@ Figures quoted as measured here come from the run named in the same cell. The ot
      - serious, a change of a corner or a switch reaches some benches and not others
      - benches/corners.txt with its reader benches/corners.py, read by every bench, study and tests/rser_op.py. benches/elements.txt, written by ``run.py values`` from np_rser, np_swpair and np_capunit of build/np4 with their identities, read by the sweep, windows.py and leakage.py, which stop when the netlists have changed. The decks take np_swpair (and leakage.cir np_rser) from novtile's netlists. handover.cir keeps the rppd and cap_cmim unit of its committed sweep, 0.07 % from np_rser, until the sizing sweep replaces it.
      - tests/test_corners.py and tests/test_elements.py: a corner missing a section, a garbled line, a duplicate and an unknown corner in every reader, the locked set against signoff/np4.limits.toml, and a changed netlist against the elements file. ``run.py edges``, ``run.py values``, one sweep point and the leakage comparison gave the earlier figures (benches/clkgen/handover/results.md, doc/feasibility.md).
-     - fixed; the supply voltage is not in the table, and all corners are at 1.2 V
+     - fixed; the table has no supply column, because every deck runs at 1.2 V, and a corner of the limits at another supply fails the comparison (test_another_supply_fails)
    * - X5
      - The identity of a netlist was the hash of the whole file, and xschem writes the checkout's path into it, so one netlist had another identity in another clone.
      - minor

@@ -128,6 +128,12 @@ class LimitsTest(unittest.TestCase):
                                                  corners.read_limits(os.path.join(CASES, "corners_limits_extra.toml")))
         self.assertEqual(differences, ["ss_cold is a corner of the limits but not locked in the table"])
 
+    def test_another_supply_fails(self):
+        differences = corners.limits_differences(
+            corners.load(), corners.read_limits(os.path.join(CASES, "corners_limits_low_supply.toml")))
+        self.assertEqual(len(differences), 1)
+        self.assertTrue(differences[0].startswith("tt: table") and "1.1" in differences[0], differences)
+
     def test_a_corner_only_in_the_table_and_another_temperature(self):
         differences = corners.limits_differences(corners.load(),
                                                  corners.read_limits(os.path.join(CASES, "corners_limits_hotter.toml")))
@@ -139,7 +145,7 @@ class LimitsTest(unittest.TestCase):
         self.assertIn("ff_cold is locked in the table", result.stderr)
 
     def test_typical_passives_by_default(self):
-        self.assertEqual(corners.read_limits(LIMITS)["tt"], ("mos_tt", "res_typ", "cap_typ", 27.0))
+        self.assertEqual(corners.read_limits(LIMITS)["tt"], ("mos_tt", "res_typ", "cap_typ", 27.0, 1.2))
 
     def test_missing_or_garbled_limits_fail(self):
         with self.assertRaisesRegex(corners.CornerError, "cannot read"):
