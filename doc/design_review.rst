@@ -171,7 +171,7 @@ Figures quoted as measured here come from the run named in the same cell. The ot
      - The extracted clock generator costs several CPU-s per simulated ns even with KLU, so the tone windows of a codes bench of about 1 us per code cannot fit 1.5 CPU-hours with the mismatch and fault runs.
      - fatal, CI cannot finish
      - The bandwidth comes from the settling of a few periods, fitted and extrapolated to the steady state. Benches use KLU and the longest print step that keeps the edges, and the clock generator's element count is kept low.
-     - The extracted folded cell with four switch-pair loads costs about 5.3 CPU-s per simulated ns with KLU and a 10 ps print step, 46 times less than with the default solver and ``tran 1p`` (doc/feasibility.md, "Cost of the extracted cell"). The benches that use it do not exist yet.
+     - The extracted folded cell with four switch-pair loads costs about 5.3 CPU-s per simulated ns with KLU and a 10 ps print step, about 47 times less than with the default solver and ``tran 1p`` (doc/feasibility.md, "Cost of the extracted cell"). The benches that use it do not exist yet.
      - open: the bench rows np4:spec:gain to np4:spec:supply
    * - U2
      - The leakage budget gave the whole row to random timing, so with the systematic part and the switch and capacitor mismatch the true mean + 3 sigma would pass the row by chance only.
@@ -361,7 +361,7 @@ Figures quoted as measured here come from the run named in the same cell. The ot
      - fixed
    * - X9
      - The print step and solver of the timing bench were compared with the default solver and 1 ps steps on an extraction of a drawing that no commit holds.
-     - minor, the comparison stands for an earlier netlist
-     - doc/feasibility.md says so. A repeat on the cell as built takes about 70 CPU-minutes and was not run.
-     - None; the KLU runs at 5, 10, 20 and 50 ps on the current extraction agree with the corner runs.
-     - open, listed in doc/feasibility.md
+     - minor, the comparison stood for an earlier netlist
+     - The comparison was run again on the extracted cell as built. KLU with a 10 ps step keeps the 0.6 V edges within 0.1 ps and the current within 0.04 %, and reads the 0.35 V gaps about 0.55 ps narrower.
+     - build/clkgen/timing/reference3, default_1p and klu_10p, run once outside CI (doc/feasibility.md, "Cost of the extracted cell").
+     - fixed

@@ -11,7 +11,7 @@ jobs=${JOBS:-2}
 periods=4
 
 # KLU with a 10 ps print step, which also bounds the time step, kept the edges of the extracted cell
-# within 0.1 ps of the default solver with 1 ps steps at 1/46 of the cost (doc/feasibility.md);
+# within 0.1 ps of the default solver with 1 ps steps at 1/47 of the cost (doc/feasibility.md);
 # SOLVER=default STEP=1p runs that reference
 solver=${SOLVER:-klu}
 step=${STEP:-10p}

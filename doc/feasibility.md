@@ -126,7 +126,7 @@ The average VDD current over whole periods with four switch-pair loads is in the
 
 ## Cost of the extracted cell
 
-One run of the timing deck simulates 16 ns of the extracted cell with its four loads. With `.option klu` and a print step of 10 ps it took 82 to 86 CPU-s at the three corners, about 5.3 CPU-s per simulated ns on one thread of this machine (the `cpu` files of build/clkgen/timing/extracted_tt, extracted_ss_hot and extracted_ff_cold, from the corners command above). The print step also bounds the internal time step. The same netlist at tt was run with four print steps, `STEP=5p benches/clkgen/timing/run.sh one build/identity/reference/klu_5p tt build/identity/reference/np_clkgen.spice build/identity/reference/np_swpair.spice none` and likewise with `STEP=10p`, `20p` and `50p`, on copies of build/extracted/np_clkgen.spice and np_swpair.spice (identities 82ab0b96b8d6a0df and 5f7835cdee578024):
+One run of the timing deck simulates 16 ns of the extracted cell with its four loads. With `.option klu` and a print step of 10 ps it took 67 to 73 CPU-s at the three corners, 4.2 to 4.6 CPU-s per simulated ns on one thread of this machine (the `cpu` files of build/clkgen/timing/extracted_tt, extracted_ss_hot and extracted_ff_cold, from the corners command above). The first run of the same command, on a machine shared with more runs, took 82 to 86 CPU-s, about 5.3 CPU-s per ns, which the cost plan keeps as its figure. The print step also bounds the internal time step. The same netlist at tt was run with four print steps, `STEP=5p benches/clkgen/timing/run.sh one build/identity/reference/klu_5p tt build/identity/reference/np_clkgen.spice build/identity/reference/np_swpair.spice none` and likewise with `STEP=10p`, `20p` and `50p`, on copies of build/extracted/np_clkgen.spice and np_swpair.spice (identities 82ab0b96b8d6a0df and 5f7835cdee578024):
 
 | print step | CPU (s) | ph0 rise / fall (ps) | gaps at 0.6 V (ps) | alternation (ps) | VDD current (mA) |
 |---|---|---|---|---|---|
@@ -137,15 +137,16 @@ One run of the timing deck simulates 16 ns of the extracted cell with its four l
 
 A step of 10 ps keeps every edge within 0.08 ps and every gap within 0.08 ps of the 5 ps run, and 20 ps moves all edges by 1.1 to 1.3 ps, so 10 ps is the longest print step that keeps the edges. The 10 ps run gave the figures of extracted_tt to the last digit.
 
-The default solver with `tran 1p` was run once, on an extraction of an earlier drawing of the folded cell, before the supply pads on the ring's top and bottom moved inwards (build/clkgen/timing/reference2/np_clkgen.spice, whole-file hash b78a67c66f7c2769, identity fb0eaf074151a649). No commit holds that drawing. `SOLVER=default STEP=1p benches/clkgen/timing/run.sh one build/clkgen/timing/reference2/default_1p tt build/clkgen/timing/reference2/np_clkgen.spice build/clkgen/timing/reference2/np_swpair.spice none` and the same command with KLU and `STEP=5p` or `STEP=10p` into klu_5p and klu_10p gave:
+The default solver with `tran 1p` was run on the same copies, `SOLVER=default STEP=1p benches/clkgen/timing/run.sh one build/clkgen/timing/reference3/default_1p tt build/clkgen/timing/reference3/np_clkgen.spice build/clkgen/timing/reference3/np_swpair.spice none`, and `STEP=10p` with KLU into reference3/klu_10p beside it (`tables.py` on both folders):
 
-| solver, print step | CPU (s) | ph0 rise / fall (ps) | gaps at 0.6 V (ps) | alternation (ps) | VDD current (mA) |
-|---|---|---|---|---|---|
-| KLU, 5 ps | 127.9 | 545.73 / 947.83 | 96.56 to 96.87 | -1.14 | 2.1539 |
-| KLU, 10 ps | 91.1 | 545.77 / 947.80 | 96.54 to 96.93 | -1.17 | 2.1544 |
-| default solver, 1 ps | 4225.6 | 545.70 / 947.78 | 96.54 to 96.86 | -1.16 | 2.1535 |
+| solver, print step | CPU (s) | ph0 rise / fall (ps) | gaps at 0.6 V (ps) | gaps at 0.35 V (ps) | alternation (ps) | VDD current (mA) |
+|---|---|---|---|---|---|---|
+| KLU, 10 ps | 67.8 | 545.90 / 947.91 | 96.56 to 96.92 | 76.36 to 76.62 | -1.20 | 2.1544 |
+| default solver, 1 ps | 3166.4 | 545.83 / 947.89 | 96.57 to 96.88 | 76.89 to 77.18 | -1.18 | 2.1535 |
 
-KLU with a 10 ps print step gave every edge within 0.1 ps, every gap within 0.08 ps and the current within 0.05 % of the default solver with `tran 1p`, at 1/46 of its cost. These runs also used the deck before `rst_n` was released 0.27 ns after the third edge. Against this earlier extraction, build/extracted/np_clkgen.spice moved the edges of the 10 ps run by at most 0.14 ps. The default-solver run was not repeated on it, because it takes about 70 CPU-minutes.
+KLU with a 10 ps print step gave every edge at 0.6 V within 0.1 ps, every gap at 0.6 V within 0.07 ps and the current within 0.04 % of the default solver with `tran 1p`, at 1/47 of its cost. The gaps at 0.35 V come out 0.53 to 0.57 ps narrower with the 10 ps step, because the crossing is interpolated between print points where the edge bends, so that figure is low by about 0.7 % and on the safe side of the handover rule. The KLU run gave the figures of extracted_tt to the last digit.
+
+An earlier comparison on an extraction of a drawing that no commit holds (build/clkgen/timing/reference2, 4225.6 CPU-s for the default solver) agreed as closely.
 
 ## Open items
 
