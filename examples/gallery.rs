@@ -2,12 +2,11 @@
 
 use std::path::Path;
 
-use novtile::devices::{
-    Canvas, Gate, RING_WIDTH, Ring, cmim, mos_row, ptap_ring, ring_inner, rppd,
-};
+use novtile::cells::ring_port;
+use novtile::devices::{Canvas, Gate, Ring, cmim, mos_row, ptap_ring, ring_inner, rppd};
 use novtile::geometry::{Rect, Transform};
 use novtile::place::{Direction, Master, Model, PortUse};
-use novtile::tech::{M1, M5, METAL1, TM1};
+use novtile::tech::{M1, M5, TM1};
 use novtile::{gds, netlist};
 
 /// Draws the canvas inside a p-tap ring whose bottom side is the vss port.
@@ -16,11 +15,7 @@ fn ringed(master: &mut Master, canvas: Canvas) -> Ring {
     master.shapes(canvas.shapes);
     master.shapes(ring.canvas.shapes.clone());
     master.port("vss", Direction::Inout, PortUse::Ground);
-    master.port_shape(
-        "vss",
-        M1,
-        Rect::new(ring.outer.x0, ring.outer.y0, ring.outer.x1, ring.inner.y0),
-    );
+    ring_port(master, &ring);
     master.boundary = ring.edge;
     ring
 }
@@ -46,16 +41,7 @@ fn mos_cell(name: String, gates: &[Gate], dummies: bool) -> Master {
         master.device(&format!("M{}", index + 1), model, &nets);
     }
 
-    // dummy gates tied down to the ring, as np_swpair ties them
-    let mut canvas = row.canvas.clone();
-    let inner = ring_inner(&row.canvas);
-    for pad in &row.dummy_metal {
-        canvas.rect(
-            METAL1,
-            Rect::new(pad.x0, inner.y0 - RING_WIDTH / 2, pad.x1, pad.y1),
-        );
-    }
-    ringed(&mut master, canvas);
+    ringed(&mut master, row.with_dummies_tied());
 
     for (strip, region) in strips.iter().zip(&row.regions) {
         master.port_shape(strip, M1, *region);

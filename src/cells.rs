@@ -115,7 +115,7 @@ fn escape(
 }
 
 /// The vss port on the bottom side of the ring's Metal1.
-fn ring_port(master: &mut Master, ring: &Ring) {
+pub fn ring_port(master: &mut Master, ring: &Ring) {
     let bottom = Rect::new(ring.outer.x0, ring.outer.y0, ring.outer.x1, ring.inner.y0);
     master.port_shape("vss", M1, bottom);
 }
@@ -163,14 +163,7 @@ pub fn np_swpair(sizes: &Sizes) -> Result<Master, String> {
     let inner = ring_inner(&row.canvas);
     let ring = ptap_ring(inner);
 
-    let mut canvas = row.canvas.clone();
-    for pad in &row.dummy_metal {
-        canvas.rect(
-            METAL1,
-            Rect::new(pad.x0, inner.y0 - RING_HALF, pad.x1, pad.y1),
-        );
-    }
-    master.shapes(canvas.shapes);
+    master.shapes(row.with_dummies_tied().shapes);
     master.shapes(ring.canvas.shapes.clone());
 
     let edge = ring.edge;
@@ -214,8 +207,6 @@ pub fn np_swpair(sizes: &Sizes) -> Result<Master, String> {
     master.boundary = edge;
     Ok(master)
 }
-
-const RING_HALF: Nm = crate::devices::RING_WIDTH / 2;
 
 /// One cap_cmim unit. The TopMetal1 plate is the top strap, the Metal5 rim the bottom one.
 pub fn np_capunit(sizes: &Sizes) -> Result<Master, String> {

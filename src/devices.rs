@@ -47,6 +47,21 @@ pub struct MosRow {
     pub dummy_metal: Vec<Rect>,
 }
 
+impl MosRow {
+    /// The row's canvas with the Metal1 of every dummy gate run down into the p-tap ring around it.
+    pub fn with_dummies_tied(&self) -> Canvas {
+        let inner = ring_inner(&self.canvas);
+        let mut canvas = self.canvas.clone();
+        for pad in &self.dummy_metal {
+            canvas.rect(
+                METAL1,
+                Rect::new(pad.x0, inner.y0 - RING_WIDTH / 2, pad.x1, pad.y1),
+            );
+        }
+        canvas
+    }
+}
+
 const END_REGION: Nm = CNT_C + CNT_A + CNT_F; // 340
 const MID_REGION: Nm = CNT_F + CNT_A + CNT_F; // 380
 const STEP_REGION: Nm = CNT_F + CNT_A + CNT_C + GAT_D; // 410

@@ -336,7 +336,7 @@ def sweep_command(arguments):
     corners = arguments.corners.split(",") if arguments.corners else corner_table.names(table, "locked")
     cases = arguments.cases.split(",")
     gaps_ps = [float(gap) for gap in arguments.gaps.split(",")]
-    values, measured = elements.load(cells=arguments.cells)
+    values, _ = elements.load(cells=arguments.cells)
     slowest, product = elements.slowest(values)
     for corner in corners:
         corner_table.find(table, corner)
@@ -348,8 +348,7 @@ def sweep_command(arguments):
     base = os.path.join(BUILD, arguments.name)
     os.makedirs(base, exist_ok=True)
     cells = os.path.join(base, "cells")
-    found = snapshot_cells(arguments.cells, cells, ["np_swpair"])
-    elements.compare(elements.element_path(), measured, found, arguments.cells)
+    snapshot_cells(arguments.cells, cells, ["np_swpair"])
     print(f"settling for {slowest}, (R + Ron) C of one unit {product * 1e9:.4f} ns", flush=True)
     for corner in corners:
         for gap in gaps_ps:

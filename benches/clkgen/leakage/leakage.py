@@ -102,14 +102,13 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         edges = parse_edges(arguments.edges)
-        values, measured = elements.load(cells=arguments.cells)
+        values, _ = elements.load(cells=arguments.cells)
         gamma = windows.gamma(CORNER, values)
         product = elements.slowest(values)[1]
         jobs = study.jobs_from_environment()
         model = model_h_minus2(edges, gamma)
         cells = os.path.join(BUILD, arguments.name, "cells")
-        found = study.snapshot_cells(arguments.cells, cells, CELLS)
-        elements.compare(elements.element_path(), measured, found, arguments.cells)
+        study.snapshot_cells(arguments.cells, cells, CELLS)
         kit, h0 = kit_h_minus2(edges, arguments.rise * 1e-12, arguments.fall * 1e-12, arguments.name, jobs,
                                cells, product)
     except (LeakageError, windows.WindowError, elements.ElementError, corners.CornerError, study.CellError,

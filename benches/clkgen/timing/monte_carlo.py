@@ -6,6 +6,7 @@ import sys
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", ".."))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
+import corners
 import identity
 
 PHASES = 4
@@ -76,14 +77,6 @@ def check_identity(folder, record, role):
         raise SummaryError(f"{folder}: {error}")
     if found != record[key]:
         raise SummaryError(f"{folder}: {record[role]} has the identity {found}, the run recorded {record[key]}")
-
-
-def shown(path):
-    """A path below the repository root relative to it, so a summary names no folder of this machine."""
-    path = os.path.abspath(path)
-    if os.path.commonpath([path, ROOT]) == ROOT:
-        return os.path.relpath(path, ROOT)
-    return path
 
 
 def timing_keys(tag):
@@ -175,7 +168,7 @@ def main(argv=None):
                         handle.write(",".join(row) + "\n")
             except OSError as error:
                 raise SummaryError(f"{path}: cannot write ({error.strerror})")
-            lines.append((f"windows_csv{tag}", shown(path)))
+            lines.append((f"windows_csv{tag}", corners.shown(path)))
     except SummaryError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
