@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of np4 was read in three rounds before any work was filed: a first review (R1 to R10), a second reading against the specification (S1 and S2) and a review of the next work (T1 to T5). The clock generator of doc/clkgen.md was reviewed against the specification and the plan alone before it was built (C1 to C8). A fourth review read the plan against the drawn clock generator (U1 to U5), and the folded clock generator was reviewed twice against the specification, the plan and doc/clkgen.md alone before its circuit changes were adopted: the stronger clock drivers (V1 to V11) and the input order of the start-up masters with the reset rule (W1 to W8). A review after the clock generator tried the project as a new user on a fresh clone and read it as an engineer who takes it over (X1 to X9). Each finding is listed below with its failing case, its severity, the fix or the reason for none, and the test or run that covers it today. A finding whose part is not built yet names the row of signoff/pending that keeps it open.
+The plan of np4 was read in three rounds before any work was filed: a first review (R1 to R10), a second reading against the specification (S1 and S2) and a review of the next work (T1 to T5). The clock generator of doc/clkgen.md was reviewed against the specification and the plan alone before it was built (C1 to C8). A fourth review read the plan against the drawn clock generator (U1 to U5), and the folded clock generator was reviewed twice against the specification, the plan and doc/clkgen.md alone before its circuit changes were adopted: the stronger clock drivers (V1 to V11) and the input order of the start-up masters with the reset rule (W1 to W8). A review after the clock generator tried the project as a new user on a fresh clone and read it as an engineer who takes it over (X1 to X9). The sizing study of np4 found faults of the plan's bench method by measurement (Y1 to Y6), and its proposed changes were reviewed against the specification and the plan alone (Z1 to Z17). Each finding is listed below with its failing case, its severity, the fix or the reason for none, and the test or run that covers it today. A finding whose part is not built yet names the row of signoff/pending that keeps it open.
 
 Severity is fatal where a binding row or the sign-off itself cannot pass, serious where a wrong circuit or a wrong figure can pass unnoticed, and minor where only the bookkeeping of a run fails.
 
@@ -171,20 +171,20 @@ Figures quoted as measured here come from the run named in the same cell. The ot
      - The extracted clock generator costs several CPU-s per simulated ns even with KLU, so the tone windows of a codes bench of about 1 us per code cannot fit 1.5 CPU-hours with the mismatch and fault runs.
      - fatal, CI cannot finish
      - The bandwidth comes from the settling of a few periods, fitted and extrapolated to the steady state. Benches use KLU and the longest print step that keeps the edges, and the clock generator's element count is kept low.
-     - The extracted folded cell with four switch-pair loads costs about 5.3 CPU-s per simulated ns with KLU and a 10 ps print step, about 47 times less than with the default solver and ``tran 1p`` (doc/feasibility.md, "Cost of the extracted cell"). The benches that use it do not exist yet.
-     - open: the bench rows np4:spec:gain to np4:spec:supply
+     - ``novtile settle`` reads the bandwidth from 6 periods of a band run, within 0.2 % of 24 periods and 0.12 % of a tone sweep with np_clkgen. np4 with np_clkgen costs 3.7 to 4.8 CPU-s per ns with KLU and a 10 ps step, 50 times less than with the default solver and ``tran 1p``, and the plan of the sign-off benches still needs 4.9 to 9.7 CPU-hours (Z8; doc/feasibility.md, "Cost and the plan of the sign-off benches").
+     - settling fit built; open: the bench rows np4:spec:gain to np4:spec:supply, over the budget
    * - U2
      - The leakage budget gave the whole row to random timing, so with the systematic part and the switch and capacitor mismatch the true mean + 3 sigma would pass the row by chance only.
      - serious, the leakage row passes or fails by sample luck
      - The budget is split: the clock timing measured on the extracted cell, systematic and Monte Carlo, and the switches and capacitors held to the rest with the spread of 20 samples kept as margin.
-     - ``CASE=extracted run.sh mc``: 20 samples of the extracted folded cell at tt give 0.00637 from timing alone, and the systematic part is at most 0.00066 (doc/feasibility.md). The switch and capacitor mismatch is not run.
-     - open: np4:spec:leakage
+     - ``CASE=extracted run.sh mc``: 20 samples of the extracted folded cell at tt give 0.00637 from timing alone, and the systematic part is at most 0.00066. ``mismatch.py run --corner tt --seeds 1-40``: the switches and capacitors give 0.000726 rms (-62.8 dB) at tt, and ``budget.py model`` puts the 95 % point of a 20-sample figure of all parts at 0.00829 (doc/feasibility.md, "Leakage budget").
+     - split measured; open: np4:spec:leakage until the mismatch bench runs on the extracted np4
    * - U3
      - The wiring weights on ``com`` and ``out`` were measured with no gap, and with gaps of 200 to 300 ps ``out`` costs more per fF.
      - serious, the gain row can fail after np4 is routed
      - The weights are measured again with the extracted edges, and the wiring cost is printed with them.
-     - None yet. The extracted gaps are now 81 to 121 ps at 0.6 V (doc/feasibility.md), well below 200 ps.
-     - open: novtile:npath:tiler
+     - ``run.py sweep --phases pulses --wire`` with the extracted edges: 2.9 and 24.9 mdB per fF on ``com`` and ``out`` at tt, 2.7 and 29.9 at ss_hot, within 12 % of the ideal-switch model on the same windows. The planned 4 fF on each node cost 0.11 to 0.13 dB, and the gain row at ss_hot holds up to a gap of about 342 ps (doc/feasibility.md, "Wiring on com and out" and "Handover gap").
+     - measured; the wiring of the routed np4 stays open under novtile:npath:tiler
    * - U4
      - The one-row clock generator of 420.1 by 28.5 um made np4's box about 94,000 um2 against 60,000, and its feedback track over four slices tripled the gaps and lost the ring at ss_hot.
      - fatal, the area row breaks
@@ -332,7 +332,7 @@ Figures quoted as measured here come from the run named in the same cell. The ot
    * - X4
      - The corners were typed in five scripts, the element values per corner in two, and the switch widths in every bench deck.
      - serious, a change of a corner or a switch reaches some benches and not others
-     - benches/corners.txt with its reader benches/corners.py, read by every bench, study and tests/rser_op.py. benches/elements.txt, written by ``run.py values`` from np_rser, np_swpair and np_capunit of build/np4 with their identities, read by the sweep, windows.py and leakage.py, which stop when the netlists have changed. The decks take np_swpair (and leakage.cir np_rser) from novtile's netlists. handover.cir keeps the rppd and cap_cmim unit of its committed sweep, 0.07 % from np_rser, until the sizing sweep replaces it.
+     - benches/corners.txt with its reader benches/corners.py, read by every bench, study and tests/rser_op.py. benches/elements.txt, written by ``run.py values`` from np_rser, np_swpair and np_capunit of build/np4 with their identities, read by the sweep, windows.py and leakage.py, which stop when the netlists have changed. The decks take np_swpair (and leakage.cir np_rser) from novtile's netlists. handover.cir keeps the rppd and cap_cmim unit of its committed sweep, 0.07 % from np_rser; the bench of benches/np4, which the sizing sweep and the gap study use, takes np_rser and np_capunit from build/np4.
      - tests/test_corners.py and tests/test_elements.py: a corner missing a section, a garbled line, a duplicate and an unknown corner in every reader, the locked set against signoff/np4.limits.toml, and a changed netlist against the elements file. ``run.py edges``, ``run.py values``, one sweep point and the leakage comparison gave the earlier figures (benches/clkgen/handover/results.md, doc/feasibility.md).
      - fixed; the table has no supply column, because every deck runs at 1.2 V, and a corner of the limits at another supply fails the comparison (test_another_supply_fails)
    * - X5
@@ -365,3 +365,141 @@ Figures quoted as measured here come from the run named in the same cell. The ot
      - The comparison was run again on the extracted cell as built. KLU with a 10 ps step keeps the 0.6 V edges within 0.1 ps and the current within 0.04 %, and reads the 0.35 V gaps about 0.55 ps narrower.
      - build/clkgen/timing/reference3, default_1p and klu_10p, run once outside CI (doc/feasibility.md, "Cost of the extracted cell").
      - fixed
+   * - Y1
+     - The map of one period of the four path nodes gave four slow eigenvalues within about 1e-3 of each other on kit runs, so the mode of the band at fs could not be told apart: it held 34 % of its energy in the patterns of fs at 6 to 12 fitted periods, and at 32 and 128 periods another member was taken and the bandwidth moved by 2 %.
+     - serious, the bandwidth rows read a wrong or no figure
+     - The band is fitted on the map of one quarter period with the paths relabelled, where the four bands lie a quarter turn apart. The map of one period keeps the extrapolation of the steady state (Y4).
+     - src/settle.rs and tests/settle_cli.rs: a synthetic quarter sequence with a known band and two other modes recovered to 1e-6, a hand single pole, modes in any order, the ideal model at Gamma 0.082133 and 0.034221 against a sweep (13.0792 against 13.0709 MHz, 5.44697 against 5.44638 MHz), too few periods, a growing band, no band and bad files. The kit runs of doc/feasibility.md ("Bandwidth from the settling").
+     - fixed
+   * - Y2
+     - The bandwidth fitted from a cosine of 50 mV at fs started from rest read 1.5 to 2.6 % below a tone sweep (tt, code 0, pulses at the extracted edges), a fit of the small transient left near a 50 mV steady state read up to 2.8 % above it, and a start at the ideal model's steady state read 3 % above. The tone sweep itself moved by less than 0.003 dB from 5 to 50 mV per tone.
+     - serious, a biased bandwidth passes unnoticed; the rows keep wide margins today
+     - Every code and corner gets a band run: a cosine of 5 mV at fs from rest, fitted over 6 periods, which agreed with the tone sweep within 0.12 % with the extracted clock generator. The cause of the level dependence of the transient is not found.
+     - ``tones.py`` on ``run.py tones`` runs against ``novtile settle`` on the band runs: tt code 0 with np_clkgen, and tt code 0 and 7 and ss_hot code 0 and 7 with pulses (doc/feasibility.md). tests/test_np4_tones.py holds the tone extraction and the band fit.
+     - fixed in the bench of benches/np4; the sign-off benches are not built (np4:spec:bw_ratio)
+   * - Y3
+     - A tone at 4 fs excites the band only through the start-up, and the fit of that transient read about 7 % less bandwidth than the run at fs.
+     - minor
+     - Three runs of a tone other than 1fs print no band lines.
+     - three_runs_at_4fs_without_the_band_still_give_the_harmonics in tests/settle_cli.rs.
+     - fixed
+   * - Y4
+     - From rest at 50 mV the extrapolated \|H0(fs)\| stayed within 0.01 dB of a run four times as long only from 17 fitted periods, and H\_-2 wandered between -54 and -64 dB against -65.5 dB settled (pulses, tt, code 4). An output model shared by the four quarters read H\_-2 near -40 dB, because the paths do not settle alike.
+     - serious, the center and mismatch benches need three times the periods
+     - The output is extrapolated per print offset with the modes of the map of one period. Started at the ideal-switch model's steady state with the measured windows (``run.py --start-from model``), \|H0(fs)\| needs 6 to 7 periods and H\_-2 at 8 periods lies within 1.4e-4 of its settled value. With np_clkgen the phases start after reset, so that start is not built for the clock generator.
+     - ``benches/np4/periods.py`` on build/np4_bench/long_pulses_128 and ic_model; SteadyState in tests/test_np4_ideal.py.
+     - open for np_clkgen: np4:spec:gain, np4:spec:leakage
+   * - Y5
+     - Weak directions of the fitted maps took eigenvalues on or outside the unit circle (1.006 with 0.2 % of the last change, -1.0016 in the quarter map), so 8 to 13 of 70 three-run fits of one sweep were refused as not decaying.
+     - minor, a correct run fails
+     - A fitted mode on or outside the unit circle that holds less than 5 % of the last change of the path nodes is left out; one that holds more fails the run. The extrapolation keeps directions above 1e-4 of the largest singular value.
+     - a_weak_growing_mode_is_left_out_and_a_strong_one_fails in src/settle.rs; every three-run fit of build/np4_bench/size_base passes.
+     - fixed
+   * - Y6
+     - The plan's figures for the settling method (7.7099 against 7.7083 MHz, 4.8034 against 4.8030 MHz) do not follow from the measured element values at tt: the ideal-switch model gives 0.29 to 0.30 % less. They follow from R = 1 kOhm, Rs = 214 Ohm, Rr = 700 Ohm and C = 9 pF without the 10 fF load.
+     - minor, the agreement the figures show still holds
+     - None; the figures are the plan's. The test that expects them from the measured values stays in as a listed miss.
+     - Reviewer.test_figures_from_the_tt_values (expected failure) and test_figures_from_rounded_values in tests/test_np4_ideal.py.
+     - listed: misses:test_np4_ideal:reviewer
+   * - Z1
+     - The proposal named no revision of np_clkgen, and the plan's element count (3,700 R and 5,300 C) is that of the one-row cell.
+     - serious, figures of another cell could be taken for this one
+     - Every figure of doc/feasibility.md names the extracted cell's identity (82ab0b96b8d6a0df, the folded cell), and benches/np4/phases.txt stops the pulse bench when the extraction has changed.
+     - current_phases in benches/np4/run.py, tests/test_np4_bench.py.
+     - fixed
+   * - Z2
+     - The sizes were held against four of the seven rows, with pulses and hard-wired units. If an open bank switch leaves x of a unit on the path at code 0, bw_ratio = 2.392 x 5 / (5 + 7 x) falls below 2 for x above 0.14.
+     - serious
+     - The sizes stand for gain, rejection and both bandwidth rows and are confirmed with np_clkgen at every corner and crossing. np_bankswitch must leave less than 0.14 of a unit on the path when open. Supply is measured with np_clkgen (2.16 mA at tt). Leakage and area stay open.
+     - doc/feasibility.md ("Sizes and margins"); issue 11 for the bank switch.
+     - open: np4:spec:leakage, np4:spec:area, novtile:npath:tiler
+   * - Z3
+     - The handover rule is given at 0.6 V only. With linear edges the gap at 0.35 V is 0.52 of the 10-90 % time shorter, so 20 ps at 0.6 V overlaps at the switch threshold once the edge is slower than 38 ps.
+     - serious, an overlap costs up to 0.43 dB
+     - The rule also asks no overlap at 0.35 V. The extracted cell has at least 63.9 ps there at every corner and crossing.
+     - ``benches/clkgen/timing/run.sh corners`` (gaps at 0.35 V in doc/feasibility.md).
+     - fixed
+   * - Z4
+     - Hazard 3 of the plan says a gap raises the residual at 4 fs; the kit runs show \|H0(4fs)\| falling with the gap (-42.5 dB at 100 ps to -48.0 dB at 300 ps, ss_hot, code 0).
+     - minor
+     - doc/feasibility.md gives the measured curve; the plan is the lead's to mend.
+     - ``run.py sweep --phases pulses --gap`` (gap_100 to gap_400).
+     - fixed here; the plan's sentence stands
+   * - Z5
+     - The rule limits the common gap and not the difference between alternate handovers, which is what reaches H\_-2.
+     - serious
+     - The rule gains an alternation of at most 2 ps at 0.6 V, for which ``novtile model --windows`` gives \|H\_-2(fs)\| = 0.00135 at tt, code 4 (0.00067 per ps), 7.6 % of the leakage row. The extracted cell has -1.13 to -1.50 ps.
+     - ``novtile model --gamma 0.045626 --k -2 --fin 1fs --windows`` with windows 0 and 2 longer by half the alternation and 1 and 3 shorter, gap 96.7 ps; windows.py on the corner runs.
+     - fixed
+   * - Z6
+     - The mismatch bench runs at tt only, while the leakage row names no corner.
+     - serious
+     - benches/corners.txt holds one mismatch corner (tt). The bench plan counts both tt alone and the three locked corners; the choice is the lead's.
+     - doc/feasibility.md ("Plan of the sign-off benches").
+     - open: np4:spec:leakage
+   * - Z7
+     - The model start that the center, mismatch and fault runs rely on is not built for np_clkgen, whose phases start after reset.
+     - serious, from rest those runs need 17 periods instead of 8
+     - The plan counts both starts. The start for np_clkgen must place each path node at the model's value at that path's first window.
+     - doc/feasibility.md ("Plan of the sign-off benches").
+     - open: np4:spec:gain, np4:spec:leakage
+   * - Z8
+     - The sign-off benches need 4,764 ns of np4 with the model start and 7,248 ns from rest, at 3.7 to 4.8 CPU-s per ns 4.9 to 9.7 CPU-hours against 1.5, and no lever tried closes the gap.
+     - fatal, CI cannot hold the benches
+     - None found. A 20 ps print step moved \|H0(fs)\| by 0.06 dB and the bandwidth by 1.3 %, a start at 4 ns moved the bandwidth by 1.8 % at ss_hot. Not tried: a reduced extraction of np_clkgen, chaining the drives of a corner in one run, and a fault judged on fewer samples.
+     - doc/feasibility.md ("Cost" and "Plan of the sign-off benches").
+     - open: np4:spec:gain to np4:spec:supply
+   * - Z9
+     - The band run was compared with a tone sweep at one point only.
+     - serious
+     - Tone sweeps at tt code 0 with np_clkgen and at tt and ss_hot, codes 0 and 7, with pulses.
+     - ``run.py tones`` and ``tones.py`` (doc/feasibility.md).
+     - fixed; the cause of the 50 mV bias is not found (Y2)
+   * - Z10
+     - The parts of the leakage budget had no rule for how they add.
+     - serious
+     - benches/clkgen/leakage/budget.py draws 20-sample sets from the measured parts as complex values and gives the spread of the statistic.
+     - tests/test_leakage_budget.py; benches/clkgen/leakage/results.md.
+     - open: np4:spec:leakage
+   * - Z11
+     - The 8-period settling of H\_-2 was shown on the nominal netlist, not on a mismatch sample.
+     - minor
+     - None yet.
+     - None.
+     - open: np4:spec:leakage
+   * - Z12
+     - Chaining runs conflicts with their starts: a band run must start from rest, and a chained 4fs drive starts from the previous drive.
+     - minor
+     - Chaining is kept to the 4fs drives and is not measured.
+     - None.
+     - open with Z8
+   * - Z13
+     - The check of one code against a full tone sweep costs 80 % of the budget on the extracted netlist.
+     - serious
+     - The comparison with the extracted clock generator ran once outside CI (1,985 and 1,950 CPU-s); in CI the settling fit is held to the ideal-switch deck and the model.
+     - tests/test_settle_ideal.py, tests/settle_cli.rs.
+     - fixed
+   * - Z14
+     - The plan's statement that 50 fF on com breaks the gain row no longer holds with the gaps: com costs 2.7 to 2.9 mdB per fF.
+     - minor
+     - doc/feasibility.md gives the weights with the extracted edges and an allowance of about 14 fF on out beyond the planned 4 fF.
+     - ``run.py sweep --wire`` and ``ideal.py`` (doc/feasibility.md).
+     - fixed here; the plan's sentence stands
+   * - Z15
+     - The planned box of np_clkgen and the floorplan leave no room for the stretch row: beside a 190.5 um array the strip may be 45.7 um deep for 45,000 um2.
+     - minor, the stretch row gates nothing
+     - Recorded; the area row (60,000 um2) allows 124.5 um.
+     - None.
+     - open: np4:spec:area
+   * - Z16
+     - The text of bw_monotonic says each step must exceed 1, and its limit is min = 1.
+     - minor
+     - None needed today: the least step is 1.091. The lead decides the wording.
+     - doc/feasibility.md.
+     - noted
+   * - Z17
+     - The 0.5 um read switch did better on gain and rejection and was kept in reserve without a reason.
+     - minor
+     - It is kept in reserve because its leakage is not measured and the drawn switch pair passes every measured row; it is the first lever if the routed np4 loses gain.
+     - ``run.py sweep --read 0.5u`` (doc/feasibility.md).
+     - noted

@@ -9,4 +9,5 @@ pub mod model;
 pub mod netlist;
 pub mod place;
 pub mod readback;
+pub mod settle;
 pub mod tech;

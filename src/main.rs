@@ -7,6 +7,7 @@ use clap::error::{ContextKind, ContextValue, ErrorKind};
 use clap::{CommandFactory, Parser, Subcommand, ValueEnum};
 use novtile::harmonics::Complex;
 use novtile::model::{self, Accuracy, Filter, Window, Windows};
+use novtile::settle::{self, Timing, Waveform};
 use novtile::{cells, clkgen, gds, lef, netlist};
 
 #[derive(Parser)]
@@ -67,7 +68,79 @@ enum Command {
         #[arg(long, default_value = "build/np4", allow_hyphen_values = true)]
         out: PathBuf,
     },
+    /// Bandwidth and steady state of np4 from the settling of a short transient
+    #[command(after_help = SETTLE_OUTPUT)]
+    Settle {
+        /// clock rate of each path in Hz (500e6, 500meg)
+        #[arg(long, default_value = "500e6", allow_hyphen_values = true)]
+        fs: String,
+        /// time of the first sampled period boundary in seconds (4n)
+        #[arg(long, value_name = "TIME", allow_hyphen_values = true)]
+        start: String,
+        /// periods fitted, at least 6
+        #[arg(long, value_name = "P", allow_hyphen_values = true)]
+        periods: String,
+        /// the four path node columns in phase order
+        #[arg(
+            long,
+            value_name = "LIST",
+            default_value = "v(ck0),v(ck1),v(ck2),v(ck3)",
+            allow_hyphen_values = true
+        )]
+        nodes: String,
+        /// the output column
+        #[arg(
+            long,
+            value_name = "NAME",
+            default_value = "v(out)",
+            allow_hyphen_values = true
+        )]
+        output: String,
+        /// input tone as a whole multiple of fs (1fs, 4fs), required with three runs
+        #[arg(long, allow_hyphen_values = true)]
+        tone: Option<String>,
+        /// peak input in volts (50m)
+        #[arg(
+            long,
+            value_name = "V",
+            default_value = "50m",
+            allow_hyphen_values = true
+        )]
+        amplitude: String,
+        /// harmonic indices to print, a comma list of indices or ranges A..B (-2,0)
+        #[arg(
+            long,
+            value_name = "LIST",
+            default_value = "0",
+            allow_hyphen_values = true
+        )]
+        k: String,
+        /// ngspice wrdata files (wr_singlescale, wr_vecnames): one run, or the cosine, negated cosine and sine runs
+        #[arg(value_name = "RUN", required = true)]
+        runs: Vec<PathBuf>,
+    },
 }
+
+const SETTLE_OUTPUT: &str = "\
+Output, one figure a line:
+  periods            periods fitted
+  rank               directions of the whole-period differences kept by the fit of A_q
+  fit_residual       rms of D1 - A_q D0 over rms of D1
+  band_fraction      energy of the quarter mode of the band in the pattern e^(+j pi j/2)
+  pair_radius        r = |mu|^4, the decay of the band in one period
+  pair_angle_rad     4 (arg mu - pi/2), the turn of the band in one period
+  bw_hz              full -3 dB bandwidth
+  centre_shift_hz    centre of the band less fs
+  steady NAME        extrapolated steady state of each path node at the sampling point
+  transient_left     largest |last period of the output - steady output| over the amplitude
+With three runs, for each k:
+  hK_mag, hK_db, hK_deg   H_k of the tone (h0_mag, h-2_db)
+A_q is the map of one quarter period with the paths relabelled, and mu the band's
+eigenvalue in it. The modes of A_q extrapolate the path nodes. The output is fitted at
+every print offset to a constant and the powers of the eigenvalues of the map of one
+period, and the constant is its steady value. A run without a mode of the band at fs
+fails. Three runs at a tone other than 1fs give no band, and the five band lines are
+left out.";
 
 #[derive(Clone, Copy, ValueEnum)]
 enum Format {
@@ -408,6 +481,186 @@ fn model(
     Ok(())
 }
 
+// settle refuses more periods than this to bound the work
+const MOST_SETTLE_PERIODS: u32 = 100_000;
+
+/// Harmonic indices as a comma list of indices and ranges A..B.
+fn parse_indices(text: &str) -> Result<Vec<i64>, String> {
+    let mut indices = Vec::new();
+    for item in text.split(',') {
+        let range = parse_harmonics(item).map_err(|_| {
+            format!(
+                "--k '{text}': '{}' is not an index or a range A..B such as -2 or -2..2",
+                item.trim()
+            )
+        })?;
+        if range.end() - range.start() > 1000 {
+            return Err(format!("--k '{text}' asks for more than 1000 indices"));
+        }
+        indices.extend(range);
+    }
+    Ok(indices)
+}
+
+/// A tone written as a whole multiple of fs, with or without 'fs'.
+fn parse_multiple(text: &str) -> Result<u32, String> {
+    let item = text.trim();
+    let number = item.strip_suffix("fs").unwrap_or(item).trim();
+    match number.parse::<u32>() {
+        Ok(value) if value >= 1 => Ok(value),
+        _ => Err(format!(
+            "--tone '{text}' is not a whole multiple of fs such as 1fs or 4fs"
+        )),
+    }
+}
+
+fn parse_nodes(text: &str) -> Result<Vec<String>, String> {
+    let names: Vec<String> = text
+        .split(',')
+        .map(|name| name.trim().to_string())
+        .collect();
+    if names.len() != settle::PATHS || names.iter().any(|name| name.is_empty()) {
+        return Err(format!(
+            "--nodes '{text}' must name {} columns in phase order, such as v(ck0),v(ck1),v(ck2),v(ck3)",
+            settle::PATHS
+        ));
+    }
+    for (index, name) in names.iter().enumerate() {
+        if names[..index].contains(name) {
+            return Err(format!("--nodes '{text}' names {name} twice"));
+        }
+    }
+    Ok(names)
+}
+
+fn degrees(value: Complex) -> f64 {
+    value.im.atan2(value.re).to_degrees()
+}
+
+#[allow(clippy::too_many_arguments)]
+fn settle(
+    fs: &str,
+    start: &str,
+    periods: &str,
+    nodes: &str,
+    output: &str,
+    tone: Option<&str>,
+    amplitude: &str,
+    k: &str,
+    runs: &[PathBuf],
+) -> Result<(), String> {
+    let hertz = parse_si(fs).map_err(|error| format!("--fs {error}"))?;
+    if hertz <= 0.0 {
+        return Err(format!("--fs {} must be above 0 Hz", fs.trim()));
+    }
+    let start = parse_si(start).map_err(|error| format!("--start {error}"))?;
+    let count: u32 = periods
+        .trim()
+        .parse()
+        .map_err(|_| format!("--periods '{periods}' is not a whole number"))?;
+    if count < settle::LEAST_PERIODS as u32 {
+        return Err(format!(
+            "--periods {count} is too few: the fit needs at least {}",
+            settle::LEAST_PERIODS
+        ));
+    }
+    if count > MOST_SETTLE_PERIODS {
+        return Err(format!("--periods {count} is above {MOST_SETTLE_PERIODS}"));
+    }
+    let mut names = parse_nodes(nodes)?;
+    let output = output.trim();
+    if output.is_empty() {
+        return Err("--output must name a column".into());
+    }
+    if names.iter().any(|name| name == output) {
+        return Err(format!("--output {output} is one of the path nodes"));
+    }
+    names.push(output.to_string());
+    let multiple = tone.map(parse_multiple).transpose()?;
+    let volts = parse_si(amplitude).map_err(|error| format!("--amplitude {error}"))?;
+    if volts <= 0.0 {
+        return Err(format!(
+            "--amplitude {} must be above 0 V",
+            amplitude.trim()
+        ));
+    }
+    let indices = parse_indices(k)?;
+    let multiple = match (runs.len(), multiple) {
+        (1, multiple) => multiple,
+        (3, Some(multiple)) => Some(multiple),
+        (3, None) => {
+            return Err(
+                "--tone is needed with three runs, to know which line of the spectrum is H_0"
+                    .into(),
+            );
+        }
+        (other, _) => {
+            return Err(format!(
+                "{other} runs were given: give one, or three (cosine, negated cosine and sine)"
+            ));
+        }
+    };
+
+    let timing = Timing {
+        start,
+        period: 1.0 / hertz,
+        periods: count as usize,
+    };
+    let mut settled = Vec::new();
+    for run in runs {
+        let waveform = Waveform::read(run, &names)?;
+        settled.push(settle::settle(&waveform, &timing)?);
+    }
+    let first = &settled[0];
+    // a tone at a higher multiple of fs excites the band at fs only through the start-up, whose fit
+    // reads another bandwidth, so the band comes from the runs at fs alone
+    let band = if runs.len() == 3 && multiple != Some(1) {
+        None
+    } else {
+        let band = settle::band(&first.fit, timing.period)
+            .map_err(|error| format!("{}: {error}", runs[0].display()))?;
+        Some(band)
+    };
+    let transfer = if runs.len() == 3 {
+        let tone = multiple.unwrap_or(1) as f64 * hertz;
+        Some(settle::transfer(
+            [&settled[0], &settled[1], &settled[2]],
+            tone,
+            hertz,
+            volts,
+            &indices,
+        )?)
+    } else {
+        None
+    };
+
+    let mut text = String::new();
+    text.push_str(&format!("periods {}\n", timing.periods));
+    text.push_str(&format!("rank {}\n", first.fit.rank()));
+    text.push_str(&format!("fit_residual {:.6e}\n", first.fit.residual));
+    if let Some(band) = &band {
+        text.push_str(&format!("band_fraction {:.9e}\n", band.fraction));
+        text.push_str(&format!("pair_radius {:.9e}\n", band.radius));
+        text.push_str(&format!("pair_angle_rad {:.9e}\n", band.angle));
+        text.push_str(&format!("bw_hz {:.9e}\n", band.bandwidth));
+        text.push_str(&format!("centre_shift_hz {:.9e}\n", band.centre_shift));
+    }
+    for (name, value) in names.iter().zip(&first.fit.steady) {
+        text.push_str(&format!("steady {name} {value:.9e}\n"));
+    }
+    text.push_str(&format!(
+        "transient_left {:.6e}\n",
+        first.transient_left() / volts
+    ));
+    for (k, value) in transfer.iter().flatten() {
+        text.push_str(&format!("h{k}_mag {:.9e}\n", value.abs()));
+        text.push_str(&format!("h{k}_db {}\n", decibels(*value)));
+        text.push_str(&format!("h{k}_deg {:.6}\n", degrees(*value)));
+    }
+    print!("{text}");
+    Ok(())
+}
+
 /// Writes every file beside its final name first, so that a failure leaves nothing new behind,
 /// and an earlier build in the folder stays whole.
 fn write_all(out: &Path, outputs: &[Output]) -> Result<(), String> {
@@ -602,6 +855,27 @@ fn main() -> ExitCode {
             trim_bits,
             out,
         } => npath(&paths, &fs, &rser, &trim_bits, &out),
+        Command::Settle {
+            fs,
+            start,
+            periods,
+            nodes,
+            output,
+            tone,
+            amplitude,
+            k,
+            runs,
+        } => settle(
+            &fs,
+            &start,
+            &periods,
+            &nodes,
+            &output,
+            tone.as_deref(),
+            &amplitude,
+            &k,
+            &runs,
+        ),
     };
     match result {
         Ok(()) => ExitCode::SUCCESS,

@@ -321,6 +321,39 @@ pub fn integrate(filter: &Filter, tone: f64, drive: Drive, accuracy: &Accuracy) 
     }
 }
 
+/// The capacitor voltage of every path at the start of periods 0 to `periods`, from rest.
+pub fn period_samples(filter: &Filter, tone: f64, drive: Drive, periods: u64) -> Vec<Vec<f64>> {
+    window_samples(filter, tone, drive, periods)
+        .into_iter()
+        .step_by(filter.paths)
+        .collect()
+}
+
+/// The capacitor voltage of every path at every window edge, m/N for m = 0 to N `periods`,
+/// from rest. Each window applies the exact solution that `integrate` steps through.
+pub fn window_samples(filter: &Filter, tone: f64, drive: Drive, periods: u64) -> Vec<Vec<f64>> {
+    let omega = 2.0 * std::f64::consts::PI * tone;
+    let drive = match drive {
+        Drive::Cosine => Complex::new(1.0, 0.0),
+        Drive::Sine => Complex::new(0.0, -1.0),
+    };
+    let phasor = drive * Complex::new(1.0, omega * filter.time_constant()).recip();
+    let steady = |time: f64| (phasor * Complex::turns((tone * time).fract())).re;
+    let decay = (-filter.window() / filter.time_constant()).exp();
+
+    let mut voltage = vec![0.0; filter.paths];
+    let mut samples = vec![voltage.clone()];
+    for period in 0..periods {
+        for path in 0..filter.paths {
+            let start = period as f64 + path as f64 * filter.window();
+            voltage[path] =
+                steady(start + filter.window()) + decay * (voltage[path] - steady(start));
+            samples.push(voltage.clone());
+        }
+    }
+    samples
+}
+
 pub struct Tone {
     pub frequency: f64,
     pub harmonics: Vec<(i64, Complex)>,

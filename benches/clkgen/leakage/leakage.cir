@@ -1,8 +1,8 @@
 * np4 leakage check: np_swpair switch pairs driven by ideal four-phase pulses placed at given edges
 
 * corner.inc holds the .lib sections and .temp of the corner, params.inc the parameters of the run
-* and paths.inc the subcircuit np_pathcap, one path capacitor written as repeated cap_cmim units;
-* np_rser.spice and np_swpair.spice are novtile's netlists, which leakage.py copies into the run folder
+* and paths.inc the subcircuit np_pathcap, one path capacitor written as repeated cap_cmim or np_capunit
+* units; np_rser.spice and np_swpair.spice are novtile's netlists, which leakage.py copies into the run folder
 .include corner.inc
 .include params.inc
 .include paths.inc
@@ -14,6 +14,9 @@
 .csparam tstart={settle*period}
 .csparam tstop={(settle + window)*period}
 .csparam clockcheck={clockcheck}
+.csparam drives={drives}
+.csparam amplitude={amplitude}
+.csparam fin={fin}
 
 * input and series resistor (a b vss), bulk at 0 V
 vin in 0 dc 0 sin(0 {amplitude} {fin} 0 0 {phase})
@@ -40,15 +43,37 @@ xc3 ck3 np_pathcap
 cload out 0 {load}
 
 .control
-tran $&tstep $&tstop $&tstart $&tstep
 set wr_singlescale
 set wr_vecnames
-* a clock check writes the four phases at the simulator's own time points, a study run the output on the step grid
-if $&clockcheck
-  wrdata clocks.dat v(p0) v(p1) v(p2) v(p3)
-else
+* with drives set, one run holds the cosine, negated cosine and sine drives, so all three see the same
+* mismatch sample; the device parameters are written after the first and the last
+if $&drives
+  save v(out)
+  alter @vin[sin] = [ 0 $&amplitude $&fin 0 0 90 ]
+  tran $&tstep $&tstop $&tstart $&tstep
+  show all : delvto factuo l w capacitance nsmm_rsh nsmm_w nsmm_l > devices_first.txt
   linearize v(out)
-  wrdata out.dat v(out)
+  wrdata out_cos.dat v(out)
+  destroy all
+  alter @vin[sin] = [ 0 $&amplitude $&fin 0 0 -90 ]
+  tran $&tstep $&tstop $&tstart $&tstep
+  linearize v(out)
+  wrdata out_negcos.dat v(out)
+  destroy all
+  alter @vin[sin] = [ 0 $&amplitude $&fin 0 0 0 ]
+  tran $&tstep $&tstop $&tstart $&tstep
+  show all : delvto factuo l w capacitance nsmm_rsh nsmm_w nsmm_l > devices_last.txt
+  linearize v(out)
+  wrdata out_sin.dat v(out)
+else
+  tran $&tstep $&tstop $&tstart $&tstep
+* a clock check writes the four phases at the simulator's own time points, a study run the output on the step grid
+  if $&clockcheck
+    wrdata clocks.dat v(p0) v(p1) v(p2) v(p3)
+  else
+    linearize v(out)
+    wrdata out.dat v(out)
+  end
 end
 .endc
 

@@ -59,16 +59,30 @@ def model_h_minus2(edges, gamma):
     raise LeakageError("novtile model printed no H_-2 row")
 
 
-def kit_h_minus2(edges, rise1090, fall1090, name, jobs, cells, product):
-    """|H_-2(fs)| and |H0(fs)| of the switch pairs on ideal pulses through the same 0.6 V crossings.
-
-    cells is the snapshot of novtile's netlists, product the (R + Ron) C of one unit that sets the settling.
-    """
+def pulses(edges, rise1090, fall1090):
+    """Linear ramps (0-100 %) of the given 10-90 % times, and the delay and width of every phase's pulse."""
     trise, tfall = handover.full_ramp(rise1090), handover.full_ramp(fall1090)
     delays = [rise - trise / 2 for rise, _ in edges]
     widths = [fall - rise - trise / 2 - tfall / 2 for rise, fall in edges]
     if min(delays) < 0 or min(widths) < 0:
         raise LeakageError("the edges leave no room for the ramps of the pulses")
+    return trise, tfall, delays, widths
+
+
+def write_pulses(folder, delays, widths, drives, digits=6):
+    """Adds the pulses to params.inc; drives 1 runs all three drives in one ngspice run."""
+    with open(os.path.join(folder, "params.inc"), "a") as handle:
+        for path in range(4):
+            handle.write(f".param delay{path}={delays[path]:.{digits}g} width{path}={widths[path]:.{digits}g}\n")
+        handle.write(f".param drives={drives}\n")
+
+
+def kit_h_minus2(edges, rise1090, fall1090, name, jobs, cells, product):
+    """|H_-2(fs)| and |H0(fs)| of the switch pairs on ideal pulses through the same 0.6 V crossings.
+
+    cells is the snapshot of novtile's netlists, product the (R + Ron) C of one unit that sets the settling.
+    """
+    trise, tfall, delays, widths = pulses(edges, rise1090, fall1090)
     shortest = min(fall - rise for rise, fall in edges)
     settle = study.settle_periods(CODE, (PERIOD / 4 - shortest) * 1e12, product=product)
     folders = []
@@ -80,9 +94,7 @@ def kit_h_minus2(edges, rise1090, fall1090, name, jobs, cells, product):
         def one(folder=folder, phase=phase):
             study.write_run(folder, CORNER, CODE, study.FS, 0.0, trise, tfall, settle, study.WINDOW, "1p", phase, 0)
             study.copy_cells(cells, folder, CELLS)
-            with open(os.path.join(folder, "params.inc"), "a") as handle:
-                for path in range(4):
-                    handle.write(f".param delay{path}={delays[path]:.6g} width{path}={widths[path]:.6g}\n")
+            write_pulses(folder, delays, widths, 0)
             return study.ngspice(folder, os.path.join(here, "leakage.cir"))
 
         tasks.append(one)

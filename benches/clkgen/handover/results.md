@@ -26,7 +26,7 @@ The kit terminals are `rppd 1 2 bn` and `cap_cmim PLUS MINUS` (PLUS on the path 
 
 These are the values with which the sweep below was run. They were printed by `benches/clkgen/handover/run.py values` as it stood in commit 50e51fa, on a kit rppd of w = 2 um and l = 7.465 um, one kit cap_cmim of 25.8 by 25.8 um and kit switches of 3 and 1 um. The rppd figure has 50 mV across the resistor, and the switch figures are taken at a gate drive of 1.2 V with 1 mV across the channel.
 
-The corners now come from benches/corners.txt, and `run.py values` writes benches/elements.txt from novtile's own cells (np_rser, np_swpair and np_capunit in build/np4), which every later study reads. Its figures differ from the table above by at most 0.07 %: the rppd of np_rser is drawn 7.47 um long (1000.31, 1106.81 and 897.67 Ohm at tt, ss_hot and ff_cold), and the read switch shares its node with the idle series switch of the cell, which adds up to 0.1 Ohm. handover.cir still holds the rppd and the unit of the sweep, so that a repeat gives the figures below. The sweep takes its settling counts from the slowest corner of benches/elements.txt, and with the new ss_hot product (R + Ron) C = 1.4966 ns against 1.4957 ns a repeat settles one period longer at a few points.
+The corners now come from benches/corners.txt, and `run.py values` writes benches/elements.txt from novtile's own cells (np_rser, np_swpair and np_capunit in build/np4), which every later study reads. Its figures differ from the table above by at most 0.07 %: the rppd of np_rser is drawn 7.47 um long (1000.31, 1106.81 and 897.67 Ohm at tt, ss_hot and ff_cold), and the read switch shares its node with the idle series switch of the cell, which adds up to 0.1 Ohm. handover.cir still holds the rppd and the unit of the sweep, so that a repeat gives the figures below. Later studies of the gap use the bench of benches/np4, which takes np_rser and np_capunit from build/np4 and the extracted clock generator's own edges (doc/feasibility.md, "Handover gap"). The sweep takes its settling counts from the slowest corner of benches/elements.txt, and with the new ss_hot product (R + Ron) C = 1.4966 ns against 1.4957 ns a repeat settles one period longer at a few points.
 
 Phase k rises through 0.6 V at t0 + k Ts/4 + gap/2 and falls through 0.6 V at t0 + (k+1) Ts/4 - gap/2, with t0 = 100 ps. The window at 0.6 V is therefore Ts/4 - gap long and centred on its place at zero gap. The 100 ps offset is common to all phases and leaves |H0| unchanged. A linear edge with a 10-90 % time t has a 0-100 % time of t/0.8, and the pulse sources get those times.
 
