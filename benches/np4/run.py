@@ -277,6 +277,31 @@ def input_lines(tone, drive, cm, amplitude=AMPLITUDE):
     return "\n".join(lines) + "\n"
 
 
+def pulse_windows(phases, gap=None):
+    """(rise, fall) of each pulse through 0.6 V, in seconds."""
+    windows = []
+    for line in pulse_lines(phases, gap):
+        fields = line.split("pulse(")[1].rstrip(")").split()
+        delay, rise, fall, width = (float(value) for value in fields[2:6])
+        windows.append((delay + rise / 2, delay + rise + width + fall / 2))
+    return windows
+
+
+def ideal_model(corner, code, phases, settings):
+    """The ideal-switch model of a run: element values of benches/elements.txt, the pulses' windows."""
+    import ideal
+    import elements
+
+    try:
+        values, _ = elements.load()
+        figures = elements.find(values, corner)
+        return ideal.Np4(figures.rser_ohm, figures.ron_series_ohm, figures.ron_read_ohm,
+                         (settings.c0 + code) * figures.unit_f, settings.wire_com,
+                         settings.wire_out + parse_time(LOAD, "load"), pulse_windows(phases, settings.gap))
+    except (elements.ElementError, corner_table.CornerError, ideal.ModelError) as error:
+        raise BenchError(f"the ideal model: {error}")
+
+
 def model_start(corner, code, tone, drive, phases, settings):
     """.ic lines that start the run at the periodic steady state of the ideal-switch model.
 
@@ -284,23 +309,9 @@ def model_start(corner, code, tone, drive, phases, settings):
     benches/elements.txt, so the run starts off by the model's error alone.
     """
     import ideal
-    import elements
 
     try:
-        values, _ = elements.load()
-        figures = elements.find(values, corner)
-    except (elements.ElementError, corner_table.CornerError) as error:
-        raise BenchError(str(error))
-    windows = []
-    for line in pulse_lines(phases, settings.gap):
-        fields = line.split("pulse(")[1].rstrip(")").split()
-        delay, rise, fall, width = (float(value) for value in fields[2:6])
-        windows.append((delay + rise / 2, delay + rise + width + fall / 2))
-    try:
-        model = ideal.Np4(figures.rser_ohm, figures.ron_series_ohm, figures.ron_read_ohm,
-                          (settings.c0 + code) * figures.unit_f, settings.wire_com,
-                          settings.wire_out + parse_time(LOAD, "load"), windows)
-        state = model.steady_state(tone * FS)
+        state = ideal_model(corner, code, phases, settings).steady_state(tone * FS)
     except ideal.ModelError as error:
         raise BenchError(f"the ideal model: {error}")
     amplitude = settings.amplitude

@@ -121,7 +121,7 @@ The weights were measured with pulses at the extracted edges, as the chord from 
 | ss_hot | ideal switches, 0.6 V windows | 2.54 | 31.66 |
 | ss_hot | ideal switches, 0.35 V windows | 3.05 | 29.86 |
 
-The kit switches lie between the two ideal routes, within 12 % of the 0.6 V route for `com` and 7 % for `out`. With the gaps of 97 to 121 ps `com` costs a fifth of the 13 mdB per fF measured without a gap, because it recharges through np_rser in every gap, and `out` costs 13 to 36 % more than the 22 mdB per fF. The planned 4 fF on each node cost 0.11 dB at tt and 0.13 dB at ss_hot. benches/np4/ideal_results.md gives the model's derivatives at 4 fF and its curves.
+The kit switches lie between the two ideal routes, within 12 % of the 0.6 V route for `com` and 7 % for `out`. tests/test_np4_wiring.py repeats the weight of `out` at tt, code 4 in CI, with 64 periods of the kit switches on the committed pulse table against the 0.6 V route, and holds the two within 15 % (-24.79 against -26.55 mdB per fF). With the gaps of 97 to 121 ps `com` costs a fifth of the 13 mdB per fF measured without a gap, because it recharges through np_rser in every gap, and `out` costs 13 to 36 % more than the 22 mdB per fF. The planned 4 fF on each node cost 0.11 dB at tt and 0.13 dB at ss_hot. benches/np4/ideal_results.md gives the model's derivatives at 4 fF and its curves.
 
 ## Handover gap
 
