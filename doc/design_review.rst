@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of np4 was read in three rounds before any work was filed: a first review (R1 to R10), a second reading against the specification (S1 and S2) and a review of the next work (T1 to T5). The clock generator of doc/clkgen.md was reviewed against the specification and the plan alone before it was built (C1 to C8). A fourth review read the plan against the drawn clock generator (U1 to U5), and the folded clock generator was reviewed twice against the specification, the plan and doc/clkgen.md alone before its circuit changes were adopted: the stronger clock drivers (V1 to V11) and the input order of the start-up masters with the reset rule (W1 to W8). A review after the clock generator tried the project as a new user on a fresh clone and read it as an engineer who takes it over (X1 to X9). The sizing study of np4 found faults of the plan's bench method by measurement (Y1 to Y6), and its proposed changes were reviewed against the specification and the plan alone (Z1 to Z17). Each finding is listed below with its failing case, its severity, the fix or the reason for none, and the test or run that covers it today. A finding whose part is not built yet names the row of signoff/pending that keeps it open.
+The plan of np4 was read in three rounds before any work was filed: a first review (R1 to R10), a second reading against the specification (S1 and S2) and a review of the next work (T1 to T5). The clock generator of doc/clkgen.md was reviewed against the specification and the plan alone before it was built (C1 to C8). A fourth review read the plan against the drawn clock generator (U1 to U5), and the folded clock generator was reviewed twice against the specification, the plan and doc/clkgen.md alone before its circuit changes were adopted: the stronger clock drivers (V1 to V11) and the input order of the start-up masters with the reset rule (W1 to W8). A review after the clock generator tried the project as a new user on a fresh clone and read it as an engineer who takes it over (X1 to X9). The sizing study of np4 found faults of the plan's bench method by measurement (Y1 to Y6), and a reviewer given only the specification, the plan and the proposed changes read the changes against the other two (Z1 to Z17). Each finding is listed below with its failing case, its severity, the fix or the reason for none, and the test or run that covers it today. A finding whose part is not built yet names the row of signoff/pending that keeps it open.
 
 Severity is fatal where a binding row or the sign-off itself cannot pass, serious where a wrong circuit or a wrong figure can pass unnoticed, and minor where only the bookkeeping of a run fails.
 
@@ -422,9 +422,9 @@ Figures quoted as measured here come from the run named in the same cell. The ot
    * - Z4
      - Hazard 3 of the plan says a gap raises the residual at 4 fs; the kit runs show \|H0(4fs)\| falling with the gap (-42.5 dB at 100 ps to -48.0 dB at 300 ps, ss_hot, code 0).
      - minor
-     - doc/feasibility.md gives the measured curve; the plan is the lead's to mend.
+     - doc/feasibility.md gives the measured curve. The plan is not kept in this repository, so its sentence stands.
      - ``run.py sweep --phases pulses --gap`` (gap_100 to gap_400).
-     - fixed here; the plan's sentence stands
+     - fixed here; the plan's sentence stands outside this repository
    * - Z5
      - The rule limits the common gap and not the difference between alternate handovers, which is what reaches H\_-2.
      - serious
@@ -434,7 +434,7 @@ Figures quoted as measured here come from the run named in the same cell. The ot
    * - Z6
      - The mismatch bench runs at tt only, while the leakage row names no corner.
      - serious
-     - benches/corners.txt holds one mismatch corner (tt). The bench plan counts both tt alone and the three locked corners; the choice is the lead's.
+     - benches/corners.txt holds one mismatch corner (tt). The specification does not name the corner, so the bench plan counts both tt alone and the three locked corners.
      - doc/feasibility.md ("Plan of the sign-off benches").
      - open: np4:spec:leakage
    * - Z7
@@ -484,7 +484,7 @@ Figures quoted as measured here come from the run named in the same cell. The ot
      - minor
      - doc/feasibility.md gives the weights with the extracted edges and an allowance of about 14 fF on out beyond the planned 4 fF.
      - ``run.py sweep --wire`` and ``ideal.py`` (doc/feasibility.md).
-     - fixed here; the plan's sentence stands
+     - fixed here; the plan's sentence stands outside this repository
    * - Z15
      - The planned box of np_clkgen and the floorplan leave no room for the stretch row: beside a 190.5 um array the strip may be 45.7 um deep for 45,000 um2.
      - minor, the stretch row gates nothing
@@ -494,7 +494,7 @@ Figures quoted as measured here come from the run named in the same cell. The ot
    * - Z16
      - The text of bw_monotonic says each step must exceed 1, and its limit is min = 1.
      - minor
-     - None needed today: the least step is 1.091. The lead decides the wording.
+     - None needed today: the least step is 1.091. signoff/np4.limits.toml is a locked copy, so its wording stays.
      - doc/feasibility.md.
      - noted
    * - Z17

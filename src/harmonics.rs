@@ -1,5 +1,5 @@
 use std::f64::consts::PI;
-use std::ops::{Add, Mul, Sub};
+use std::ops::{Add, Div, Mul, Sub};
 
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Complex {
@@ -37,6 +37,22 @@ impl Complex {
         Complex::new(self.re / norm, -self.im / norm)
     }
 
+    /// The angle in radians, from -pi to pi.
+    pub fn arg(self) -> f64 {
+        self.im.atan2(self.re)
+    }
+
+    /// The principal square root, with a real part of at least zero.
+    pub fn sqrt(self) -> Complex {
+        let magnitude = self.abs();
+        if magnitude == 0.0 {
+            return Complex::ZERO;
+        }
+        let real = ((magnitude + self.re) / 2.0).sqrt();
+        let imaginary = ((magnitude - self.re) / 2.0).sqrt();
+        Complex::new(real, if self.im < 0.0 { -imaginary } else { imaginary })
+    }
+
     pub fn db(self) -> f64 {
         20.0 * self.abs().log10()
     }
@@ -50,6 +66,13 @@ impl Add for Complex {
     type Output = Complex;
     fn add(self, other: Complex) -> Complex {
         Complex::new(self.re + other.re, self.im + other.im)
+    }
+}
+
+impl Div for Complex {
+    type Output = Complex;
+    fn div(self, other: Complex) -> Complex {
+        self * other.recip()
     }
 }
 

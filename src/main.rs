@@ -533,10 +533,6 @@ fn parse_nodes(text: &str) -> Result<Vec<String>, String> {
     Ok(names)
 }
 
-fn degrees(value: Complex) -> f64 {
-    value.im.atan2(value.re).to_degrees()
-}
-
 #[allow(clippy::too_many_arguments)]
 fn settle(
     fs: &str,
@@ -655,7 +651,7 @@ fn settle(
     for (k, value) in transfer.iter().flatten() {
         text.push_str(&format!("h{k}_mag {:.9e}\n", value.abs()));
         text.push_str(&format!("h{k}_db {}\n", decibels(*value)));
-        text.push_str(&format!("h{k}_deg {:.6}\n", degrees(*value)));
+        text.push_str(&format!("h{k}_deg {:.6}\n", value.arg().to_degrees()));
     }
     print!("{text}");
     Ok(())

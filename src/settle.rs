@@ -34,32 +34,6 @@ const END_SLACK: f64 = 1e-3;
 
 const MOST_QR_ITERATIONS: usize = 60;
 
-// complex helpers beside harmonics::Complex
-fn divide(numerator: Complex, denominator: Complex) -> Complex {
-    numerator * denominator.recip()
-}
-
-fn square_root(value: Complex) -> Complex {
-    let magnitude = value.abs();
-    if magnitude == 0.0 {
-        return Complex::ZERO;
-    }
-    let real = ((magnitude + value.re) / 2.0).sqrt();
-    let imaginary = ((magnitude - value.re) / 2.0).sqrt();
-    Complex::new(
-        real,
-        if value.im < 0.0 {
-            -imaginary
-        } else {
-            imaginary
-        },
-    )
-}
-
-fn angle(value: Complex) -> f64 {
-    value.im.atan2(value.re)
-}
-
 /// A time for a message, without the rounding of the sums that made it.
 fn seconds(value: f64) -> String {
     let rounded: f64 = format!("{value:.11e}").parse().unwrap_or(value);
@@ -255,7 +229,7 @@ pub fn eigenvalues(matrix: &[Vec<f64>]) -> Result<Vec<Complex>, String> {
             let (a, b) = (h[high - 1][high - 1], h[high - 1][high]);
             let (c, d) = (h[high][high - 1], h[high][high]);
             let half = (a - d).scale(0.5);
-            let root = square_root(half * half + b * c);
+            let root = (half * half + b * c).sqrt();
             let middle = (a + d).scale(0.5);
             let (one, two) = (middle + root, middle - root);
             if (one - d).abs() < (two - d).abs() {
@@ -311,7 +285,7 @@ fn solve(
             matrix[column][column] = Complex::new(floor.max(f64::MIN_POSITIVE), 0.0);
         }
         for row in column + 1..size {
-            let factor = divide(matrix[row][column], matrix[column][column]);
+            let factor = matrix[row][column] / matrix[column][column];
             for entry in column..size {
                 matrix[row][entry] = matrix[row][entry] - factor * matrix[column][entry];
             }
@@ -324,7 +298,7 @@ fn solve(
         for column in row + 1..size {
             sum = sum - matrix[row][column] * solution[column];
         }
-        solution[row] = divide(sum, matrix[row][row]);
+        solution[row] = sum / matrix[row][row];
     }
     Some(solution)
 }
@@ -650,7 +624,7 @@ pub fn fit_quarters(samples: &[[f64; PATHS]]) -> Result<QuarterFit, String> {
         let rest = modes.iter().fold(Complex::ZERO, |sum, mode| {
             let square = mode.eigenvalue * mode.eigenvalue;
             let lambda = square * square;
-            sum + mode.amplitude * mode.shape[path] * divide(lambda, lambda - one)
+            sum + mode.amplitude * mode.shape[path] * (lambda / (lambda - one))
         });
         relabelled[quarters][path] - rest.re
     });
@@ -683,7 +657,7 @@ pub struct Band {
 
 /// The angle of a quarter eigenvalue less pi/2, from -pi to pi.
 fn past_quarter_turn(value: Complex) -> f64 {
-    let offset = angle(value) - PI / 2.0;
+    let offset = value.arg() - PI / 2.0;
     if offset <= -PI {
         offset + 2.0 * PI
     } else {
@@ -1691,7 +1665,7 @@ mod tests {
             ),
         ];
         let turned = |value: Complex, exponent: f64| {
-            polar(value.abs().powf(exponent), angle(value) * exponent)
+            polar(value.abs().powf(exponent), value.arg() * exponent)
         };
 
         let mut times = Vec::new();

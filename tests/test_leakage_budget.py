@@ -17,6 +17,7 @@ sys.path.insert(0, os.path.join(here, "..", "benches"))
 import budget  # noqa: E402
 import leakage  # noqa: E402
 import mismatch  # noqa: E402
+import windows  # noqa: E402
 
 CASES = os.path.join(here, "cases", "leakage")
 HEADER = mismatch.SAMPLES_HEADER
@@ -342,14 +343,14 @@ class Compare(unittest.TestCase):
 
 class Model(unittest.TestCase):
     def test_parse_model(self):
-        self.assertAlmostEqual(budget.parse_model(MODEL), -6.264642894107e-3 - 2.735175723580e-3j)
+        self.assertAlmostEqual(windows.parse_model(MODEL), -6.264642894107e-3 - 2.735175723580e-3j)
 
     def test_garbled_model_output_fails(self):
         for text in ("", MODEL.split("\n", 1)[1], MODEL + MODEL.split("\n", 1)[1], MODEL.replace("-6.26", "x6.26"),
                      "route,fin_fs,k,re,im,db\nhtf,1,0,0.8,-0.2,-1.3\n", MODEL.replace(",-43.304327", ""),
                      MODEL.replace("-2.735175723580e-3", "nan")):
-            with self.assertRaises(budget.BudgetError):
-                budget.parse_model(text)
+            with self.assertRaises(windows.WindowError):
+                windows.parse_model(text)
 
 
 class Budget(unittest.TestCase):

@@ -66,7 +66,7 @@ class Components(unittest.TestCase):
             path = os.path.join(folder, "waves.dat")
             with open(path, "w") as handle:
                 handle.write("time v(out)\n0 0\n1e-11 x\n2e-11 0\n")
-            with self.assertRaisesRegex(tones.ToneError, ":3: not a number"):
+            with self.assertRaisesRegex(tones.ToneError, ":3: not a number: 1e-11 x"):
                 tones.read_output(path)
             with open(path, "w") as handle:
                 handle.write("time v(com)\n0 0\n1e-11 0\n2e-11 0\n")
@@ -74,8 +74,16 @@ class Components(unittest.TestCase):
                 tones.read_output(path)
             with open(path, "w") as handle:
                 handle.write("time v(out)\n0 0\n2e-11 0\n1e-11 0\n")
-            with self.assertRaisesRegex(tones.ToneError, "does not increase"):
+            with self.assertRaisesRegex(tones.ToneError, ":4: time goes backwards"):
                 tones.read_output(path)
+
+    def test_a_repeated_time_breaks_the_grid(self):
+        step = 10e-12
+        times = [index * step for index in range(5001)]
+        times.insert(2500, times[2500])
+        values = [0.0] * len(times)
+        with self.assertRaisesRegex(tones.ToneError, "even grid"):
+            tones.components(times, values, [FS + 20e6], 25)
 
     def test_a_missing_offsets_file_fails(self):
         with tempfile.TemporaryDirectory() as folder:

@@ -64,6 +64,37 @@ def read_columns(path, names):
     return times, dict(zip(names, columns))
 
 
+def read_summary(path):
+    """{name: value} of the 'name = value' lines that this script prints (an edges.txt)."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        reason = getattr(error, "strerror", None) or str(error)
+        raise EdgeError(f"{path}: cannot read ({reason})")
+    summary = {}
+    for number, line in enumerate(lines, start=1):
+        if not line.strip():
+            continue
+        name, equals, value = line.partition(" = ")
+        if not equals or not name.strip():
+            raise EdgeError(f"{path}:{number}: not 'name = value': {line}")
+        summary[name.strip()] = value.strip()
+    return summary
+
+
+def summary_number(summary, name, path):
+    if name not in summary:
+        raise EdgeError(f"{path}: no {name}")
+    try:
+        value = float(summary[name])
+    except ValueError:
+        raise EdgeError(f"{path}: {name} = {summary[name]} is not a number")
+    if not math.isfinite(value):
+        raise EdgeError(f"{path}: {name} = {summary[name]} is not finite")
+    return value
+
+
 def crossings(times, values, threshold):
     """Times and directions (True rising) where values pass the threshold, linearly interpolated."""
     found = []

@@ -10,8 +10,10 @@ import numpy as np
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.normpath(os.path.join(HERE, "..", ".."))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, os.path.join(ROOT, "benches", "clkgen"))
 
 import corners  # noqa: E402
+import edges as edge_timing  # noqa: E402
 import elements  # noqa: E402
 
 FS = 500e6
@@ -433,34 +435,16 @@ def equal_windows(gap=0.0, offset=0.0, period=PERIOD):
 def read_edges(path):
     """The eight 0.6 V crossings of an edges.txt of benches/clkgen/edges.py, in seconds."""
     try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        reason = getattr(error, "strerror", None) or str(error)
-        raise ModelError(f"{corners.shown(path)}: cannot read ({reason})")
-    found = {}
-    for number_, line in enumerate(lines, start=1):
-        name, sign, value = line.partition(" = ")
-        if not sign:
-            raise ModelError(f"{corners.shown(path)}:{number_}: not NAME = VALUE: {line}")
-        found[name.strip()] = value.strip()
-    windows = []
-    for phase in range(PATHS):
-        pair = []
-        for side in ("rise", "fall"):
-            key = f"ph{phase}_{side}_ps"
-            if key not in found:
-                raise ModelError(f"{corners.shown(path)}: no {key}")
-            try:
-                value = float(found[key])
-            except ValueError:
-                raise ModelError(f"{corners.shown(path)}: {key} = {found[key]} is not a number")
-            if not math.isfinite(value):
-                raise ModelError(f"{corners.shown(path)}: {key} is not finite")
-            pair.append(value * 1e-12)
-        if not 0 < pair[1] - pair[0] < PERIOD:
-            raise ModelError(f"{corners.shown(path)}: ph{phase} falls {pair[1] - pair[0]:.3e} s after it rises")
-        windows.append(tuple(pair))
+        summary = edge_timing.read_summary(path)
+        windows = []
+        for phase in range(PATHS):
+            rise, fall = (edge_timing.summary_number(summary, f"ph{phase}_{side}_ps", path) * 1e-12
+                          for side in ("rise", "fall"))
+            if not 0 < fall - rise < PERIOD:
+                raise ModelError(f"{corners.shown(path)}: ph{phase} falls {fall - rise:.3e} s after it rises")
+            windows.append((rise, fall))
+    except edge_timing.EdgeError as error:
+        raise ModelError(str(error))
     return windows
 
 

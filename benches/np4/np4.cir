@@ -5,6 +5,10 @@
 .include params.inc
 .include paths.inc
 
+* the operating point with np_clkgen at ss_cold and +50 mV on in came out as NaN without a path to
+* ground at every node; 1 TOhm draws 50 fA from a path node at 50 mV, whose 9 pF it discharges in 9 s
+.option rshunt=1e12
+
 .param period=2n clkperiod=500p edge=30p
 * three rising edges of clk clear the ring and the retiming, and rst_n crosses 0.6 V 0.27 ns after the third
 .param release={520p + 2*clkperiod}

@@ -16,21 +16,35 @@ class PeriodError(Exception):
     pass
 
 
-def figure(files, periods, tone, name):
-    command = [NOVTILE, "settle", "--start", START, "--periods", str(periods)]
+def settle(files, tone, periods, start=START, amplitude="50m"):
+    """The figures that novtile settle prints for one run (the fit) or three (the fit and H_k)."""
+    if not os.access(NOVTILE, os.X_OK):
+        raise PeriodError(f"{NOVTILE} is missing, run make novtile")
+    command = [NOVTILE, "settle", "--start", str(start), "--periods", str(periods)]
     if len(files) == 3:
-        command += ["--tone", f"{tone}fs"]
+        command += ["--tone", f"{tone}fs", "--amplitude", str(amplitude), "--k", "0,-2"]
     result = subprocess.run(command + files, capture_output=True, text=True)
     if result.returncode != 0:
         raise PeriodError(f"novtile settle over {periods} periods: {result.stderr.strip()}")
+    figures = {}
     for line in result.stdout.splitlines():
         fields = line.split()
-        if len(fields) == 2 and fields[0] == name:
-            try:
-                return float(fields[1])
-            except ValueError:
-                break
-    raise PeriodError(f"novtile settle over {periods} periods printed no {name}")
+        if len(fields) == 3 and fields[0] == "steady":
+            fields = [f"steady {fields[1]}", fields[2]]
+        try:
+            if len(fields) != 2:
+                raise ValueError
+            figures[fields[0]] = float(fields[1])
+        except ValueError:
+            raise PeriodError(f"novtile settle printed '{line}'")
+    return figures
+
+
+def figure(files, periods, tone, name):
+    figures = settle(files, tone, periods)
+    if name not in figures:
+        raise PeriodError(f"novtile settle over {periods} periods printed no {name}")
+    return figures[name]
 
 
 def within(name, value, reference):

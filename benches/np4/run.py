@@ -5,7 +5,6 @@ import math
 import os
 import re
 import shutil
-import subprocess
 import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -16,7 +15,6 @@ PHASE_TABLE = os.path.join(HERE, "phases.txt")
 TIMING = os.path.join(ROOT, "build", "clkgen", "timing")
 CELLS = os.path.join(ROOT, "build", "np4")
 EXTRACTED_CLKGEN = os.path.join(ROOT, "build", "extracted", "np_clkgen.spice")
-NOVTILE = os.path.join(ROOT, "target", "release", "novtile")
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, os.path.join(ROOT, "benches", "clkgen", "handover"))
 sys.path.insert(0, os.path.join(ROOT, "benches", "clkgen", "timing"))
@@ -26,8 +24,11 @@ sys.path.append(HERE)
 
 import corners as corner_table  # noqa: E402
 import edges as edge_reader  # noqa: E402
+import elements  # noqa: E402
 import identity  # noqa: E402
+import ideal  # noqa: E402
 import instance  # noqa: E402
+import periods as fits  # noqa: E402
 import run as study  # noqa: E402
 
 FS = 500e6
@@ -59,52 +60,33 @@ PHASE_COLUMNS = ("corner", "ph0_rise_ps", "ph0_fall_ps", "ph1_rise_ps", "ph1_fal
 
 def measure_phases(corner):
     """0.6 V crossings of the four phases and the mean 10-90 % times of a corner run of the extracted cell."""
-    folder = os.path.join(TIMING, f"extracted_{corner}")
-    waveform = os.path.join(folder, "edges.dat")
+    waveform = os.path.join(TIMING, f"extracted_{corner}", "edges.dat")
     if not os.path.isfile(waveform):
         raise BenchError(f"{corner_table.shown(waveform)} is missing, run "
                          f"CASES=extracted CORNERS={corner} benches/clkgen/timing/run.sh corners")
-    figures = {}
-    for threshold in (0.6, 0.12, 1.08):
-        result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "clkgen", "edges.py"), waveform,
-                                 "--periods", "4", "--least-delay", "200e-12", "--threshold", str(threshold)],
-                                capture_output=True, text=True)
-        if result.returncode != 0:
-            raise BenchError(f"edges.py on {corner_table.shown(waveform)}: {result.stderr.strip()}")
-        values = {}
-        for line in result.stdout.splitlines():
-            name, equals, value = line.partition(" = ")
-            if equals:
-                values[name.strip()] = value.strip()
-        figures[threshold] = values
-    return phase_row(corner, figures, corner_table.shown(waveform))
-
-
-def phase_row(corner, figures, source):
-    """The table row of a corner from edges.py's figures at 0.6 V, 0.12 V and 1.08 V (10 and 90 %)."""
-    period = PERIOD * 1e12
-
-    # each threshold may pick another reference clk edge, so the crossings are compared in absolute time
-    def absolute(threshold, name):
-        return float(figures[threshold]["first_clock_edge_ns"]) * 1e3 + float(figures[threshold][name])
-
-    def apart(late, early):
-        return (late - early + period / 2) % period - period / 2
-
-    row = [corner]
     try:
-        for phase in range(4):
-            for edge in ("rise", "fall"):
-                row.append(float(figures[0.6][f"ph{phase}_{edge}_ps"]))
+        record, _ = edge_reader.analyse(waveform, 4, THRESHOLDS, delay=200e-12)
+    except edge_reader.EdgeError as error:
+        raise BenchError(f"edges.py on {corner_table.shown(waveform)}: {error}")
+    return phase_row(corner, dict(record), corner_table.shown(waveform))
+
+
+# 0.6 V, then 10 and 90 % of the supply
+THRESHOLDS = (0.6, 0.12, 1.08)
+
+
+def phase_row(corner, summary, source):
+    """The table row of a corner from the summary of edges.py at the three thresholds."""
+    def figure(name):
+        return edge_reader.summary_number(summary, name, source)
+
+    try:
+        row = [corner] + [figure(f"ph{phase}_{edge}_ps") for phase in range(4) for edge in ("rise", "fall")]
         # a rise passes 10 % first, a fall passes 90 % first
-        rises = [apart(absolute(1.08, f"ph{p}_rise_ps"), absolute(0.12, f"ph{p}_rise_ps")) for p in range(4)]
-        falls = [apart(absolute(0.12, f"ph{p}_fall_ps"), absolute(1.08, f"ph{p}_fall_ps")) for p in range(4)]
-    except KeyError as error:
-        raise BenchError(f"edges.py on {source} printed no {error}")
-    except ValueError as error:
-        raise BenchError(f"edges.py on {source} printed a value that is not a number ({error})")
-    if not all(math.isfinite(value) for value in row[1:] + rises + falls):
-        raise BenchError(f"edges.py on {source} printed a value that is not finite")
+        rises = [figure(f"ph{phase}_rise_ps_1v08") - figure(f"ph{phase}_rise_ps_0v12") for phase in range(4)]
+        falls = [figure(f"ph{phase}_fall_ps_0v12") - figure(f"ph{phase}_fall_ps_1v08") for phase in range(4)]
+    except edge_reader.EdgeError as error:
+        raise BenchError(f"edges.py: {error}")
     if min(rises + falls) <= 0:
         raise BenchError(f"{source}: a 10-90 % time is not positive")
     row.append(sum(rises) / 4)
@@ -186,8 +168,9 @@ def current_phases(corners, path=PHASE_TABLE, netlist=EXTRACTED_CLKGEN):
     return table
 
 
-def pulse_lines(phases, gap=None):
-    """Four pulse sources whose 0.6 V crossings fall on the measured ones, with linear ramps of 10-90 % times.
+def pulses(phases, gap=None):
+    """(delay, rise, fall, width) of four pulses whose 0.6 V crossings fall on the measured ones, with
+    linear ramps of the 10-90 % times.
 
     With a gap, every window is a quarter period less the gap, centred where the four measured windows
     are centred on average, and placed a quarter period apart.
@@ -196,29 +179,38 @@ def pulse_lines(phases, gap=None):
     fall = phases["fall_1090_ps"] * 1e-12 / 0.8
     centre = sum((phases[f"ph{phase}_rise_ps"] + phases[f"ph{phase}_fall_ps"]) / 2 - phase * PERIOD * 1e12 / 4
                  for phase in range(4)) / 4 * 1e-12
-    lines = []
+    found = []
     for phase in range(4):
         up = LAUNCH + phases[f"ph{phase}_rise_ps"] * 1e-12
         down = LAUNCH + phases[f"ph{phase}_fall_ps"] * 1e-12
         if gap is not None:
             middle = LAUNCH + centre + phase * PERIOD / 4
             up, down = middle - (PERIOD / 4 - gap) / 2, middle + (PERIOD / 4 - gap) / 2
-        delay = (up - rise / 2) % PERIOD
         width = down - up - rise / 2 - fall / 2
         if width <= 0:
             raise BenchError(f"phase {phase} is too short for its ramps")
-        lines.append(f"vph{phase} ph{phase} 0 pulse(0 {{vdd}} {delay:.6g} {rise:.6g} {fall:.6g} {width:.6g} {PERIOD:.6g})")
-    return lines
+        found.append(((up - rise / 2) % PERIOD, rise, fall, width))
+    return found
+
+
+def pulse_lines(phases, gap=None):
+    return [f"vph{phase} ph{phase} 0 pulse(0 {{vdd}} {delay:.6g} {rise:.6g} {fall:.6g} {width:.6g} {PERIOD:.6g})"
+            for phase, (delay, rise, fall, width) in enumerate(pulses(phases, gap))]
+
+
+def pulse_windows(phases, gap=None):
+    """(rise, fall) of each pulse through 0.6 V, in seconds."""
+    return [(delay + rise / 2, delay + rise + width + fall / 2) for delay, rise, fall, width in pulses(phases, gap)]
 
 
 # ---------------------------------------------------------------- runs
 
 def parse_time(text, what):
-    units = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-    match = re.fullmatch(r"(-?[0-9]*\.?[0-9]+(?:e-?[0-9]+)?)([fpnum]?)", text)
-    if not match:
-        raise BenchError(f"{what} '{text}' is not a value such as 4f or 3u")
-    return float(match.group(1)) * units.get(match.group(2), 1.0)
+    """A value with an optional SPICE scale suffix (4f, 3u, 50m)."""
+    try:
+        return ideal.number(text, what)
+    except ideal.ModelError as error:
+        raise BenchError(str(error))
 
 
 def snapshot(folder, series, read, phases):
@@ -277,21 +269,8 @@ def input_lines(tone, drive, cm, amplitude=AMPLITUDE):
     return "\n".join(lines) + "\n"
 
 
-def pulse_windows(phases, gap=None):
-    """(rise, fall) of each pulse through 0.6 V, in seconds."""
-    windows = []
-    for line in pulse_lines(phases, gap):
-        fields = line.split("pulse(")[1].rstrip(")").split()
-        delay, rise, fall, width = (float(value) for value in fields[2:6])
-        windows.append((delay + rise / 2, delay + rise + width + fall / 2))
-    return windows
-
-
 def ideal_model(corner, code, phases, settings):
     """The ideal-switch model of a run: element values of benches/elements.txt, the pulses' windows."""
-    import ideal
-    import elements
-
     try:
         values, _ = elements.load()
         figures = elements.find(values, corner)
@@ -308,8 +287,6 @@ def model_start(corner, code, tone, drive, phases, settings):
     The model takes the windows between the pulses' 0.6 V crossings and the element values of
     benches/elements.txt, so the run starts off by the model's error alone.
     """
-    import ideal
-
     try:
         state = ideal_model(corner, code, phases, settings).steady_state(tone * FS)
     except ideal.ModelError as error:
@@ -331,9 +308,6 @@ def write_run(folder, cells, corner, code, tone, drive, phase_mode, phases, sett
         handle.write(corner_table.library_lines(entry))
         if settings.solver == "klu":
             handle.write(".option klu\n")
-        # the operating point with np_clkgen at ss_cold and +50 mV on in gave NaN without a path to
-        # ground at every node; 1 TOhm draws 50 fA from a 50 mV path node, whose 9 pF it discharges in 9 s
-        handle.write(".option rshunt=1e12\n")
         handle.write(f".param vdd={VDD} load={LOAD}\n")
         amplitude = settings.band if drive == "band" else settings.amplitude
         handle.write(input_lines(tone, drive, settings.cm, amplitude))
@@ -363,21 +337,14 @@ def write_run(folder, cells, corner, code, tone, drive, phase_mode, phases, sett
 
 
 def run_one(folder):
-    """Runs ngspice in a written folder and records its CPU seconds; a failed run stops the sweep."""
-    environment = dict(os.environ, PDK="ihp-sg13g2")
-    with open(os.path.join(folder, "ngspice.log"), "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", DECK], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                   env=environment)
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-    cpu = usage.ru_utime + usage.ru_stime
-    with open(os.path.join(folder, "cpu"), "w") as handle:
-        handle.write(f"{cpu:.1f}\n")
-    if process.returncode != 0:
-        raise BenchError(f"ngspice failed in {corner_table.shown(folder)}, see ngspice.log")
+    """Runs ngspice in a written folder and returns its CPU seconds; a failed run stops the sweep."""
+    try:
+        study.ngspice(folder, DECK)
+    except RuntimeError as error:
+        raise BenchError(str(error))
     if not os.path.isfile(os.path.join(folder, "waves.dat")):
         raise BenchError(f"{corner_table.shown(folder)}: ngspice wrote no waves.dat")
-    return cpu
+    return read_cpu(folder)
 
 
 # ---------------------------------------------------------------- grid
@@ -407,26 +374,10 @@ def planned_runs(settings):
 
 
 def settle(files, tone, periods, start, amplitude=AMPLITUDE):
-    """The figures that novtile settle prints for one run (the fit) or three (the fit and H_k)."""
-    if not os.access(NOVTILE, os.X_OK):
-        raise BenchError(f"{corner_table.shown(NOVTILE)} is missing, run make novtile")
-    command = [NOVTILE, "settle", "--fs", f"{FS:g}", "--start", f"{start:.9g}", "--periods", str(periods)]
-    if len(files) == 3:
-        command += ["--tone", f"{tone}fs", "--amplitude", f"{amplitude:g}", "--k", "0,-2"]
-    result = subprocess.run(command + files, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise BenchError(f"novtile settle on {corner_table.shown(files[0])}: {result.stderr.strip()}")
-    figures = {}
-    for line in result.stdout.splitlines():
-        fields = line.split()
-        if len(fields) == 2:
-            try:
-                figures[fields[0]] = float(fields[1])
-            except ValueError:
-                raise BenchError(f"novtile settle printed '{line}'")
-        elif len(fields) == 3 and fields[0] == "steady":
-            figures[f"steady {fields[1]}"] = float(fields[2])
-    return figures
+    try:
+        return fits.settle(files, tone, periods, f"{start:.9g}", f"{amplitude:g}")
+    except fits.PeriodError as error:
+        raise BenchError(f"{corner_table.shown(files[0])}: {error}")
 
 
 def read_cpu(folder):

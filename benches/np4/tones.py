@@ -7,6 +7,10 @@ import sys
 
 import numpy
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "clkgen"))
+
+import edges as edge_reader  # noqa: E402
+
 FS = 500e6
 
 
@@ -17,35 +21,10 @@ class ToneError(Exception):
 def read_output(path, column="v(out)"):
     """Times and one column of an ngspice wrdata file with a header line."""
     try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        reason = getattr(error, "strerror", None) or str(error)
-        raise ToneError(f"{path}: cannot read waveform ({reason})")
-    if not lines or not lines[0].split() or lines[0].split()[0] != "time":
-        raise ToneError(f"{path}:1: no header line starting with time")
-    header = lines[0].split()
-    if column not in header:
-        raise ToneError(f"{path}:1: no column named {column}")
-    index = header.index(column)
-    times, values = [], []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(header):
-            raise ToneError(f"{path}:{number}: {len(fields)} fields where the header names {len(header)}")
-        try:
-            time, value = float(fields[0]), float(fields[index])
-        except ValueError:
-            raise ToneError(f"{path}:{number}: not a number")
-        if not (math.isfinite(time) and math.isfinite(value)):
-            raise ToneError(f"{path}:{number}: a value is not finite")
-        if times and time <= times[-1]:
-            raise ToneError(f"{path}:{number}: time does not increase")
-        times.append(time)
-        values.append(value)
-    if len(times) < 3:
-        raise ToneError(f"{path}: fewer than three samples")
-    return times, values
+        times, columns = edge_reader.read_columns(path, [column])
+    except edge_reader.EdgeError as error:
+        raise ToneError(str(error))
+    return times, columns[column]
 
 
 def components(times, values, frequencies, window_periods, fs=FS):

@@ -130,17 +130,27 @@ def kit_spiceinit(folder):
 
 
 def ngspice(folder, deck):
-    """Runs ngspice in folder and returns the seconds it took; a failed run stops the study."""
+    """Runs ngspice in folder, writes its wall and CPU seconds beside the log and returns the wall seconds.
+
+    A run that fails stops the study.
+    """
     environment = dict(os.environ, PDK="ihp-sg13g2")
     begin = time.monotonic()
     with open(os.path.join(folder, "ngspice.log"), "w") as log:
-        status = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                env=environment).returncode
+        try:
+            process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                       env=environment)
+        except OSError as error:
+            raise RuntimeError(f"cannot run ngspice: {error.strerror}")
+        # the usage of this child alone, which runs beside others of the same pool
+        _, status, usage = os.wait4(process.pid, 0)
     seconds = time.monotonic() - begin
-    if status != 0:
+    if os.waitstatus_to_exitcode(status) != 0:
         raise RuntimeError(f"ngspice failed in {folder}, see ngspice.log")
     with open(os.path.join(folder, "seconds"), "w") as handle:
         handle.write(f"{seconds:.1f}\n")
+    with open(os.path.join(folder, "cpu"), "w") as handle:
+        handle.write(f"{usage.ru_utime + usage.ru_stime:.1f}\n")
     return seconds
 
 

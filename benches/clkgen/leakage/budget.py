@@ -3,7 +3,6 @@ import argparse
 import cmath
 import math
 import os
-import subprocess
 import sys
 
 import numpy
@@ -34,40 +33,12 @@ class BudgetError(Exception):
 # model route
 
 
-def parse_model(text):
-    """The complex H_-2 row of novtile model's csv output."""
-    lines = text.splitlines()
-    if not lines or lines[0] != "route,fin_fs,k,re,im,db":
-        raise BudgetError("novtile model printed no csv header")
-    found = []
-    for line in lines[1:]:
-        fields = line.split(",")
-        if len(fields) != 6:
-            raise BudgetError(f"novtile model printed a garbled row: {line}")
-        if fields[0] == "htf" and fields[2] == "-2":
-            try:
-                value = complex(float(fields[3]), float(fields[4]))
-            except ValueError:
-                raise BudgetError(f"novtile model printed a garbled row: {line}")
-            if not (math.isfinite(value.real) and math.isfinite(value.imag)):
-                raise BudgetError(f"novtile model printed a row that is not finite: {line}")
-            found.append(value)
-    if len(found) != 1:
-        raise BudgetError(f"novtile model printed {len(found)} H_-2 rows, not 1")
-    return found[0]
-
-
 def model_vector(window_text, gamma):
     """Complex H_-2(fs) of ideal switches on the given windows."""
-    command = [mismatch.leakage.NOVTILE, "model", "--paths", "4", "--gamma", f"{gamma:.9f}", "--k", "-2",
-               "--fin", "1fs", "--windows", window_text, "--format", "csv"]
     try:
-        result = subprocess.run(command, capture_output=True, text=True)
-    except OSError as error:
-        raise BudgetError(f"cannot run {command[0]}: {error.strerror}")
-    if result.returncode != 0:
-        raise BudgetError(f"novtile model failed: {result.stderr.strip()}")
-    return parse_model(result.stdout)
+        return windows.model_vector(window_text, gamma)
+    except windows.WindowError as error:
+        raise BudgetError(str(error))
 
 
 # fit and draws

@@ -2,7 +2,6 @@
 import argparse
 import math
 import os
-import subprocess
 import sys
 
 here = os.path.dirname(os.path.abspath(__file__))
@@ -46,17 +45,11 @@ def parse_edges(text):
 
 def model_h_minus2(edges, gamma):
     """|H_-2(fs)| of the ideal model with the windows between the 0.6 V crossings."""
-    windows = ",".join(f"{rise / PERIOD:.9f}:{fall / PERIOD:.9f}" for rise, fall in edges)
-    command = [NOVTILE, "model", "--paths", "4", "--gamma", f"{gamma:.9f}", "--k", "-2", "--fin", "1fs",
-               "--windows", windows, "--format", "csv"]
-    result = subprocess.run(command, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise LeakageError(f"novtile model failed: {result.stderr.strip()}")
-    for line in result.stdout.splitlines()[1:]:
-        fields = line.split(",")
-        if len(fields) == 6 and fields[0] == "htf" and int(fields[2]) == -2:
-            return abs(complex(float(fields[3]), float(fields[4])))
-    raise LeakageError("novtile model printed no H_-2 row")
+    text = ",".join(f"{rise / PERIOD:.9f}:{fall / PERIOD:.9f}" for rise, fall in edges)
+    try:
+        return windows.model_magnitude(text, gamma)
+    except windows.WindowError as error:
+        raise LeakageError(str(error))
 
 
 def pulses(edges, rise1090, fall1090):

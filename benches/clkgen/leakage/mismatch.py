@@ -3,7 +3,6 @@ import argparse
 import math
 import os
 import shutil
-import subprocess
 import sys
 import time
 
@@ -55,29 +54,17 @@ def read_lines(path):
 
 
 def read_record(path):
-    """{name: value} of the 'name = value' lines of an edges.txt."""
-    lines = read_lines(path)
-    record = {}
-    for number, line in enumerate(lines, start=1):
-        if not line.strip():
-            continue
-        name, equals, value = line.partition(" = ")
-        if not equals or not name.strip():
-            raise MismatchError(f"{corners.shown(path)}:{number}: not 'name = value': {line}")
-        record[name.strip()] = value.strip()
-    return record
+    try:
+        return edge_timing.read_summary(path)
+    except edge_timing.EdgeError as error:
+        raise MismatchError(str(error))
 
 
 def number(record, name, path):
-    if name not in record:
-        raise MismatchError(f"{corners.shown(path)}: no {name}")
     try:
-        value = float(record[name])
-    except ValueError:
-        raise MismatchError(f"{corners.shown(path)}: {name} = {record[name]} is not a number")
-    if not math.isfinite(value):
-        raise MismatchError(f"{corners.shown(path)}: {name} = {record[name]} is not finite")
-    return value
+        return edge_timing.summary_number(record, name, path)
+    except edge_timing.EdgeError as error:
+        raise MismatchError(str(error))
 
 
 def mean_edges(path):
@@ -141,24 +128,12 @@ def paths_lines(units):
 
 def ngspice(folder):
     """Runs the deck in folder and returns the CPU seconds of ngspice."""
-    environment = dict(os.environ, PDK="ihp-sg13g2")
-    begin = time.monotonic()
-    with open(os.path.join(folder, "ngspice.log"), "w") as log:
-        try:
-            process = subprocess.Popen(["ngspice", "-b", DECK], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                       env=environment)
-        except OSError as error:
-            raise MismatchError(f"cannot run ngspice: {error.strerror}")
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-    if process.returncode != 0:
-        raise MismatchError(f"ngspice failed in {corners.shown(folder)}, see ngspice.log")
-    cpu = usage.ru_utime + usage.ru_stime
-    with open(os.path.join(folder, "seconds"), "w") as handle:
-        handle.write(f"{time.monotonic() - begin:.1f}\n")
-    with open(os.path.join(folder, "cpu"), "w") as handle:
-        handle.write(f"{cpu:.1f}\n")
-    return cpu
+    try:
+        study.ngspice(folder, DECK)
+        with open(os.path.join(folder, "cpu")) as handle:
+            return float(handle.read())
+    except (RuntimeError, OSError, ValueError) as error:
+        raise MismatchError(f"{corners.shown(folder)}: {error}")
 
 
 # extraction
@@ -238,21 +213,20 @@ def read_samples(path):
 
 def statistics(magnitudes):
     """rms, mean, sigma (n - 1), mean + 3 sigma, greatest value and its index, of two or more magnitudes."""
-    if len(magnitudes) < 2:
-        raise MismatchError(f"{len(magnitudes)} samples, the statistic needs two or more")
     if not all(math.isfinite(value) and value >= 0 for value in magnitudes):
         raise MismatchError("a magnitude is negative or not finite")
+    try:
+        mean, sigma, statistic = leakage.windows.mean_plus_3sigma(magnitudes)
+    except leakage.windows.WindowError:
+        raise MismatchError(f"{len(magnitudes)} samples, the statistic needs two or more")
     count = len(magnitudes)
-    mean = sum(magnitudes) / count
-    sigma = math.sqrt(sum((value - mean) ** 2 for value in magnitudes) / (count - 1))
     rms = math.sqrt(sum(value * value for value in magnitudes) / count)
     index = max(range(count), key=lambda item: magnitudes[item])
-    return {"count": count, "rms": rms, "mean": mean, "sigma": sigma, "statistic": mean + 3 * sigma,
+    return {"count": count, "rms": rms, "mean": mean, "sigma": sigma, "statistic": statistic,
             "greatest": magnitudes[index], "index": index}
 
 
-def decibels(value):
-    return 20 * math.log10(value) if value > 0 else -math.inf
+decibels = leakage.windows.decibels
 
 
 def settle_change(rows):

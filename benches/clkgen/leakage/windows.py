@@ -81,8 +81,31 @@ def read_samples(path):
     return samples
 
 
-def model_magnitude(windows, corner_gamma):
-    """|H_-2(fs)| of the ideal model with the given windows."""
+def parse_model(text):
+    """The complex H_-2 row of novtile model's csv output."""
+    lines = text.splitlines()
+    if not lines or lines[0] != "route,fin_fs,k,re,im,db":
+        raise WindowError("novtile model printed no csv header")
+    found = []
+    for line in lines[1:]:
+        fields = line.split(",")
+        if len(fields) != 6:
+            raise WindowError(f"novtile model printed a garbled row: {line}")
+        if fields[0] == "htf" and fields[2] == "-2":
+            try:
+                value = complex(float(fields[3]), float(fields[4]))
+            except ValueError:
+                raise WindowError(f"novtile model printed a garbled row: {line}")
+            if not (math.isfinite(value.real) and math.isfinite(value.imag)):
+                raise WindowError(f"novtile model printed a row that is not finite: {line}")
+            found.append(value)
+    if len(found) != 1:
+        raise WindowError(f"novtile model printed {len(found)} H_-2 rows, not 1")
+    return found[0]
+
+
+def model_vector(windows, corner_gamma):
+    """Complex H_-2(fs) of the ideal model with the given windows."""
     command = [NOVTILE, "model", "--paths", "4", "--gamma", f"{corner_gamma:.9f}", "--k", "-2", "--fin", "1fs",
                "--windows", windows, "--format", "csv"]
     try:
@@ -91,11 +114,11 @@ def model_magnitude(windows, corner_gamma):
         raise WindowError(f"cannot run {NOVTILE}: {error.strerror}")
     if result.returncode != 0:
         raise WindowError(f"novtile model failed: {result.stderr.strip()}")
-    rows = [line.split(",") for line in result.stdout.splitlines()[1:]]
-    values = [abs(complex(float(row[3]), float(row[4]))) for row in rows if len(row) == 6 and row[0] == "htf"]
-    if len(values) != 1:
-        raise WindowError(f"novtile model printed {len(values)} H_-2 rows, not 1")
-    return values[0]
+    return parse_model(result.stdout)
+
+
+def model_magnitude(windows, corner_gamma):
+    return abs(model_vector(windows, corner_gamma))
 
 
 def mean_plus_3sigma(values):

@@ -61,11 +61,11 @@ novtile settle --start 4n --periods 10 --tone 1fs --k -2,0 cos.dat negcos.dat si
 
 This reads the bandwidth and the steady state of np4 from the settling of a short transient, which costs far less than the tone windows of a frequency sweep. The four path nodes are sampled every quarter period T/4 over the P clock periods from `--start` (`--periods`, at least 6).
 
-The band at fs comes from the map of one quarter period. Sample m is relabelled as w_j[m] = v_((j+m) mod 4), so that index j is always the path that conducts j quarters after the one whose window opens at m (path p conducts from about p T/4). The forced part of w repeats after four quarters and cancels in the differences d[m] = w[m+4] − w[m], which obey d[m+1] = A_q d[m]. A_q is fitted by dynamic mode decomposition in the directions whose singular value is above 1e-6 of the largest. The map of a whole period cannot serve here, because the paths couple only through the small capacitances of `com` and `out`, so the bands at DC, fs and 2fs give it eigenvalues within about 1e-3 of each other. Over a quarter they lie a quarter turn apart (r^(1/4) e^(jπk/2) for identical uncoupled paths, k = 1 and 3 being the band at fs). The eigenvalue μ nearest +π/2 is taken, and it must lie within π/4 of it. Over one period the band then has r = |μ|^4 and turns by θ = 4 (arg μ − π/2). r must be below 1 and gives the full -3 dB bandwidth bw = Δω/π from cos(Δω T) = (4r − 1 − r²)/(2r), and θ/(2πT) is the shift of the centre from fs, positive above fs.
+The band at fs comes from the map of one quarter period. Sample m is relabelled as w_j[m] = v_((j+m) mod 4), so that index j is always the path that conducts j quarters after the one whose window opens at m (path p conducts from about p T/4). The forced part of w repeats after four quarters and cancels in the differences d[m] = w[m+4] − w[m], which obey d[m+1] = A_q d[m]. A_q is fitted by dynamic mode decomposition in the directions whose singular value is above 1e-6 of the largest. The map of a whole period cannot serve here, because the paths couple only through the small capacitances of `com` and `out`, so the bands at DC, fs and 2fs give it nearly equal eigenvalues (design review, Y1). Over a quarter they lie a quarter turn apart (r^(1/4) e^(jπk/2) for identical uncoupled paths, k = 1 and 3 being the band at fs). The eigenvalue μ nearest +π/2 is taken, and it must lie within π/4 of it. Over one period the band then has r = |μ|^4 and turns by θ = 4 (arg μ − π/2). r must be below 1 and gives the full -3 dB bandwidth bw = Δω/π from cos(Δω T) = (4r − 1 − r²)/(2r), and θ/(2πT) is the shift of the centre from fs, positive above fs.
 
-The steady state comes from the map of one period, fitted in the same way to the samples at the period boundaries, with the same directions. At every print offset of one period the output is fitted over the P periods to a constant and the powers of that map's eigenvalues, and the constant is the steady output. Each offset is fitted on its own because the four paths do not settle alike on the kit's switches, and a model shared by the four quarters moved H_-2 by more than 10 dB. A fitted mode on or outside the unit circle that holds less than 5 % of the last change of the path nodes is noise and is left out; one that holds more ends the run with an error. On kit runs such noise modes held 0.2 to 1.1 %.
+The steady state comes from the map of one period, fitted in the same way to the samples at the period boundaries, with the same directions. At every print offset of one period the output is fitted over the P periods to a constant and the powers of that map's eigenvalues, and the constant is the steady output. Each offset is fitted on its own because the four paths do not settle alike on the kit's switches, so a model shared by the four quarters cannot follow H_-2 (design review, Y4). A fitted mode on or outside the unit circle that holds less than 5 % of the last change of the path nodes is noise and is left out; one that holds more ends the run with an error (design review, Y5).
 
-Three runs of a tone at a whole multiple of fs give the harmonic transfer functions. They must be given in the order cosine, negated cosine and sine, as the ngspice sources `sin(0 A f 0 0 90)`, `sin(0 A f 0 0 -90)` and `sin(0 A f 0 0 0)`. The clock part is the mean of the two cosine steady states, and H_k is taken from the steady output over one period by the Eq. 36 extraction of `model`. The band is fitted on the first run. Three runs of a tone other than 1fs (the 4fs runs of the rejection row) print no band lines, because such a tone excites the band only through the start-up, and the fit of that transient read about 7 % less bandwidth than the run at fs. The bandwidth should come from a run at fs with a small input (5 mV): on the kit's switches the decay of a transient depends on its level, and a cosine of 50 mV from rest read 1.5 to 2.6 % less bandwidth than a tone sweep, while 5 mV agreed with it (benches/np4/results.md). H_-2 needs a small transient as well: from rest at 50 mV it wandered between -54 and -64 dB over 6 to 32 fitted periods, against -65.5 dB settled.
+Three runs of a tone at a whole multiple of fs give the harmonic transfer functions. They must be given in the order cosine, negated cosine and sine, as the ngspice sources `sin(0 A f 0 0 90)`, `sin(0 A f 0 0 -90)` and `sin(0 A f 0 0 0)`. The clock part is the mean of the two cosine steady states, and H_k is taken from the steady output over one period by the Eq. 36 extraction of `model`. The band is fitted on the first run. Three runs of a tone other than 1fs (the 4fs runs of the rejection row) print no band lines, because such a tone excites the band only through the start-up, whose fit reads another bandwidth. On the kit's switches the decay of a transient depends on its level, so the bandwidth should come from a run at fs with a small input (5 mV) started from rest, and H_-2 from a run that starts near its steady state (doc/feasibility.md, "Bandwidth from the settling" and "Cost and the plan of the sign-off benches").
 
 Each run is a file of ngspice `wrdata` written with `set wr_singlescale` and `set wr_vecnames`, on the uniform grid of `linearize`. Samples between print times are interpolated linearly. The period must be a whole number of the file's median print step to 1e-6, and that number must be a multiple of 4. A missing or unreadable file, a garbled line (named by file and line), a missing column, a value that is not finite, a time that does not increase, a file that does not cover the fitted periods and a mode that does not decay each end with a one-line error and a non-zero exit.
 
