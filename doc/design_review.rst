@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of np4 was read in three rounds before any work was filed: a first review (R1 to R10), a second reading against the specification (S1 and S2) and a review of the next work (T1 to T5). The clock generator of doc/clkgen.md was reviewed against the specification and the plan alone before it was built (C1 to C8). A fourth review read the plan against the drawn clock generator (U1 to U5), and the folded clock generator was reviewed twice against the specification, the plan and doc/clkgen.md alone before its circuit changes were adopted: the stronger clock drivers (V1 to V11) and the input order of the start-up masters with the reset rule (W1 to W8). A review after the clock generator tried the project as a new user on a fresh clone and read it as an engineer who takes it over (X1 to X9). The sizing study of np4 found faults of the plan's bench method by measurement (Y1 to Y6), and a reviewer given only the specification, the plan and the proposed changes read the changes against the other two (Z1 to Z17). Each finding is listed below with its failing case, its severity, the fix or the reason for none, and the test or run that covers it today. A finding whose part is not built yet names the row of signoff/pending that keeps it open.
+The plan of np4 was read in three rounds before any work was filed: a first review (R1 to R10), a second reading against the specification (S1 and S2) and a review of the next work (T1 to T5). The clock generator of doc/clkgen.md was reviewed against the specification and the plan alone before it was built (C1 to C8). A fourth review read the plan against the drawn clock generator (U1 to U5), and the folded clock generator was reviewed twice against the specification, the plan and doc/clkgen.md alone before its circuit changes were adopted: the stronger clock drivers (V1 to V11) and the input order of the start-up masters with the reset rule (W1 to W8). A review after the clock generator tried the project as a new user on a fresh clone and read it as an engineer who takes it over (X1 to X9). The sizing study of np4 found faults of the plan's bench method by measurement (Y1 to Y6), and a reviewer given only the specification, the plan and the proposed changes read the changes against the other two (Z1 to Z17). Issue 33 reported two limits of doc/clkgen.md found in runs of the extracted clock generator (I1). Each finding is listed below with its failing case, its severity, the fix or the reason for none, and the test or run that covers it today. A finding whose part is not built yet names the row of signoff/pending that keeps it open.
 
 Severity is fatal where a binding row or the sign-off itself cannot pass, serious where a wrong circuit or a wrong figure can pass unnoticed, and minor where only the bookkeeping of a run fails.
 
@@ -503,3 +503,9 @@ Figures quoted as measured here come from the run named in the same cell. The ot
      - It is kept in reserve because its leakage is not measured and the drawn switch pair passes every measured row; it is the first lever if the routed np4 loses gain.
      - ``run.py sweep --read 0.5u`` (doc/feasibility.md).
      - noted
+   * - I1
+     - At ss_hot, exactly three reset edges and a release 0.20 to 0.27 ns later let ph0 pulse once. At ss and 1.14 V the ring stops counting.
+     - minor
+     - doc/clkgen.md states both limits.
+     - Runs reported in issue 33.
+     - fixed

@@ -9,12 +9,16 @@ np_clkgen makes the four 25 % phases of np4 from the 2 GHz input clock. A ring o
 | clk | input | Metal3, left | 4 fs clock, 2 GHz, CMOS levels |
 | rst_n | input | Metal3, left | active-low reset, synchronous to `clk` |
 | ph0 to ph3 | output | Metal3, right | gate drive of the switch pairs of paths 0 to 3, high for one period of `clk` in turn |
-| vdd | supply | Metal4 risers | 1.2 V |
+| vdd | supply | Metal4 risers | 1.2 V and no lower, because with vdd 5 % low (1.14 V) the ring stops counting at ss, at 85 C and at -40 C |
 | vss | supply | Metal4 risers, Metal1 ring | ground, substrate and the p-tap ring |
 
-While `rst_n` is low every phase is held low at once. Each rising edge of `clk` with `rst_n` low clears ring stages 1 to 3 and the start-up register. Stage 0 has no reset input and clears one edge later, because it takes the start-up register, and the retiming flip-flops, which have no reset either, take the cleared ring one edge after that. `rst_n` must therefore stay low for at least three rising edges of `clk`.
+The supply limit comes from runs of the extracted cell with `clk` from a kit sg13g2_buf_8 on the same supply, reported in issue 33 and not kept in the repository. At ss, 85 C and 1.08 V only ph0 pulses, while tt and ff still count at 1.08 V. At ss_hot and 1.2 V the ring counts down to a clk period of 450 ps, a margin of about 10 % (doc/feasibility.md, "Timing margins"), and 5 % less supply takes it.
+
+While `rst_n` is low every phase is held low at once. Each rising edge of `clk` with `rst_n` low clears ring stages 1 to 3 and the start-up register. Stage 0 has no reset input and clears one edge later, because it takes the start-up register, and the retiming flip-flops, which have no reset either, take the cleared ring one edge after that. `rst_n` must therefore stay low for at least three rising edges of `clk`. With exactly three, a release inside the window below can let ph0 pulse once at ss_hot, because the retiming flip-flop of path 0 still holds its earlier bit. Its output changes only about 0.3 ns after the third edge, and where stage 0 held a 1 before the reset, the driver of path 0 passes that bit as soon as `rst_n` rises. A fourth edge of reset avoids the pulse.
 
 `rst_n` must rise between 0.2 and 0.3 ns after a rising edge of `clk`, while the ring clock ck is high and every master is closed. In the extracted cell ck follows `clk` by 76 to 77 ps at ff_cold and 114 to 116 ps at ss_hot, and cb falls 46 to 47 ps and 69 to 71 ps after ck rises. The benches release `rst_n` 0.27 ns after the third rising edge. The start-up register is the only register whose next state depends on the release. At the release all nodes of its master stack are charged, so with the release of the benches its master (xp_m) settles only 24 ps before the next rising edge of ck at ss_hot and 100 ps before it at ff_cold. These figures are 0.6 V crossings in the nodes.dat files of `benches/clkgen/timing/run.sh one build/identity/release/CORNER CORNER build/identity/release/np_clkgen.spice build/identity/release/np_swpair.spice none 'v(x1.ck) v(x1.xp_m) v(x1.xp) v(rst_n) v(x1.x0) v(clk) v(x1.xr0_cb)'`, run at ss_hot and ff_cold on copies of build/extracted/np_clkgen.spice and np_swpair.spice (identities 82ab0b96b8d6a0df and 5f7835cdee578024). A register that misses this edge delays the start by one period. One that resolves slowly can leave q and qb of stage 0 apart, and the ring then holds two adjacent ones for up to four edges.
+
+At ss_hot the release of the benches lets ph0 pulse to 0.63 V before the start. A release 0.20 or 0.235 ns after the third edge gives a pulse of full height, while one 0.30 ns after it, or 0.20 ns after a fourth edge, gives none. The pulse also appears with the loads of np4 on the phases and with `clk` and `rst_n` from kit buffers, and after it the start is as described below. The timing benches measure only the last four periods, so the pulse is outside their figures. These runs of the timing deck with the release moved were reported in issue 33 and are not kept in the repository.
 
 The first rising edge with `rst_n` high sets the start-up register, the second loads 1000 into the ring, and the retiming passes each bit to its phase on the edge after the ring takes it, so ph0 rises after the third. With `rst_n` high, any state of the ring and the start-up register holds one-hot from the third rising edge on, and from the fourth where the two slaves of a register disagree at power-up (`python3 benches/clkgen/startup.py`, which steps q and qb of every register apart). Until the ring is one-hot, phases that are not adjacent can be high together, so a bench or a system must start with a reset.
 
