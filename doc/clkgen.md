@@ -12,7 +12,7 @@ np_clkgen makes the four 25 % phases of np4 from the 2 GHz input clock. A ring o
 | vdd | supply | Metal4 risers | 1.2 V and no lower, because with vdd 5 % low (1.14 V) the ring stops counting at ss, at 85 C and at -40 C |
 | vss | supply | Metal4 risers, Metal1 ring | ground, substrate and the p-tap ring |
 
-The supply limit comes from runs of the extracted cell with `clk` from a kit sg13g2_buf_8 on the same supply, reported in issue 33 and not kept in the repository. At ss, 85 C and 1.08 V only ph0 pulses, while tt and ff still count at 1.08 V. At ss_hot and 1.2 V the ring counts down to a clk period of 450 ps, a margin of about 10 % (doc/feasibility.md, "Timing margins"), and 5 % less supply takes it.
+The supply limit comes from runs of the extracted cell with `clk` from a kit sg13g2_buf_8 on the same supply, reported in issue 33 and not kept in the repository. At ss, 85 C and 1.08 V only ph0 pulses, while tt and ff still count at 1.08 V. 5 % less supply takes the ring's margin at ss_hot and 1.2 V, which is about 10 % of the clk period (doc/feasibility.md, "Timing margins").
 
 While `rst_n` is low every phase is held low at once. Each rising edge of `clk` with `rst_n` low clears ring stages 1 to 3 and the start-up register. Stage 0 has no reset input and clears one edge later, because it takes the start-up register, and the retiming flip-flops, which have no reset either, take the cleared ring one edge after that. `rst_n` must therefore stay low for at least three rising edges of `clk`. With exactly three, a release inside the window below can let ph0 pulse once at ss_hot, because the retiming flip-flop of path 0 still holds its earlier bit. Its output changes only about 0.3 ns after the third edge, and where stage 0 held a 1 before the reset, the driver of path 0 passes that bit as soon as `rst_n` rises. A fourth edge of reset avoids the pulse.
 
